@@ -1,0 +1,97 @@
+pfd reset width, phase check and gain
+
+.option method=trap
+.param skew=0
+
+vsupply vdd 0 {vdd}
+
+* clock sources
+vref ref_source 0 pulse(0 {vdd} 5n 50p 50p 10n 20n)
+vdiv div_source 0 pulse(0 {vdd} {5n+skew} 50p 50p 10n 20n)
+xref_drive ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+xdiv_drive div_source 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+
+xdut ref div up up_b down down_b phase_ok vdd 0 pfd
+
+* pump as load
+xpump up up_b down down_b pump_enable code0 code1 iref vctrl replica ngate vdd 0 charge_pump
+xamp replica vctrl ngate ibias_amp vdd 0 replica_amp
+xbias vdd ibias_ring ibias_amp iref vdd 0 bias
+xfilter vctrl cap_top vdd 0 loop_filter
+vpump_enable pump_enable 0 0
+vcode0 code0 0 0
+vcode1 code1 0 {vdd}
+vring ibias_ring vdd 0
+xphase_clock ref_source 0 0 vdd vdd phase_clock sky130_fd_sc_hd__buf_2
+xphase_load phase_clock phase_ok 0 0 vdd vdd phase_ok_load sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+let failures = 0
+compose skews values (-3e-9) (-1e-9) (-200e-12) (-50e-12) 0 50e-12 200e-12 1e-9 3e-9
+let updown = vector(9)
+let widths_up = vector(9)
+let widths_down = vector(9)
+let oks = vector(9)
+let index = 0
+while index < 9
+  let now = skews[index]
+  alterparam skew = $&now
+  reset
+  tran 10p 45n
+
+  * second cycle, after the first has cleared the flops
+  meas tran supply find v(vdd) at=1n
+  let half = supply / 2
+  let width_up = -1
+  let width_down = -1
+  let ok = -1
+  meas tran width_up trig v(up) val=$&half td=21n rise=1 targ v(up) val=$&half td=21n fall=1
+  meas tran width_down trig v(down) val=$&half td=21n rise=1 targ v(down) val=$&half td=21n fall=1
+  meas tran ok find v(phase_ok) at=40n
+  if width_up lt 0
+    let failures = failures + 1
+  end
+  if width_down lt 0
+    let failures = failures + 1
+  end
+  if ok lt 0
+    let failures = failures + 1
+  end
+  let updown[index] = width_up - width_down
+  let widths_up[index] = width_up
+  let widths_down[index] = width_down
+  let oks[index] = ok
+  let index = index + 1
+end
+
+* figures
+* skews[4] is aligned, skews[0] is div early by 3 ns, skews[8] is div late by 3 ns
+let reset_ps = widths_up[4] * 1e12
+let reset_down_ps = widths_down[4] * 1e12
+let phase_ok_aligned = oks[4] gt half
+let phase_ok_lead = oks[0] gt half
+let phase_ok_lag = oks[8] gt half
+let gain_50ps = (updown[5] - updown[3]) / 100e-12
+let gain_1ns = (updown[7] - updown[1]) / 2e-9
+let updown_ps = updown * 1e12
+echo "measure_failures = $&failures"
+if failures = 0
+  echo "reset_ps = $&reset_ps"
+  echo "reset_down_ps = $&reset_down_ps"
+  echo "phase_ok_aligned = $&phase_ok_aligned"
+  echo "phase_ok_lag = $&phase_ok_lag"
+  echo "phase_ok_lead = $&phase_ok_lead"
+  echo "gain_50ps = $&gain_50ps"
+  echo "gain_1ns = $&gain_1ns"
+  let index = 0
+  while index < 9
+    let skew_ps = skews[index] * 1e12
+    let value = updown_ps[index]
+    echo "skew $&skew_ps ps: up - down = $&value ps"
+    let index = index + 1
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,136 @@
+derivedphaseclock prescaler bench
+.option method=trap
+.csparam vsupply={vdd}
+.param period=1n
+
+vsupply vdd 0 {vdd}
+
+* complementary clock through the source impedance of a ring node
+vclock_p source_p 0 pulse(0 {vdd} 0.2n 60p 60p {period/2-60p} {period})
+vclock_n source_n 0 pulse({vdd} 0 0.2n 60p 60p {period/2-60p} {period})
+rsource_p4 source_p in_p4 300
+rsource_n4 source_n in_n4 300
+rsource_p5 source_p in_p5 300
+rsource_n5 source_n in_n5 300
+
+* divider buffers
+xbuffer4 in_p4 in_n4 clock4 vdd 0 phase_buffer
+xbuffer5 in_p5 in_n5 clock5 vdd 0 phase_buffer
+
+* modulus control from logic
+vmc_high mc_high_in 0 {vdd}
+vmc_low mc_low_in 0 0
+xlogic4 mc_high_in 0 0 vdd vdd mc4 sky130_fd_sc_hd__buf_1
+xlogic5 mc_low_in 0 0 vdd vdd mc5 sky130_fd_sc_hd__buf_1
+
+xdivide4 clock4 mc4 out4 vdd 0 prescaler45
+xdivide5 clock5 mc5 out5 vdd 0 prescaler45
+
+* counter and terminal flop clock pins, gates and route of the divider
+xcounter4 out4 vdd 0 load_q4 vdd 0 counter_dff
+xterm4 out4 0 term_q4 vdd 0 tspc_dff
+cgates4 out4 0 10f
+xcounter5 out5 vdd 0 load_q5 vdd 0 counter_dff
+xterm5 out5 0 term_q5 vdd 0 tspc_dff
+cgates5 out5 0 10f
+
+.control
+set num_threads=1
+let vs = vsupply
+let vmid = vs / 2
+let periods_out = 5
+
+let frequencies = vector(23)
+compose frequencies values 50 100 150 200 300 400 500 600 800 1000 1200 1400 1600 1800 2000 2200 2400 2600 2800 3000 3200 3500 4000
+let count = length(frequencies)
+let passed = vector(23) * 0
+
+let index = 0
+while index < count
+  let tin = 1e-6 / frequencies[index]
+  alterparam period = $&tin
+  reset
+  let tstep = tin / 50
+  let tstop = tin * (12 + 6 * 5)
+  tran $&tstep $&tstop
+  let tsettle = tin * 10
+  let errors = 0
+
+  * divide by 4 and by 5, period by period and over the whole window
+  let modulus = 4
+  while modulus < 6
+    let edge = 1
+    let tfirst = -1
+    let tlast = -1
+    while edge <= periods_out + 1
+      let tedge = -1
+      if modulus = 4
+        meas tran tedge when v(out4)=$&vmid rise=$&edge from=$&tsettle
+      else
+        meas tran tedge when v(out5)=$&vmid rise=$&edge from=$&tsettle
+      end
+      if tedge < 0
+        let errors = errors + 1
+      else
+        if edge > 1
+          let ratio = (tedge - tprevious) / tin
+          if abs(ratio - modulus) > 0.5
+            let errors = errors + 1
+          end
+        else
+          let tfirst = tedge
+        end
+        let tlast = tedge
+      end
+      let tprevious = tedge
+      let edge = edge + 1
+    end
+    if tfirst < 0 | tlast < 0
+      let errors = errors + 1
+    else
+      let total = (tlast - tfirst) / tin
+      if abs(total - modulus * periods_out) > 0.5
+        let errors = errors + 1
+      end
+    end
+    let modulus = modulus + 1
+  end
+
+  if errors = 0
+    let passed[index] = 1
+  end
+  let fnow = frequencies[index]
+  echo "frequency $&fnow MHz, errors $&errors"
+  let index = index + 1
+end
+
+* band of correct division, starting from the lowest frequency that divides
+let first = -1
+let last = -1
+let index = 0
+while index < count
+  if first < 0
+    if passed[index] = 1
+      let first = index
+      let last = index
+    end
+  else
+    if last = index - 1
+      if passed[index] = 1
+        let last = index
+      end
+    end
+  end
+  let index = index + 1
+end
+if first < 0
+  echo "fmin_mhz = 1e6"
+  echo "fmax_mhz = 0"
+else
+  let fmin = frequencies[first]
+  let fmax = frequencies[last]
+  echo "fmin_mhz = $&fmin"
+  echo "fmax_mhz = $&fmax"
+end
+.endc
+.end

@@ -1,0 +1,49 @@
+.subckt charge_pump up up_b down down_b enable code0 code1 iref vctrl replica ngate vdd vss
+
+* switch drive
+xenable_b enable vss vss vdd vdd enable_b sky130_fd_sc_hd__inv_1
+xsink_on up enable vss vss vdd vdd sink_on sky130_fd_sc_hd__and2_1
+xsink_off up_b enable_b vss vss vdd vdd sink_off sky130_fd_sc_hd__or2_1
+xsource_on_b down_b enable_b vss vss vdd vdd source_on_b sky130_fd_sc_hd__or2_1
+xsource_off_b down enable vss vss vdd vdd source_off_b sky130_fd_sc_hd__and2_1
+
+* code decode
+xstep1_b code0 code1 vss vss vdd vdd step1_b sky130_fd_sc_hd__nor2_1
+xstep1 step1_b vss vss vdd vdd step1 sky130_fd_sc_hd__inv_1
+xstep2_b code1 vss vss vdd vdd step2_b sky130_fd_sc_hd__inv_1
+xstep2 step2_b vss vss vdd vdd step2 sky130_fd_sc_hd__inv_1
+xstep3_b code0 code1 vss vss vdd vdd step3_b sky130_fd_sc_hd__nand2_1
+xstep3 step3_b vss vss vdd vdd step3 sky130_fd_sc_hd__inv_1
+
+* source mirror
+xref_diode iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsource0 source iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.96 l=2 ad=4.05 as=4.05 pd=28.5 ps=28.5
+xsource1 source gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.79 l=2 ad=1.39 as=1.39 pd=10.16 ps=10.16
+xsource2 source gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=2 ad=1.81 as=1.81 pd=13.08 ps=13.08
+xsource3 source gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.54 l=2 ad=2.48 as=2.48 pd=17.66 ps=17.66
+
+* segment gates
+xpass1 gate1 step1_b iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpass2 gate2 step2_b iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpass3 gate3 step3_b iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpark1 gate1 step1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpark2 gate2 step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xpark3 gate3 step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* source steering
+xsource_out vctrl source_on_b source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_dump replica source_off_b source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink
+xsink sink ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* sink steering
+xsink_out vctrl sink_on sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_dump replica sink_off sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica node and loop compensation
+xdump_c replica vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xzero_r ngate zero vss sky130_fd_pr__res_high_po_0p35 l=25
+xzero_c zero vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+
+.ends charge_pump
