@@ -56,8 +56,8 @@ if ring_off eq 1 or ref_off eq 1 or bias_off eq 1
   let failures = failures + 1
 end
 
-* start from the ramp (counted from vdd at 90%) and from enable, to 95% of
-* the settled ring current
+* start from the beginning of the supply ramp and from enable, to 95% of the
+* settled ring current
 let target = 0.95 * ring
 let t_ramp = -1
 let t_enable = -1
@@ -66,7 +66,7 @@ meas tran t_enable when i(vring_meter)=$&target td=9u rise=1
 if t_ramp lt 0 or t_enable lt 0
   let failures = failures + 1
 end
-let start_ns = (t_ramp - 0.9u) * 1e9
+let start_ns = t_ramp * 1e9
 let restart_ns = (t_enable - 9u) * 1e9
 
 * the ring current must also stay settled after start-up

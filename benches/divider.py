@@ -4,8 +4,9 @@ import re
 import subprocess
 import sys
 
-# each deck prints its own figures; the ring fixture is kept out of the ratio runs because it
-# would triple their time
+# The ratio and runaway fixtures are separate decks. One netlist with both makes the ratio runs
+# about five times longer, and selecting one with .if fails because the kit's resistor and
+# capacitor models then refer to parameters that are defined after them.
 DECKS = [
     ("benches/divider.sp", ["ratio_errors"]),
     ("benches/divider_runaway.sp", ["runaway_errors", "runaway_ring_mhz"]),

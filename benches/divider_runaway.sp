@@ -33,10 +33,10 @@ xsampler5 phase5 vdd 0 sampler_load
 xsampler6 phase6 vdd 0 sampler_load
 xsampler7 phase7 vdd 0 sampler_load
 
-* n = 12 (p = 3) until 55 ns, then n = 16 (p = 4)
-vprogram_p0 p0_in 0 pwl(0 {vdd} 55n {vdd} 55.1n 0)
-vprogram_p1 p1_in 0 pwl(0 {vdd} 55n {vdd} 55.1n 0)
-vprogram_p2 p2_in 0 pwl(0 0 55n 0 55.1n {vdd})
+* n = 12 (p = 3) until 75 ns, then n = 16 (p = 4)
+vprogram_p0 p0_in 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
+vprogram_p1 p1_in 0 pwl(0 {vdd} 75n {vdd} 75.1n 0)
+vprogram_p2 p2_in 0 pwl(0 0 75n 0 75.1n {vdd})
 vreset reset_in 0 pwl(0 {vdd} 15n {vdd} 15.1n 0)
 xlogic_p0 p0_in 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_1
 xlogic_p1 p1_in 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_1
@@ -59,10 +59,10 @@ let vs = vsupply
 let vmid = vs / 2
 
 * runaway test, every divided period against n ring periods
-tran 10p 115n
+tran 10p 160n
 let runaway_errors = 0
 let windows = vector(3)
-compose windows values 15n 55n 115n
+compose windows values 15n 75n 160n
 let moduli = vector(2)
 compose moduli values 12 16
 let window = 0
@@ -72,6 +72,7 @@ while window < 2
   let n = moduli[window]
   let r1 = -1
   let r2 = -1
+  let fring = 0
   meas tran r1 when v(div_clock)=$&vmid rise=1 from=$&ta
   meas tran r2 when v(div_clock)=$&vmid rise=41 from=$&ta
   let good = 0
@@ -80,7 +81,9 @@ while window < 2
   else
     let tring = (r2 - r1) / 40
     let fring = 1e-6 / tring
-    echo "runaway_ring_mhz = $&fring"
+    if window = 0
+      echo "runaway_ring_mhz = $&fring"
+    end
     let edge = 1
     let tprevious = -1
     let looking = 1
@@ -105,7 +108,7 @@ while window < 2
   if good < 2
     let runaway_errors = runaway_errors + 1
   end
-  echo "runaway check: n $&n, good periods $&good"
+  echo "runaway check: n $&n, ring $&fring MHz, good periods $&good"
   let window = window + 1
 end
 echo "runaway_errors = $&runaway_errors"

@@ -4,6 +4,7 @@ trim ladder taps, thevenin resistance and off current
 .param low=0 mid=0 high=0 on=1
 
 vsupply vdd 0 {vdd}
+vladder_supply ladder_vdd 0 {vdd}
 venable enable_source 0 {on*vdd}
 vlow low_source 0 {low*vdd}
 vmid mid_source 0 {mid*vdd}
@@ -13,7 +14,7 @@ xlow_drive low_source 0 0 vdd vdd force_low sky130_fd_sc_hd__buf_2
 xmid_drive mid_source 0 0 vdd vdd force_mid sky130_fd_sc_hd__buf_2
 xhigh_drive high_source 0 0 vdd vdd force_high sky130_fd_sc_hd__buf_2
 
-xdut enable force_low force_mid force_high cap_top vdd 0 trim_ladder
+xdut enable force_low force_mid force_high cap_top ladder_vdd 0 trim_ladder
 
 * filter as load, cap_top probed by a current source for the thevenin resistance
 xfilter vctrl cap_top vdd 0 loop_filter
@@ -21,7 +22,6 @@ iprobe 0 cap_top dc 0
 
 .control
 set num_threads=1
-let failures = 0
 let shares = vector(3)
 let thevenin = vector(3)
 let index = 0
@@ -56,18 +56,18 @@ alterparam high = 0
 alterparam on = 0
 reset
 op
-let off = abs(i(vsupply))
+let off = abs(i(vladder_supply))
 
 let share_low = shares[0]
 let share_mid = shares[1]
 let share_high = shares[2]
 let thevenin_kohm = max(thevenin[0], max(thevenin[1], thevenin[2])) / 1000
-let off_na = off * 1e9
+let off_pa = off * 1e12
 echo "share_low = $&share_low"
 echo "share_mid = $&share_mid"
 echo "share_high = $&share_high"
 echo "thevenin_kohm = $&thevenin_kohm"
-echo "off_na = $&off_na"
+echo "off_pa = $&off_pa"
 .endc
 
 .end

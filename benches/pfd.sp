@@ -4,6 +4,7 @@ pfd reset width, phase check and gain
 .param skew=0
 
 vsupply vdd 0 {vdd}
+vpfd_supply pfd_vdd 0 {vdd}
 
 * clock sources
 vref ref_source 0 pulse(0 {vdd} 5n 50p 50p 10n 20n)
@@ -11,7 +12,7 @@ vdiv div_source 0 pulse(0 {vdd} {5n+skew} 50p 50p 10n 20n)
 xref_drive ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xdiv_drive div_source 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 
-xdut ref div up up_b down down_b phase_ok vdd 0 pfd
+xdut ref div up up_b down down_b phase_ok pfd_vdd 0 pfd
 
 * pump as load
 xpump up up_b down down_b pump_enable code0 code1 iref vctrl replica ngate vdd 0 charge_pump
@@ -33,8 +34,10 @@ let updown = vector(9)
 let widths_up = vector(9)
 let widths_down = vector(9)
 let oks = vector(9)
+let delays = vector(9)
+let currents = vector(9)
 let index = 0
-while index < 9
+while index lt 9
   let now = skews[index]
   alterparam skew = $&now
   reset
@@ -49,19 +52,28 @@ while index < 9
   meas tran width_up trig v(up) val=$&half td=21n rise=1 targ v(up) val=$&half td=21n fall=1
   meas tran width_down trig v(down) val=$&half td=21n rise=1 targ v(down) val=$&half td=21n fall=1
   meas tran ok find v(phase_ok) at=40n
+  let delay = -1
+  let current = 1
+  meas tran current avg i(vpfd_supply) from=25n to=45n
+  meas tran delay trig v(ref) val=$&half td=21n rise=1 targ v(xdut.ref_late) val=$&half td=21n rise=1
   if width_up lt 0
     let failures = failures + 1
   end
   if width_down lt 0
     let failures = failures + 1
   end
-  if ok lt 0
+  if ok lt -0.5
+    let failures = failures + 1
+  end
+  if delay lt 0 or current eq 1
     let failures = failures + 1
   end
   let updown[index] = width_up - width_down
   let widths_up[index] = width_up
   let widths_down[index] = width_down
   let oks[index] = ok
+  let delays[index] = delay
+  let currents[index] = current
   let index = index + 1
 end
 
@@ -72,20 +84,24 @@ let reset_down_ps = widths_down[4] * 1e12
 let phase_ok_aligned = oks[4] gt half
 let phase_ok_lead = oks[0] gt half
 let phase_ok_lag = oks[8] gt half
+let sample_delay_ps = delays[4] * 1e12
+let power_uw = -currents[4] * supply * 1e6
 let gain_50ps = (updown[5] - updown[3]) / 100e-12
 let gain_1ns = (updown[7] - updown[1]) / 2e-9
 let updown_ps = updown * 1e12
 echo "measure_failures = $&failures"
-if failures = 0
+if failures eq 0
   echo "reset_ps = $&reset_ps"
   echo "reset_down_ps = $&reset_down_ps"
   echo "phase_ok_aligned = $&phase_ok_aligned"
   echo "phase_ok_lag = $&phase_ok_lag"
   echo "phase_ok_lead = $&phase_ok_lead"
+  echo "sample_delay_ps = $&sample_delay_ps"
+  echo "power_uw = $&power_uw"
   echo "gain_50ps = $&gain_50ps"
   echo "gain_1ns = $&gain_1ns"
   let index = 0
-  while index < 9
+  while index lt 9
     let skew_ps = skews[index] * 1e12
     let value = updown_ps[index]
     echo "skew $&skew_ps ps: up - down = $&value ps"

@@ -9,9 +9,12 @@ vpump_supply pump_vdd 0 {vdd}
 vvctrl vctrl_source 0 {share*vdd}
 rvctrl vctrl_source vctrl 100
 cvctrl vctrl 0 10p
-vcode0 code0 0 {bit0*vdd}
-vcode1 code1 0 {bit1*vdd}
-venable enable 0 {on*vdd}
+vcode0 code0_source 0 {bit0*vdd}
+vcode1 code1_source 0 {bit1*vdd}
+venable enable_source 0 {on*vdd}
+xcode0_drive code0_source 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xcode1_drive code1_source 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
+xenable_drive enable_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 
 * pulse pattern
 * down alone at 100 and 250 ns, up alone at 400 and 550 ns, both at 700 and 850 ns
@@ -38,10 +41,10 @@ set num_threads=1
 let failures = 0
 compose shares values 0.20 0.325 0.45
 let mismatch_worst = 0
+let isolated_worst = 0
 let offset_worst = 0
 let pump_current = 0
 let source_mid = vector(4)
-let sink_mid = vector(4)
 let code = 0
 while code lt 4
   let share_index = 0
@@ -91,9 +94,12 @@ while code lt 4
     if mismatch gt mismatch_worst
       let mismatch_worst = mismatch
     end
+    let isolated = 100 * abs(sink - source) / source
+    if isolated gt isolated_worst
+      let isolated_worst = isolated
+    end
     if share_index eq 1
       let source_mid[code] = source
-      let sink_mid[code] = sink
     end
     let source_ua = source * 1e6
     let sink_ua = sink * 1e6
@@ -117,7 +123,7 @@ meas tran q_off integ i(vvctrl) from=50n to=900n
 if q_off eq 1
   let failures = failures + 1
 end
-let off_na = abs(q_off) / 850e-9 * 1e9
+let off_pa = abs(q_off) / 850e-9 * 1e12
 
 echo "measure_failures = $&failures"
 if failures eq 0
@@ -130,7 +136,8 @@ if failures eq 0
   echo "icp_code2_ua = $&icp_code2_ua"
   echo "icp_code3_ua = $&icp_code3_ua"
   echo "mismatch_pct = $&mismatch_worst"
-  echo "off_na = $&off_na"
+  echo "isolated_mismatch_pct = $&isolated_worst"
+  echo "off_pa = $&off_pa"
   let amp_offset_mv = offset_worst * 1e3
   let power_uw = -pump_current * supply * 1e6
   echo "amp_offset_mv = $&amp_offset_mv"

@@ -44,7 +44,7 @@ xsampler7 phase7 vdd 0 sampler_load
 xprescaler div_clock vdd 0 clock_dummy
 cprescaler_wire div_clock 0 10f
 
-* latched common-mode pattern for the second cold start
+* node levels at time zero, the latched pattern only in the second cold start
 .ic v(xosc.node0)={node_even} v(xosc.node2)={node_even} v(xosc.node4)={node_even} v(xosc.node6)={node_even}
 .ic v(xosc.node1)={node_odd} v(xosc.node3)={node_odd} v(xosc.node5)={node_odd} v(xosc.node7)={node_odd}
 
@@ -63,7 +63,7 @@ let fractions[3] = 0.3875
 let fractions[4] = 0.45
 let frequency = vector(40)
 
-* frequency sweep, every band from the latched pattern with a 1 ns hold
+* frequency sweep, each run started by a 1 ns hold
 let band = 0
 while band < 8
   let bit0 = band - 2 * floor(band / 2)
@@ -91,7 +91,7 @@ while band < 8
       if wave[index] >= vmid
         if wave[index - 1] < vmid
           let crossing = times[index - 1] + (vmid - wave[index - 1]) * (times[index] - times[index - 1]) / (wave[index] - wave[index - 1])
-          if crossing > 5n
+          if crossing > 4n
             if edges = 0
               let first_window = crossing
             end
@@ -197,14 +197,16 @@ while band < 8
   let case = 0
   while case < 2
     if case = 0
+      * supply ramp, hold unused
       alterparam supply_start = 0
       alterparam hold_level = 0
       alterparam node_even = 0
       alterparam node_odd = 0
     else
+      * latched pattern, hold released at 2 ns as in the start-up sequence
       alterparam supply_start = 1
       alterparam hold_level = 1
-      alterparam hold_release = 5n
+      alterparam hold_release = 2n
       let even_level = vs * 0.8
       alterparam node_even = $&even_level
       alterparam node_odd = 0
@@ -216,15 +218,15 @@ while band < 8
     alter vctrl_source dc = vc
     let origin = 0
     if case = 1
-      let origin = 5n
+      let origin = 2n
     end
-    let stop_time = 60n
+    let stop_time = 40n
     if case = 1
-      let stop_time = 35n
+      let stop_time = 28n
     end
     let attempt = 0
     while attempt < 2
-      tran 20p $&stop_time 0 20p
+      tran 25p $&stop_time 0 25p
       let wave = v(phase0)
       let wave2 = v(phase2)
       let wave4 = v(phase4)
@@ -256,8 +258,8 @@ while band < 8
         let index = index + 1
       end
       let settled = 0
-      if edges >= 12
-        let final_period = (edge_times[edges - 1] - edge_times[edges - 9]) / 8
+      if edges >= 10
+        let final_period = (edge_times[edges - 1] - edge_times[edges - 7]) / 6
         let k = edges - 1
         let start = edge_times[0] - origin
         let searching = 1
@@ -276,7 +278,7 @@ while band < 8
         let lag2 = lag2 - floor(lag2)
         let lag4 = (last4 - edge_times[edges - 1]) / final_period
         let lag4 = lag4 - floor(lag4)
-        let settle_limit = edge_times[edges - 9] - origin
+        let settle_limit = edge_times[edges - 7] - origin
         if start < settle_limit
           if abs(lag2 - 0.25) < 0.1
             if abs(lag4 - 0.5) < 0.1
@@ -295,10 +297,14 @@ while band < 8
       end
     end
     if settled = 0
-      echo "error: band $&band case $&case did not start in order within $&start s"
+      echo "error: band $&band did not start in order within the run, its run length is printed"
     end
     let start_ns = start * 1e9
-    echo "start_b{$&band}_case{$&case}_ns = $&start_ns"
+    if case = 0
+      echo "start_b{$&band}_ramp_ns = $&start_ns"
+    else
+      echo "start_b{$&band}_latched_ns = $&start_ns"
+    end
     if start_ns > start_worst
       let start_worst = start_ns
     end

@@ -16,34 +16,53 @@ xstep3_b code0 code1 vss vss vdd vdd step3_b sky130_fd_sc_hd__nand2_1
 xstep3 step3_b vss vss vdd vdd step3 sky130_fd_sc_hd__inv_1
 
 * source mirror
+* Widths scale 2.083 um per uA of a 2.88 uA iref, so the segments add to
+* 6.7, 9.0, 12.0 and 16.1 uA. Steps 1 to 3 are switched at the gate to keep
+* the drain headroom.
+* lvt for the follower headroom in bias, l=2 for output resistance
 xref_diode iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6.7 uA base
 xsource0 source iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.96 l=2 ad=4.05 as=4.05 pd=28.5 ps=28.5
+* 2.3 uA step
 xsource1 source gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.79 l=2 ad=1.39 as=1.39 pd=10.16 ps=10.16
+* 3.0 uA step
 xsource2 source gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=2 ad=1.81 as=1.81 pd=13.08 ps=13.08
+* 4.1 uA step
 xsource3 source gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.54 l=2 ad=2.48 as=2.48 pd=17.66 ps=17.66
 
 * segment gates
-xpass1 gate1 step1_b iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpass2 gate2 step2_b iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpass3 gate3 step3_b iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* lvt pass, because the iref gate sits only about 1 V above ground at slow
+* and cold. l=1 keeps the leak of the off ones into iref near 6 nA at fast
+* and hot, where l=0.35 leaked 0.3 uA each and cut code 0 by a quarter.
+xpass1 gate1 step1_b iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpass2 gate2 step2_b iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpass3 gate3 step3_b iref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum, carries no current
 xpark1 gate1 step1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpark2 gate2 step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xpark3 gate3 step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * source steering
+* lvt keeps the source node near vctrl and the mirror saturated
 xsource_out vctrl source_on_b source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource_dump replica source_off_b source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink
+* vov near 0.12 V at 16 uA, to stay saturated at 0.2 vdd
 xsink sink ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * sink steering
+* minimum length for small charge injection
 xsink_out vctrl sink_on sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink_dump replica sink_off sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica node and loop compensation
-xdump_c replica vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The replica amplifier drives ngate so that replica settles at vctrl with both
+* currents steered into it, which sets the sink current equal to the source.
+* 2 pf holds replica within about 50 mV through a 6 ns single-sided pulse
+xreplica_c replica vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* 25 kohm and 5.2 pf put the zero near a third of the loop crossover
 xzero_r ngate zero vss sky130_fd_pr__res_high_po_0p35 l=25
-xzero_c zero vss sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+xzero_c zero vss sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.8
 
 .ends charge_pump

@@ -9,7 +9,9 @@ xmn_pclk pclk_b pclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xmp_pclk pclk_b pclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
 cw_pclk_b pclk_b vss 2f $ wire estimate
 
-* program counter, cleared to 2 (bit 1 is read from pc1_q directly)
+* program counter
+* clear is still high at the prescaler edge after term_q rises, so the count holds 2 for two
+* periods and term_q rises once it equals p. bit 1 is read from pc1_q directly to clear to 2.
 xpc0 pclk pc0_q clear pc0_q vdd vss counter_dff
 xpc1 pc0_q pc1_q clear pc1_q vdd vss counter_dff
 xmn_pc1 pc1_b pc1_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -73,17 +75,17 @@ xmn_neq_p_1 neq_p_n1 match_p1 neq_p_n2 vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
 xmn_neq_p_2 neq_p_n2 match_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ stack of three
 cw_neq_p neq_p vss 2f $ wire estimate
 
-* terminal count, term_q is high for one prescaler period
+* terminal count, high for one prescaler period
 xterm pclk neq_p term_q vdd vss tspc_dff
 cw_term_q term_q vss 2f $ wire estimate
-xmn_term_b term_b term_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xmp_term_b term_b term_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
+xmn_term_b term_b term_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long and regular vt, threshold above the early level of term_q
+xmp_term_b term_b term_q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt and wide, so term_q charged early reads as low
 cw_term_b term_b vss 2f $ wire estimate
 
 * clear is terminal count or reset
-xmp_clear_b_t clear_b_mid term_q vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 3x nmos, two in series
-xmp_clear_b_r clear_b reset clear_b_mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as xmp_clear_b_t
-xmn_clear_b_t clear_b term_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+xmp_clear_b_t clear_b_mid term_q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp_term_b
+xmp_clear_b_r clear_b reset clear_b_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, in series with xmp_clear_b_t
+xmn_clear_b_t clear_b term_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmn_term_b
 xmn_clear_b_r clear_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xmn_clear clear clear_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives six clear gates and their wire
 xmp_clear clear clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nmos
@@ -96,7 +98,9 @@ xmn_sclk_p sclk pclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xmn_sclk_m sclk mc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 cw_sclk sclk vss 2f $ wire estimate
 
-* swallow counter, counts falling prescaler edges from 0
+* swallow counter
+* it counts on falling prescaler edges, which come two input periods before the core samples
+* mc, so the period that starts with clear is counted too and s = p works.
 xsc0 sclk sc0_q clear sc0_q vdd vss counter_dff
 xsc1 sc0_q sc1_q clear sc1_q vdd vss counter_dff
 xsc2 sc1_q sc2_q clear sc2_q vdd vss counter_dff
@@ -151,8 +155,8 @@ xretime pclk_b term_b ret_q vdd vss tspc_dff
 cw_ret_q ret_q vss 2f $ wire estimate
 
 * output driver
-xmn_out_b out_b ret_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-xmp_out_b out_b ret_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
+xmn_out_b out_b ret_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmn_term_b
+xmp_out_b out_b ret_q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp_term_b
 xmn_out out out_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pfd input and its route
 xmp_out out out_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nmos
 cw_out out vss 5f $ wire estimate

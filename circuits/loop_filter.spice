@@ -1,18 +1,19 @@
 .subckt loop_filter vctrl cap_top vdd vss
 
 * zero resistor
-* unit of 25 kohm, the same strip as the pump reference in bias
+* 25 kohm, the same strip as the pump reference in bias
 xzero vctrl cap_top vss sky130_fd_pr__res_high_po_0p69 l=52
 
-* c1 of 20 pf, bottom plates on vdd
+* c1
+* four 5 pf plates for 20 pf, bottom plates on vdd
 xc1a cap_top vdd sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1b cap_top vdd sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1c cap_top vdd sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1d cap_top vdd sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * c2
-* 0.5 pf drawn, because the gate of the ring's vctrl source supplies the
-* rest of the 1 pf
+* 0.5 pf drawn, because the gate of the ring's vctrl source supplies the rest
+* of the 1 pf
 xc2 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 .ends loop_filter

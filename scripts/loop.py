@@ -196,6 +196,7 @@ def preset(setup, behavioural, model_params, work):
 # closed loop
 
 def loop_deck(setup, band, vctrl, reference_delay, stop, behavioural, model_params, pump_on, record):
+    """pump_on is the time at which the pump is enabled; a time past stop leaves it off."""
     vdd = setup["vdd"]
     program, swallow = PROGRAM[RATIO]
     pins = {"code0": CODE & 1, "code1": CODE >> 1, "enable": 1, "ladder_enable": 0,
@@ -220,13 +221,13 @@ rref_source ref_source ref_pad 50
 xref_buffer ref_pad 0 0 vdd_logic vdd_logic ref sky130_fd_sc_hd__buf_2
 vreset_source reset_source 0 pwl(0 {vdd} {RESET_RELEASE - 100e-12} {vdd} {RESET_RELEASE} 0)
 xreset_buffer reset_source 0 0 vdd_logic vdd_logic divider_reset sky130_fd_sc_hd__buf_2
-vpump_source pump_source 0 {vdd if pump_on else 0}
+vpump_source pump_source 0 pwl(0 0 {pump_on - 100e-12} 0 {pump_on} {vdd})
 xpump_buffer pump_source 0 0 vdd_logic vdd_logic pump_enable sky130_fd_sc_hd__buf_2
 xpll ref phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div phase_ok band0 band1 band2 code0 code1 p0 p1 p2 s0 s1 s2
 + force_low force_mid force_high ladder_enable pump_enable divider_reset ring_hold enable vdd 0 pll
 {"".join(f"xload{k} phase{k} vdd_load 0 sampler_load" + chr(10) for k in range(8))}
 xdiv_load div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2
-.ic v(xpll.vctrl)={vctrl} v(xpll.cap_top)={vctrl} v(xpll.up)=0 v(xpll.down)=0
+.ic v(xpll.vctrl)={vctrl} v(xpll.cap_top)={vctrl}
 .option method=trap
 .tran 25p {stop} 0 25p
 .control
@@ -242,7 +243,7 @@ wrdata {record} {" ".join(RECORDED)}
 
 def first_divided_edge(setup, band, vctrl, behavioural, model_params, work):
     record = work / "first_edge.txt"
-    run_ngspice(loop_deck(setup, band, vctrl, 30e-9, 45e-9, behavioural, model_params, False, record.name),
+    run_ngspice(loop_deck(setup, band, vctrl, 30e-9, 45e-9, behavioural, model_params, 1.0, record.name),
                 "first_edge", work, 20)
     t, waves = measure.read_wrdata(record, RECORDED, t_stop=45e-9)
     edges = measure.crossings(t, waves["v(xpll.div_out)"], setup["vdd"] / 2)
@@ -252,7 +253,7 @@ def first_divided_edge(setup, band, vctrl, behavioural, model_params, work):
     return float(edges[0])
 
 
-def figures(setup, record, stop, reference_delay):
+def figures(setup, record, stop, pump_on):
     vdd = setup["vdd"]
     t, waves = measure.read_wrdata(record, RECORDED, t_stop=stop)
     reference = measure.crossings(t, waves["v(ref)"], vdd / 2)
@@ -274,12 +275,13 @@ def figures(setup, record, stop, reference_delay):
     power = measure.average_power_mw(t, supply, vdd, t0, t1)
 
     # settling trace for the plot and the notes
-    all_errors = measure.phase_errors_s(reference[:-1], divided)
-    trace = np.column_stack([reference[:-1], all_errors, np.interp(reference[:-1], t, waves["v(xpll.vctrl)"])])
+    compared = reference[(reference > pump_on)][:-1]
+    all_errors = measure.phase_errors_s(compared, divided)
+    trace = np.column_stack([compared, all_errors, np.interp(compared, t, waves["v(xpll.vctrl)"])])
     np.savetxt(setup["dir"] / "lock_trace.txt", trace, header="t_s phase_error_s vctrl_v")
     try:
-        settle = measure.settle_time_s(reference[:-1], all_errors, 100e-12, min_settled=10)
-        print(f"settle_ns = {(settle - reference_delay) * 1e9:.1f}")
+        settle = measure.settle_time_s(compared, all_errors, 100e-12, min_settled=10)
+        print(f"settle_ns = {(settle - compared[0]) * 1e9:.1f}")
     except measure.MeasureError as error:
         print(f"note: phase error never settled under 100 ps: {error}", file=sys.stderr)
     print(f"first_phase_error_ps = {all_errors[0] * 1e12:.1f}")
@@ -332,14 +334,17 @@ def main():
     stop = reference_delay + (args.probe_ns * 1e-9 if args.probe_ns else args.stop_us * 1e-6)
     record = work / "loop.txt"
     wall = time.time()
-    run_ngspice(loop_deck(setup, band, vctrl, reference_delay, stop, behavioural, model_params, True, record.name),
+    # the pfd starts in an unknown state, so the pump is enabled just before the second
+    # reference edge, after one edge pair has cleared it
+    pump_on = reference_delay + 1 / F_REF - 1e-9
+    run_ngspice(loop_deck(setup, band, vctrl, reference_delay, stop, behavioural, model_params, pump_on, record.name),
                 "loop", work, 100)
     minutes = (time.time() - wall) / 60
     print(f"loop_cpu_minutes = {minutes:.2f}")
     if args.probe_ns:
         print(f"probe_ns = {args.probe_ns:.0f}")
         return
-    figures(setup, record, stop, reference_delay)
+    figures(setup, record, stop, pump_on)
 
 
 if __name__ == "__main__":

@@ -103,3 +103,111 @@ Fix
 Run
    Schematic, divider bench at tt, with a single deck and a scratch copy of
    the two fixtures with the ring held.
+
+Early level of a held low in the eight-transistor flop
+------------------------------------------------------
+
+What failed
+   The eight-transistor flop of "High Performance Dual-Modulus Prescaler with
+   Low Power D-flipflops", section II.2, with one clocked nmos shared by the
+   second and third stages, charges a held-low output in clock low (see
+   "Clocked nmos shared by the second and third stages"). The level cannot be
+   removed inside the flop without adding a device.
+
+Cause
+   The output follows the precharged second-stage node through both data nmos
+   devices, so it settles near vdd minus the body-biased threshold of the
+   regular-vt third-stage nmos. A scratch hold testbench of ``tspc_dff`` with
+   5 fF on the output gave these levels.
+
+   ======  ===================  ====================
+   corner  4 ns after d falls   50 ns in clock low
+   ======  ===================  ====================
+   tt      1.05 V               1.15 V
+   slow    0.99 V               1.12 V
+   fast    1.14 V               1.22 V
+   ======  ===================  ====================
+
+Fix
+   The eight-transistor flop is kept, and every stage that receives a flop
+   output has its switching threshold above the early level. The receivers
+   use a wide ``pfet_01v8_lvt`` at 0.35 um against a long regular-vt nmos:
+   2 um against 0.42/1 um in the 4/5 core (1.16 to 1.21 V over the corners)
+   and 3 um against 0.42/2 um after ``tspc_dff`` in the divider (1.28 to
+   1.32 V), where the clock-low phase of the terminal and retiming flops is
+   longer. The merged gate of flop a is the receiver of ``b_q`` and ``c_q``.
+   The output of the core is taken from the receiver after flop a (``b_d``)
+   through two ordinary inverters, so the counter clocks never see the early
+   level.
+
+Run
+   Schematic, scratch hold testbench and inverter DC sweeps at tt, ss 125 C
+   and ff -40 C.
+
+Merged gate of flop a with narrow pmos
+--------------------------------------
+
+What failed
+   With 2 um ``pfet_01v8_lvt`` devices at 0.35 um in the merged gate and
+   0.42/0.5 um nmos, the core divided by 4 for both values of mc from 50 to
+   300 MHz at ff -40 C, and failed at 50 and 100 MHz at tt.
+
+Cause
+   With ``b_q`` high and ``c_q`` charged early to 1.12 V, ``a_first`` is
+   held up only through ``xmp_a_gate_c`` and ``xmp_a_gate_m`` in series. It
+   fell to 1.03 V by the end of clock low, and ``c_q`` rising after the edge
+   discharged it before ``a_second`` had evaluated.
+
+Fix
+   ``xmp_a_gate_b`` is 4 um, ``xmp_a_gate_c`` 6 um, ``xmp_a_gate_m`` a
+   regular 4 um device at 0.15 um (mc is static) and ``xmp_a_clock`` 2 um.
+
+Run
+   Schematic, prescaler testbench on a development copy at tt and ff -40 C,
+   and a scratch prescaler deck at ff -40 C with a 200 MHz clock.
+
+Merged gate of flop a with long nmos
+------------------------------------
+
+What failed
+   With every nmos of the merged gate at 0.42/1 um, the core divided by 5
+   with mc high from 800 MHz up at ss 125 C.
+
+Cause
+   With mc high and ``c_q`` low, ``a_first`` discharges through
+   ``xmn_a_gate_b`` and ``xmn_a_gate_m`` alone. That stack did not pull
+   ``a_first`` down within one input period, so the divide-by-4 state only
+   completed when ``c_q`` also conducted.
+
+Fix
+   ``xmn_a_gate_m`` is a 1 um lvt device at 0.15 um because mc carries no
+   early level. ``xmn_a_gate_b`` and ``xmn_a_gate_c`` are 0.42/0.5 um, which
+   the wider pmos of the previous section allow.
+
+Run
+   Schematic, prescaler testbench on a development copy at ss 125 C, and a
+   scratch prescaler deck at ss 125 C with 800 MHz and 1.2 GHz clocks.
+
+Eight-transistor flop in the counters
+-------------------------------------
+
+What failed
+   The counters cannot use the eight-transistor flop. They are clocked as
+   slowly as 15 MHz and connected as toggles, so a held-low output is
+   charged to 1.12 V (ss 125 C) and 1.22 V (ff -40 C) within a 50 ns
+   clock-low phase and feeds straight back into the transparent first stage
+   of the same flop.
+
+Cause
+   The early level grows with the length of the clock-low phase. At 50 ns it
+   reaches the 1.2 to 1.3 V threshold that a receiver can be given, so no
+   margin is left.
+
+Fix
+   ``counter_dff`` keeps the nine-transistor form with its own clocked nmos
+   in each stage. The terminal and retiming flops use ``tspc_dff``, the
+   eight-transistor flop, with high-threshold receivers.
+
+Run
+   Schematic, scratch hold testbench of ``tspc_dff`` at tt, ss 125 C and
+   ff -40 C, 50 ns clock low.

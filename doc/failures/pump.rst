@@ -1,0 +1,145 @@
+Pump, PFD and bias failures
+===========================
+
+Kit delay cells abort at the slow corner
+----------------------------------------
+
+The first phase check delayed ref and div through sky130_fd_sc_hd__dlygate4sd3_1.
+At ss and 125 C ngspice stopped with a fatal BSIM4 parameter error (negative Dsub
+and Pclm) in the pfet_01v8_hvt inside the cell. The hvt PMOS bin used by the delay
+cells is broken at that corner. The 1 ns sample delays are now a res_high_po and
+MIM rc between a buf_4 and a buf_1, and no cell with hvt devices is used. The failure
+came from a direct ngspice run of the delay cells at ss, 1.71 V, 125 C.
+
+Long weak PMOS has no valid model at the slow corner
+----------------------------------------------------
+
+The bias start-up pull-up was first drawn as pfet_01v8 w=0.42 l=20. At ss and
+125 C the model check stopped with a negative Pclm for that bin. The device was
+shortened to l=10, and long devices in the bias now stay at l=10 or below. The
+failure came from a direct ngspice run of the bias at ss, 1.71 V, 125 C.
+
+Bias start-up stuck at the fast corner
+--------------------------------------
+
+At ff and -40 C the beta multiplier settled with the start-up node still high and
+the ring output at 2.4 uA instead of about 8 uA. The start-up sense NMOS
+(w=1 l=1) could not pull the node below the weak pull-up with the core gate at
+0.67 V, so the kick device kept forcing current into the core. Widening the sense
+device to w=4 l=0.5 cleared that corner but not the next case. The failure came
+from a direct ngspice ramp of the bias at ff, 1.89 V, -40 C.
+
+Bias start-up stuck at slow and cold
+------------------------------------
+
+The start-up still sensed the core gate voltage. At ss, 1.71 V and -40 C the core
+settled with nbias and pbias both at 0.58 V and the kick device fully on, and the
+ring output read 0.13 uA. At that voltage the sense NMOS is below threshold, so
+it never releases the kick. The start-up now senses current: a PMOS copy of twice
+the core current holds the sense node high against a weak pull-down, and a PMOS
+kick injects into nbias only while that node is low. A single nfet_01v8
+w=0.42 l=10 pull-down drew about 10 uA at fast and cold and left the kick partly
+on, which raised the ring output to 14.8 uA at ff, 1.71 V and -40 C. Three such
+devices in series fixed it. The failures came from the bias testbench at the slow
+corner with temp=-40 and at the fast corner with vdd=1.71.
+
+Pump reference follower in triode
+---------------------------------
+
+With the pump reference diode on pfet_01v8 (w=6 l=2), its gate sat 1.17 V below
+vdd, so the bias follower drain was only 0.1 V above its source. The reference
+amplifier railed at vdd and iref read 2.50 uA instead of 2.88 uA at tt. The pump
+mirror is now pfet_01v8_lvt, which leaves the follower about 0.43 V of drain
+headroom. The same run showed 10 mV of systematic offset in the reference
+amplifier, because its pfet_01v8 load sat 0.7 V away from the output. An lvt load
+brought it to 3.6 mV. Both came from direct ngspice runs of the bias at tt.
+
+Reset pulse outside 200 to 400 ps
+---------------------------------
+
+A reset delay of a 5 um res_high_po and a 3 x 3 um MIM gave 566 ps at tt. Without
+any delay the kit flops and nand2 already give 261 ps at tt, 360 ps at slow and
+194 ps at fast. An rc does not narrow that spread, because the slow corner also
+raises the resistor and the capacitor, and the kit rc moves by 1.8x from fast to
+slow against 1.9x for the gates. The delay is now only a 0.42 x 0.5 um gate on
+reset_b. The pfd testbench then read 7 ps more width on down than on up, because
+the flop that stands for the logic's phase_ok sampler was clocked from the same
+ref net as the PFD and slowed its edge. That flop now has its own driver. The
+final widths are in the pfd testbench runs at tt, slow and fast.
+
+Current in the held vctrl source rings under trap
+-------------------------------------------------
+
+The first pump testbench held vctrl with an ideal voltage source. Under trap the
+source current alternated by about 45 uA every time step after each switching
+edge, and the measured currents were off by up to 7%. A 100 ohm resistor and a
+10 pF capacitor now sit between the source and vctrl. The ringing showed in a
+direct ngspice run of the pump testbench deck at tt, code 0, vctrl at 0.45 vdd.
+
+Replica loop underdamped
+------------------------
+
+Lengthening the replica amplifier input pair to 2 um cut its offset from 3.8 mV
+to 1.2 mV but also cut its transconductance, so the loop crossover fell below the
+zero of the 10 kohm and 2.6 pF compensation. After a 6 ns single-sided pulse the
+replica node overshot by 25 mV and still sat 2 mV off 150 ns later. The zero
+resistor is now 25 kohm, the replica capacitor 2 pF and the compensation
+capacitor 5.2 pF. This also halves the change of sink current during a long
+single-sided pulse. The ringing showed in a direct ngspice run of the pump
+testbench deck at tt, code 3, vctrl at 0.20 vdd.
+
+Control script pitfalls in ngspice
+----------------------------------
+
+``compose skews values -3e-9 -2e-9`` was parsed as one difference, so the skew
+list lost its negative entries. Negative values are now written in parentheses.
+The ``<`` and ``>`` operators in ``if`` and ``let`` lines were taken as
+redirection, so ``lt`` and ``gt`` are used. Both showed in the first signoff runs
+of the pfd testbench at tt.
+
+Bias leaks through the divider switch when disabled
+---------------------------------------------------
+
+With enable low the bias still drew 193 nA at fast, 125 C and 1.71 V, and 255 nA
+at 1.89 V. The divider top switch (pfet_01v8 w=2 l=0.15) leaked 180 nA into the
+divider, which sat at 91 mV. The switch is now w=4 l=0.5, which leaves about
+44 nA in the whole block at that corner and moves iref by 0.2%. The leakage
+showed in the bias testbench at the fast corner with temp=125 and vdd=1.71.
+
+Ladder Thevenin resistance at slow and cold
+-------------------------------------------
+
+With standard-threshold transmission gates (nfet_01v8 w=10, pfet_01v8 w=20) the
+worst tap read 4.98 kohm at ss, 1.71 V and -40 C, against 3.39 kohm at tt. At
+0.45 vdd neither gate device has much overdrive when cold. The gates are now
+nfet_01v8_lvt and pfet_01v8_lvt, and the worst tap reads 3.61 kohm at that
+crossing and 3.91 kohm at the slow corner. Both figures come from the ladder
+testbench.
+
+Off segment gates leak into the pump reference
+----------------------------------------------
+
+At ff, 125 C and 1.71 V code 0 gave 5.25 uA where the code 3 current and the
+mirror ratio called for 6.9 uA. Each off gate pass device (pfet_01v8_lvt w=0.5
+l=0.35) leaked 0.3 uA from its parked gate at vdd into iref, and at code 0 all
+three are off. The pass devices are now w=0.42 l=1, which leak about 6 nA each,
+and code 0 reads 7.11 uA at that crossing. Both figures come from the pump
+testbench at the fast corner with temp=125 and vdd=1.71.
+
+Replica amplifier offset at fast and hot
+----------------------------------------
+
+The same crossing showed 6.4 mV between replica and vctrl at code 0 with vctrl
+at 0.20 vdd. The amplifier load diode (nfet_01v8 w=2 l=2) sat about 90 mV above
+ngate because the sink runs at a much lower current density, and the gain at
+125 C was too low to absorb that. The load is now w=4.6 l=2, which matches the
+sink at code 2, and the worst offset at that crossing is 1.6 mV.
+
+Sample delay doubled at slow and cold
+-------------------------------------
+
+The phase check delay, first driven by a buf_1 into a 10 um strip and 72 fF,
+measured 0.80 ns at fast but 1.60 ns at slow and 1.91 ns at ss, 1.71 V and
+-40 C. The buf_1 output resistance at slow and cold was comparable to the strip
+and added to the rc. The driver is now a buf_4 and the strip 13 um long. The
+delay is printed as sample_delay_ps by the pfd testbench.
