@@ -12,8 +12,8 @@ xc1c cap_top vdd sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 xc1d cap_top vdd sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * c2
-* 0.5 pf drawn, because the gate of the ring's vctrl source supplies the rest
-* of the 1 pf
-xc2 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* 0.86 pf drawn, because the ring's vctrl source (0.125 pf at the lock point)
+* and the vctrl wire supply the rest of the 1 pf
+xc2 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=20.6 l=20.6
 
 .ends loop_filter

@@ -26,10 +26,10 @@ def printed(log):
     return values
 
 
-def tuning(run, out):
+def tuning(run, out, logs):
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(10, 3.4), sharey=True)
     for axis, corner in zip(axes, CORNERS):
-        log = run / "spec" / "vco" / corner / "run.log"
+        log = logs.get(corner, run / "spec" / "vco" / corner / "run.log")
         if not log.is_file():
             sys.exit(f"plots: no oscillator log at {log}")
         values = printed(log)
@@ -51,8 +51,8 @@ def tuning(run, out):
     figure.savefig(out / "tuning.png", dpi=110)
 
 
-def lock(run, out, corner):
-    trace_file = run / "spec" / "loop" / corner / "lock_trace.txt"
+def lock(run, out, corner, trace_file=None):
+    trace_file = trace_file or run / "spec" / "loop" / corner / "lock_trace.txt"
     if not trace_file.is_file():
         sys.exit(f"plots: no lock trace at {trace_file}")
     trace = np.loadtxt(trace_file)
@@ -77,11 +77,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/pll")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--vco-log", action="append", default=[], metavar="CORNER=LOG",
+                        help="oscillator bench log of one corner from another run")
+    parser.add_argument("--lock-trace", help="lock trace of the tt loop run from another run")
     args = parser.parse_args()
     run, out = Path(args.run), Path(args.out)
+    logs = dict((corner, Path(path)) for corner, path in (item.split("=", 1) for item in args.vco_log))
     out.mkdir(parents=True, exist_ok=True)
-    tuning(run, out)
-    lock(run, out, "tt")
+    tuning(run, out, logs)
+    lock(run, out, "tt", Path(args.lock_trace) if args.lock_trace else None)
 
 
 if __name__ == "__main__":
