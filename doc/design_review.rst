@@ -26,7 +26,9 @@ Plan review
      - The vctrl source is pfet_01v8_lvt with res_high_po degeneration, and the lock range
        is 0.20 to 0.45 vdd.
      - The vco bench prints the local d ln f / dV at the bottom, middle and top of the lock
-       range in every band, at every corner. The crossings run is not yet made.
+       range in every band, at every corner. At tt it runs from -0.20 to -0.25 /V at the
+       bottom to -0.74 to -0.95 /V at the top, so the gain is not within the planned 16%
+       (listed as pending). The crossings run is not yet made.
    * - 2
      - The stated f-3dB was wrong. R 25 kOhm, C1 20 pF, C2 1 pF, Icp 21 uA, 300 MHz/V and
        N 16 give fc 1.49 MHz and PM 65 degrees but f-3dB 2.21 MHz, so the spread reached
@@ -54,7 +56,9 @@ Plan review
      - Hold devices start the ring differentially, and the keeper ratio is set from a
        transistor cold start.
      - Row ring_start: every band from a supply ramp and from the latched pattern, at every
-       corner. The crossings run is not yet made.
+       corner (about 21 ns at tt, slow and fast). The keepers are a third of the driver, and
+       the latched pattern needs hold to start, which the sequence provides. The crossings
+       run is not yet made.
    * - 6
      - A clear merged into the first stage stalls the ripple counters (at P = 4 the program
        counter sits at 100).
@@ -101,7 +105,8 @@ Plan review
      - The transistor loop time is near the bench limit.
      - low
      - A timed probe decides between one run and the two-run form.
-     - Loop bench notes in ``doc/loop.rst``.
+     - The 200 ns probe took 150 s at tt and 147 s at slow, so the 2.6 us loop takes 30 to
+       36 minutes a corner. The loop bench notes (``doc/loop.rst``) record this.
 
 Second review of the plan
 -------------------------
@@ -121,7 +126,9 @@ Second review of the plan
      - high
      - ring_hold is asserted around every band change, including the final choice, and the
        count waits 0.5 us after release.
-     - Not yet run. The sequencer is not built. The rule is in its pending entry.
+     - The sequencer is not built, and the rule is in its pending entry. Switching the band
+       code of the running ring (0 to 7, 7 to 0, 3 to 4 and 4 to 3) at tt and slow, in a
+       scratch oscillator run, never latched it.
    * - S2
      - A band chosen at one temperature extreme has almost no tuning left for drift to the
        other, because the fixed share roughly doubles over the range.

@@ -54,10 +54,15 @@ Run time
 --------
 
 A timed 200 ns closed-loop probe on transistors took 150 s at tt and 147 s at the slow
-corner (one thread, schematic netlists), so the 2.6 us run takes about 30 to 33 minutes a
-corner, and the oscillator search adds about 3 minutes. The loop therefore runs in one
-piece, on transistors alone, at every corner, and the two-run form with behavioural
-oscillator and divider is not used.
+corner (one thread, schematic netlists, other runs sharing the machine). The whole bench
+took 36 minutes at tt and about 38 minutes at the slow corner, of which the closed-loop
+run is about 33 minutes and the oscillator search about 3 minutes. This is above the
+30 minutes a corner at which the plan allows the two-run form, with a behavioural
+oscillator and divider for settling and a short transistor run from the settled state.
+That form is not used. The loop runs in one piece on transistors at every corner, because
+the three corners run side by side and the whole sign-off still ends well inside the CI
+limit, and because the slow corner needs 2.0 us to settle, which a short transistor run
+would not show.
 
 Bring-up models
 ---------------
