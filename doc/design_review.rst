@@ -94,8 +94,8 @@ Plan review
      - medium
      - The transistor run starts from the settled state and carries spur, power and the
        step response.
-     - The transistor loop runs in one piece at the typical corner (loop bench), so the
-       two-run form is not used.
+     - The transistor loop runs in one piece at every corner (loop bench), so the two-run
+       form is not built.
    * - 12
      - Acquisition was under-budgeted at 2.5 us.
      - low
@@ -105,8 +105,9 @@ Plan review
      - The transistor loop time is near the bench limit.
      - low
      - A timed probe decides between one run and the two-run form.
-     - The 200 ns probe took 150 s at tt and 147 s at slow, so the 2.6 us loop takes 30 to
-       36 minutes a corner. The loop bench notes (``doc/loop.rst``) record this.
+     - The 200 ns probe took 150 s at tt and 147 s at slow. The 2.6 us loop takes about
+       33 minutes at tt and slow but about two hours at fast, where it is stopped and its rows
+       stay pending. The loop bench notes (``doc/loop.rst``) record this.
 
 Second review of the plan
 -------------------------

@@ -54,15 +54,17 @@ Run time
 --------
 
 A timed 200 ns closed-loop probe on transistors took 150 s at tt and 147 s at the slow
-corner (one thread, schematic netlists, other runs sharing the machine). The whole bench
-took 36 minutes at tt and about 38 minutes at the slow corner, of which the closed-loop
-run is about 33 minutes and the oscillator search about 3 minutes. This is above the
-30 minutes a corner at which the plan allows the two-run form, with a behavioural
-oscillator and divider for settling and a short transistor run from the settled state.
-That form is not used. The loop runs in one piece on transistors at every corner, because
-the three corners run side by side and the whole sign-off still ends well inside the CI
-limit, and because the slow corner needs 2.0 us to settle, which a short transistor run
-would not show.
+corner (one thread, schematic netlists, other runs sharing the machine). In a whole run of
+the CI script the bench took about 38 minutes at tt and at the slow corner, of which the
+closed-loop run is about 33 minutes. At the fast corner the closed-loop run advances at
+about 2.7 s a simulated ns against 0.75 s at tt, with 1.4 times as many time points, so it
+needs about two hours. The bench has a 60-minute limit, which stops it at the fast corner,
+and its rows stay pending there.
+
+This is above the 30 minutes a corner at which the plan allows the two-run form, with a
+behavioural oscillator and divider for settling and a short transistor run from the
+settled state. That form is not built. The slow corner needs 2.2 us to settle, which a
+short transistor run would not show.
 
 Bring-up models
 ---------------
