@@ -33,7 +33,7 @@ Figures are from the schematic (no block is drawn yet). They come from one whole
 | prescaler_low, 4/5 core (MHz) | at most 200 | 50 | 50 | 50 | met (end of sweep) | prescaler bench |
 | divider_ratios, wrong periods, N = 12 to 31 | 0 | 0 | 0 | 0 | met | divider bench |
 | divider_runaway, wrong periods, fastest ring | 0 | 0 | 0 | 0 | met | divider bench |
-| phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | | | | met, worst 3.35 over the three corners | phases bench |
+| phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 3.17 | 3.35 | 2.83 | met | phases bench |
 | lock_typical_phase and lock_phase, phase error (ps) | at most 100 | 70.9 | 96.9 | not measured | met at tt and slow, pending at fast | loop bench |
 | lock_typical_frequency and lock_frequency (ppm) | at most 100 | 2.9 | 4.6 | not measured | met at tt and slow, pending at fast | loop bench |
 | reference_spur (dBc) | at most -32 | -82.2 | -83.8 | not measured | met at tt and slow, pending at fast | loop bench |
