@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test loop vco prescaler divider signoff plots clean
+.PHONY: test loop loop-single vco prescaler divider signoff plots clean model model-test tables
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -9,14 +9,70 @@ test:
 loop:
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
+loop-single:
+	signoff sim signoff/pll.toml loop_single --corner $(CORNER)
+
 vco prescaler divider:
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 signoff:
 	signoff run -j $$(nproc) signoff/pll.toml
 
+# one simulation at a time, about 40 CPU minutes; the results are kept in doc/crossings.rst
+.PHONY: crossings
+crossings:
+	signoff run -j 1 benches/crossings.toml
+
+model: build/model/pll_model
+
+MODEL_SOURCES := $(filter-out model/logic_verilated.cpp model/logic_bench.cpp,$(wildcard model/*.cpp))
+MODEL_HEADERS := $(wildcard model/*.hpp)
+RTL_SOURCES := $(wildcard rtl/*.sv)
+
+# verilator builds the logic and the loop model together, at -O2 in place of its default -Os
+build/model/pll_model: $(MODEL_SOURCES) $(MODEL_HEADERS) model/logic_verilated.cpp $(RTL_SOURCES) rtl/lint.vlt
+	mkdir -p build/model
+	verilator --cc --exe --build -j 2 --top-module pll_control --Mdir build/model/obj -o ../pll_model \
+		-CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+		rtl/lint.vlt $(RTL_SOURCES) $(abspath $(MODEL_SOURCES) model/logic_verilated.cpp)
+
+build/model/known_answers: model/tests/known_answers.cpp $(MODEL_SOURCES) $(MODEL_HEADERS)
+	mkdir -p build/model
+	g++ -std=c++17 -O2 -Wall -Wextra -Imodel -o $@ model/tests/known_answers.cpp \
+		model/parameters.cpp model/noise_file.cpp model/filter.cpp model/linear.cpp
+
+model-test: build/model/known_answers build/model/pll_model
+	build/model/known_answers
+	$(PYTHON) -m pytest -q tests/test_model.py
+
+tables:
+	$(PYTHON) scripts/tables.py
+
 plots:
 	$(PYTHON) scripts/plots.py
+
+.PHONY: rtl-lint logic-reset logic-bench
+
+logic-bench: build/model/logic_bench
+
+LOGIC_BENCH_SOURCES := $(filter-out model/main.cpp,$(MODEL_SOURCES)) model/logic_verilated.cpp model/logic_bench.cpp
+
+build/model/logic_bench: $(LOGIC_BENCH_SOURCES) $(MODEL_HEADERS) $(RTL_SOURCES) rtl/lint.vlt
+	mkdir -p build/model
+	verilator --cc --exe --build -j 2 --top-module pll_control --Mdir build/model/logic_bench_obj -o ../logic_bench \
+		-CFLAGS "-std=c++17 -O2 -I$(CURDIR)/model" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+		rtl/lint.vlt $(RTL_SOURCES) $(abspath $(LOGIC_BENCH_SOURCES))
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module pll_control rtl/lint.vlt $(wildcard rtl/*.sv)
+	TMPDIR=/tmp yosys -q -p "read_slang $(wildcard rtl/*.sv); synth -top pll_control"
+
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -Wno-timescale -s reset_test -o build/logic/reset_test.vvp \
+		tests/logic/reset_test.sv $(wildcard rtl/*.sv)
+	vvp -n build/logic/reset_test.vvp | tee build/logic/reset_test.log
+	grep -qx 'reset_unknowns = 0' build/logic/reset_test.log
 
 clean:
 	rm -rf build

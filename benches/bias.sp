@@ -1,5 +1,6 @@
 bias start-up, outputs and off state
 
+.include circuits/ring.spice
 .option method=trap
 
 * supply ramp with no initial condition
@@ -13,8 +14,12 @@ xenable_drive enable_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 xdut enable ibias_ring ibias_amp iref bias_vdd 0 bias
 
 * loads
-vring_meter ring_diode ibias_ring 0
-xring_diode ring_diode ring_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The ring itself takes ibias_ring, held as in the start-up sequence, so its diode, share
+* filter and mirror gate load the output as in the ip.
+vring_meter ring_ibias ibias_ring 0
+xhold_drive vdd 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+xring vvctrl_ring 0 0 0 hold ring_ibias node0 node1 node2 node3 node4 node5 node6 node7 vdd 0 ring
+vvctrl_ring vvctrl_ring 0 pwl(0 0 1u {0.325*vdd})
 vamp_meter amp_bias ibias_amp 0
 xamp replica vctrl ngate amp_bias vdd 0 replica_amp
 vref_meter pump_ref iref 0

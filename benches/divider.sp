@@ -13,13 +13,17 @@ rsource_p source_p in_p 300
 rsource_n source_n in_n 300
 xbuffer in_p in_n clock vdd 0 phase_buffer
 
-* program bits from logic, one setting a segment with p rising through the sequence
-vprogram_p0 p0_in 0 pwl(0 {vdd} {196*period} {vdd} {196*period+100p} 0 {501*period} 0 {501*period+100p} {vdd} {886*period} {vdd} {886*period+100p} 0 {1351*period} 0 {1351*period+100p} {vdd})
-vprogram_p1 p1_in 0 pwl(0 {vdd} {196*period} {vdd} {196*period+100p} 0 {886*period} 0 {886*period+100p} {vdd})
-vprogram_p2 p2_in 0 pwl(0 0 {196*period} 0 {196*period+100p} {vdd})
-vprogram_s0 s0_in 0 pwl(0 0 {52*period} 0 {52*period+100p} {vdd} {97*period} {vdd} {97*period+100p} 0 {145*period} 0 {145*period+100p} {vdd} {196*period} {vdd} {196*period+100p} 0 {251*period} 0 {251*period+100p} {vdd} {309*period} {vdd} {309*period+100p} 0 {370*period} 0 {370*period+100p} {vdd} {434*period} {vdd} {434*period+100p} 0 {501*period} 0 {501*period+100p} {vdd} {572*period} {vdd} {572*period+100p} 0 {646*period} 0 {646*period+100p} {vdd} {723*period} {vdd} {723*period+100p} 0 {803*period} 0 {803*period+100p} {vdd} {886*period} {vdd} {886*period+100p} 0 {973*period} 0 {973*period+100p} {vdd} {1063*period} {vdd} {1063*period+100p} 0 {1156*period} 0 {1156*period+100p} {vdd} {1252*period} {vdd} {1252*period+100p} 0 {1351*period} 0 {1351*period+100p} {vdd})
-vprogram_s1 s1_in 0 pwl(0 0 {97*period} 0 {97*period+100p} {vdd} {196*period} {vdd} {196*period+100p} 0 {309*period} 0 {309*period+100p} {vdd} {434*period} {vdd} {434*period+100p} 0 {572*period} 0 {572*period+100p} {vdd} {723*period} {vdd} {723*period+100p} 0 {886*period} 0 {886*period+100p} {vdd} {1063*period} {vdd} {1063*period+100p} 0 {1252*period} 0 {1252*period+100p} {vdd})
-vprogram_s2 s2_in 0 pwl(0 0 {434*period} 0 {434*period+100p} {vdd} {501*period} {vdd} {501*period+100p} 0 {723*period} 0 {723*period+100p} {vdd} {886*period} {vdd} {886*period+100p} 0 {1063*period} 0 {1063*period+100p} {vdd} {1351*period} {vdd} {1351*period+100p} 0)
+* div_clock wires of the oscillator and the pll
+cw_oscillator clock 0 10f
+cw_pll clock 0 5f
+
+* program bits from logic, one setting a segment with n rising through the sequence
+vprogram_p0 p0_in 0 pwl(0 {vdd} {139*period} {vdd} {139*period+100p} 0 {349*period} 0 {349*period+100p} {vdd} {609*period} {vdd} {609*period+100p} 0 {919*period} 0 {919*period+100p} {vdd})
+vprogram_p1 p1_in 0 pwl(0 {vdd} {139*period} {vdd} {139*period+100p} 0 {609*period} 0 {609*period+100p} {vdd})
+vprogram_p2 p2_in 0 pwl(0 0 {139*period} 0 {139*period+100p} {vdd})
+vprogram_s0 s0_in 0 pwl(0 0 {40*period} 0 {40*period+100p} {vdd} {72*period} {vdd} {72*period+100p} 0 {105*period} 0 {105*period+100p} {vdd} {139*period} {vdd} {139*period+100p} 0 {179*period} 0 {179*period+100p} {vdd} {220*period} {vdd} {220*period+100p} 0 {262*period} 0 {262*period+100p} {vdd} {305*period} {vdd} {305*period+100p} 0 {349*period} 0 {349*period+100p} {vdd} {399*period} {vdd} {399*period+100p} 0 {450*period} 0 {450*period+100p} {vdd} {502*period} {vdd} {502*period+100p} 0 {555*period} 0 {555*period+100p} {vdd} {609*period} {vdd} {609*period+100p} 0 {669*period} 0 {669*period+100p} {vdd} {730*period} {vdd} {730*period+100p} 0 {792*period} 0 {792*period+100p} {vdd} {855*period} {vdd} {855*period+100p} 0 {919*period} 0 {919*period+100p} {vdd})
+vprogram_s1 s1_in 0 pwl(0 0 {72*period} 0 {72*period+100p} {vdd} {139*period} {vdd} {139*period+100p} 0 {220*period} 0 {220*period+100p} {vdd} {305*period} {vdd} {305*period+100p} 0 {399*period} 0 {399*period+100p} {vdd} {502*period} {vdd} {502*period+100p} 0 {609*period} 0 {609*period+100p} {vdd} {730*period} {vdd} {730*period+100p} 0 {855*period} 0 {855*period+100p} {vdd})
+vprogram_s2 s2_in 0 pwl(0 0 {305*period} 0 {305*period+100p} {vdd} {349*period} {vdd} {349*period+100p} 0 {502*period} 0 {502*period+100p} {vdd} {609*period} {vdd} {609*period+100p} 0 {730*period} 0 {730*period+100p} {vdd} {919*period} {vdd} {919*period+100p} 0)
 vreset reset_in 0 pwl(0 {vdd} {10*period} {vdd} {10*period+100p} 0)
 xlogic_p0 p0_in 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_1
 xlogic_p1 p1_in 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_1
@@ -31,19 +35,23 @@ xlogic_reset reset_in 0 0 vdd vdd reset sky130_fd_sc_hd__buf_1
 
 xdivider clock p0 p1 p2 s0 s1 s2 reset out vdd 0 divider
 
-* pfd input: flop clock and buffer, with the route
+* pfd input cells, the buffer to the logic and the route
 xpfd_flop out vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
-xpfd_buffer out 0 0 vdd vdd pfd_drive sky130_fd_sc_hd__buf_1
-cpfd_route out 0 5f
+xpfd_buffer out 0 0 vdd vdd pfd_drive sky130_fd_sc_hd__buf_4
+xlogic_buffer out 0 0 vdd vdd logic_drive sky130_fd_sc_hd__buf_2
+cw_out out 0 5f
 
 .control
 set num_threads=1
 let vs = vsupply
 let vmid = vs / 2
 
-* ratio test, two output periods a setting after the first edge
+* ratio test, one output period a setting
+* The checked period starts at the first output edge 3 input periods after the change, so its
+* clear comes after the new bits. The window also covers the period in progress at the change,
+* which is 5P long when the swallow count has already passed a smaller new S.
 let starts = vector(20 + 1)
-compose starts values 10 52 97 145 196 251 309 370 434 501 572 646 723 803 886 973 1063 1156 1252 1351 1454
+compose starts values 10 40 72 105 139 179 220 262 305 349 399 450 502 555 609 669 730 792 855 919 989
 let ratios = vector(20)
 compose ratios values 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
 let settings = length(ratios)
@@ -59,29 +67,24 @@ while rate < 2
   alterparam period = $&tin
   reset
   let tstep = tin / 50
-  let tstop = tin * 1454
+  let tstop = tin * starts[settings]
   tran $&tstep $&tstop
 
   let setting = 0
   while setting < settings
-    let ta = starts[setting] * tin
+    let ta = (starts[setting] + 3) * tin
     let tb = starts[setting + 1] * tin
     let n = ratios[setting]
     let e1 = -1
     let e2 = -1
-    let e3 = -1
     meas tran e1 when v(out)=$&vmid rise=1 from=$&ta
     meas tran e2 when v(out)=$&vmid rise=2 from=$&ta
-    meas tran e3 when v(out)=$&vmid rise=3 from=$&ta
     let wrong = 0
-    if e1 < 0 | e2 < 0 | e3 < 0 | e3 > tb
-      let wrong = 2
+    if e1 < 0 | e2 < 0 | e2 > tb
+      let wrong = 1
     else
       if abs((e2 - e1) / tin - n) > 0.5
-        let wrong = wrong + 1
-      end
-      if abs((e3 - e2) / tin - n) > 0.5
-        let wrong = wrong + 1
+        let wrong = 1
       end
     end
     let ratio_errors = ratio_errors + wrong

@@ -22,7 +22,16 @@ xfilter vctrl cap_top vdd 0 loop_filter
 vpump_enable pump_enable 0 0
 vcode0 code0 0 0
 vcode1 code1 0 {vdd}
-vring ibias_ring vdd 0
+
+* ring source diode on the bias output
+xring_diode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* wire estimates as in the pll
+cw_up up 0 3f
+cw_up_b up_b 0 3f
+cw_down down 0 3f
+cw_down_b down_b 0 3f
+
 xphase_clock ref_source 0 0 vdd vdd phase_clock sky130_fd_sc_hd__buf_2
 xphase_load phase_clock phase_ok 0 0 vdd vdd phase_ok_load sky130_fd_sc_hd__dfxtp_1
 
@@ -36,12 +45,13 @@ let widths_down = vector(9)
 let oks = vector(9)
 let delays = vector(9)
 let currents = vector(9)
+let crossings = vector(4)
 let index = 0
 while index lt 9
   let now = skews[index]
   alterparam skew = $&now
   reset
-  tran 10p 45n
+  tran 10p 45n 0 20p
 
   * second cycle, after the first has cleared the flops
   meas tran supply find v(vdd) at=1n
@@ -67,6 +77,24 @@ while index lt 9
   end
   if delay lt 0 or current eq 1
     let failures = failures + 1
+  end
+  if index eq 4
+    * crossing of each output with its complement, aligned edges
+    let up_rise = 1
+    let up_fall = 1
+    let down_rise = 1
+    let down_fall = 1
+    meas tran up_rise trig v(up) val=$&half td=21n rise=1 targ v(up_b) val=$&half td=21n fall=1
+    meas tran up_fall trig v(up) val=$&half td=21n fall=1 targ v(up_b) val=$&half td=21n rise=1
+    meas tran down_rise trig v(down) val=$&half td=21n rise=1 targ v(down_b) val=$&half td=21n fall=1
+    meas tran down_fall trig v(down) val=$&half td=21n fall=1 targ v(down_b) val=$&half td=21n rise=1
+    if up_rise eq 1 or up_fall eq 1 or down_rise eq 1 or down_fall eq 1
+      let failures = failures + 1
+    end
+    let crossings[0] = up_rise
+    let crossings[1] = up_fall
+    let crossings[2] = down_rise
+    let crossings[3] = down_fall
   end
   let updown[index] = width_up - width_down
   let widths_up[index] = width_up
@@ -100,6 +128,12 @@ if failures eq 0
   echo "power_uw = $&power_uw"
   echo "gain_50ps = $&gain_50ps"
   echo "gain_1ns = $&gain_1ns"
+  let up_rise_ps = crossings[0] * 1e12
+  let up_fall_ps = crossings[1] * 1e12
+  let down_rise_ps = crossings[2] * 1e12
+  let down_fall_ps = crossings[3] * 1e12
+  echo "up_b falls $&up_rise_ps ps after up rises, rises $&up_fall_ps ps after up falls"
+  echo "down_b falls $&down_rise_ps ps after down rises, rises $&down_fall_ps ps after down falls"
   let index = 0
   while index lt 9
     let skew_ps = skews[index] * 1e12

@@ -5,12 +5,23 @@ derivedphaseclock phase spacing bench
 .option method=trap
 .csparam vsupply={vdd}
 
+* lock range of vctrl, as fractions of vdd
+.param lock_low=0.20 lock_high=0.45
+.csparam lock_low={lock_low}
+.csparam lock_high={lock_high}
+
 vsupply vdd 0 {vdd}
 
-* ibias sink, 10 uA through a kit mirror
-iref vdd bias_ref 10u
-xref bias_ref bias_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsink ibias bias_ref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias block, enabled from logic
+xlogic_enable vdd 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
+xbias enable ibias_ring ibias_amp iref vdd 0 bias
+cw_ibias_ring ibias_ring 0 20f
+cw_ibias_amp ibias_amp 0 10f
+cw_iref iref 0 10f
+
+* pump reference diode and amplifier tail diode on the other outputs
+xpump_diode iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xamp_diode ibias_amp ibias_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vctrl through the filter resistance, with C2 as its load
 vctrl_source vctrl_in 0 0.6
@@ -24,12 +35,12 @@ vband2 band2_in 0 0
 xbuffer0 band0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
 xbuffer1 band1_in 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xbuffer2 band2_in 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
-vhold hold_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
+vhold hold_in 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
 xbuffer_hold hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
-xosc vctrl band0 band1 band2 hold ibias phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div_clock vdd 0 oscillator
+xosc vctrl band0 band1 band2 hold ibias_ring phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div_clock vdd 0 oscillator
 
-* lane samplers and the prescaler clock pin
+* lane samplers
 xsampler0 phase0 vdd 0 sampler_load
 xsampler1 phase1 vdd 0 sampler_load
 xsampler2 phase2 vdd 0 sampler_load
@@ -38,32 +49,41 @@ xsampler4 phase4 vdd 0 sampler_load
 xsampler5 phase5 vdd 0 sampler_load
 xsampler6 phase6 vdd 0 sampler_load
 xsampler7 phase7 vdd 0 sampler_load
+
+* prescaler clock pin, with the pll wire and the divider's own clock wire
 xprescaler div_clock vdd 0 clock_dummy
-cprescaler_wire div_clock 0 10f
+cw_pll div_clock 0 5f
+cw_divider div_clock 0 2f
 
 .control
 set num_threads=1
 let vs = vsupply
 let vmid = vs / 2
+let low = lock_low
+let high = lock_high
 let target = 800e6
+let step = 25p
+let search_from = 2n
+let band_stop = 6.5n
+let vctrl_stop = 5n
+let record_from = 2n
+let record_stop = 12n
+
 let band = 3
-let fraction = 0.325
+let fraction = (low + high) / 2
 let stage = 0
 let trials = 0
-let frequency = 0
-let mismatch = 0
-let best_band = 3
+let best_band = band
 let best_mismatch = 1
 let last_fraction = 0
 let last_mismatch = 0
-let slope = -0.5
-let edges = 0
-let first_edge = 0
-let last_edge = 0
-let crossing = 0
-let index = 0
+let slope = -0.55
+let mismatch = 0
+let frequency = 0
+let edge_first = -1
+let edge_last = -1
 
-* band at mid-range nearest 800 MHz, then vctrl for 800 MHz
+* nearest band at mid-range, then vctrl for 800 MHz
 while stage < 2
   let bit0 = band - 2 * floor(band / 2)
   let bit1 = floor(band / 2) - 2 * floor(band / 4)
@@ -76,34 +96,24 @@ while stage < 2
   alter vband2 dc = level2
   let vc = vs * fraction
   alter vctrl_source dc = vc
-  tran 15p 12n 0 15p
-  let wave = v(phase0)
-  let times = time
-  let count = length(wave)
-  let edges = 0
-  let index = 1
-  while index < count
-    if wave[index] >= vmid
-      if wave[index - 1] < vmid
-        let crossing = times[index - 1] + (vmid - wave[index - 1]) * (times[index] - times[index - 1]) / (wave[index] - wave[index - 1])
-        if crossing > 5n
-          if edges = 0
-            let first_edge = crossing
-          end
-          let last_edge = crossing
-          let edges = edges + 1
-        end
-      end
-    end
-    let index = index + 1
+  if stage = 0
+    tran $&step $&band_stop
+  else
+    tran $&step $&vctrl_stop
+  end
+  let edge_first = -1
+  let edge_last = -1
+  meas tran edge_first when v(phase0)=$&vmid rise=1 from=$&search_from
+  meas tran edge_last when v(phase0)=$&vmid rise=2 from=$&search_from
+
+  * a band too slow for two edges counts as half the target, so the walk moves on
+  if edge_first < 0 | edge_last <= edge_first
+    echo "note: band $&band at vctrl $&vc gives fewer than two edges"
+    let frequency = target / 2
+  else
+    let frequency = 1 / (edge_last - edge_first)
   end
   destroy all
-  if edges < 3
-    echo "error: band $&band at vctrl $&vc does not oscillate"
-    let frequency = 1
-  else
-    let frequency = (edges - 1) / (last_edge - first_edge)
-  end
   let mismatch = ln(frequency / target)
   let trials = trials + 1
 
@@ -113,24 +123,14 @@ while stage < 2
       let best_mismatch = mismatch
     end
     let next_band = band
-    if mismatch > 0.05
+    if mismatch > 0.06
       let next_band = band + 1
     end
-    if mismatch < -0.05
+    if mismatch < -0.06
       let next_band = band - 1
     end
-    if next_band > 7
-      let next_band = 7
-    end
-    if next_band < 0
-      let next_band = 0
-    end
-    if next_band = band
+    if next_band > 7 | next_band < 0 | next_band = band | trials > 8
       let stage = 1
-    else
-      if trials > 8
-        let stage = 1
-      end
     end
     if stage = 1
       let band = best_band
@@ -141,7 +141,7 @@ while stage < 2
       let band = next_band
     end
   else
-    if abs(mismatch) < 0.001
+    if abs(mismatch) < 0.003
       let stage = 2
     else
       if abs(fraction - last_fraction) > 1e-4
@@ -153,25 +153,31 @@ while stage < 2
       let last_fraction = fraction
       let last_mismatch = mismatch
       let fraction = fraction - mismatch / (slope * vs)
-      if fraction < 0.1
-        let fraction = 0.1
-      end
-      if fraction > 0.6
-        let fraction = 0.6
-      end
-      if trials > 14
+      if trials > 12
         let stage = 2
         let fraction = last_fraction
       end
     end
   end
+  if fraction < low
+    let fraction = low
+  end
+  if fraction > high
+    let fraction = high
+  end
+  if stage = 1
+    if abs(fraction - last_fraction) < 1e-6
+      let stage = 2
+    end
+  end
 end
-let frequency_mhz = frequency / 1e6
+let search_mhz = frequency / 1e6
 echo "band = $&band"
 echo "vctrl_fraction = $&fraction"
-echo "search_frequency_mhz = $&frequency_mhz"
+echo "search_trials = $&trials"
+echo "search_frequency_mhz = $&search_mhz"
 
-* spacing run at the found point
+* record at the found point
 let bit0 = band - 2 * floor(band / 2)
 let bit1 = floor(band / 2) - 2 * floor(band / 4)
 let bit2 = floor(band / 4)
@@ -183,89 +189,17 @@ alter vband1 dc = level1
 alter vband2 dc = level2
 let vc = vs * fraction
 alter vctrl_source dc = vc
-let crossings = vector(128)
-let counts = vector(8)
-tran 10p 20n 0 10p
-
-* rising crossings of every phase after 8 ns, 16 at most each
-foreach phase 0 1 2 3 4 5 6 7
-  let wave = v(phase$phase)
-  let times = time
-  let count = length(wave)
-  let found = 0
-  let index = 1
-  while index < count
-    if wave[index] >= vmid
-      if wave[index - 1] < vmid
-        let crossing = times[index - 1] + (vmid - wave[index - 1]) * (times[index] - times[index - 1]) / (wave[index] - wave[index - 1])
-        if crossing > 8n
-          if found < 16
-            let crossings[$phase * 16 + found] = crossing
-            let found = found + 1
-          end
-        end
-      end
-    end
-    let index = index + 1
-  end
-  let counts[$phase] = found
-end
-destroy all
-
-* offsets from phase 0, averaged over cycles
-let cycles = counts[0] - 2
-let period = (crossings[cycles] - crossings[0]) / cycles
-let offsets = vector(9)
-let valid = 1
-if cycles < 4
-  let valid = 0
-end
-let phase = 1
-while phase < 8
-  let total = 0
-  let cycle = 0
-  while cycle < cycles
-    let reference = crossings[cycle]
-    let slot = 0
-    let searching = 1
-    while searching = 1
-      if slot >= counts[phase]
-        let searching = 0
-        let valid = 0
-      else
-        if crossings[phase * 16 + slot] > reference
-          let total = total + crossings[phase * 16 + slot] - reference
-          let searching = 0
-        end
-      end
-      let slot = slot + 1
-    end
-    let cycle = cycle + 1
-  end
-  let offsets[phase] = total / cycles
-  let phase = phase + 1
-end
-let offsets[8] = period
-
-* spacing errors of the eight adjacent pairs
-let worst = 0
-let phase = 0
-while phase < 8
-  let spacing = 360 * (offsets[phase + 1] - offsets[phase]) / period
-  let error = abs(spacing - 45)
-  echo "spacing_{$&phase}_deg = $&spacing"
-  if error > worst
-    let worst = error
-  end
-  let phase = phase + 1
-end
-let frequency_mhz = 1e-6 / period
-echo "frequency_mhz = $&frequency_mhz"
-if valid = 0
-  echo "error: a phase output has too few edges, spacing forced to fail"
-  let worst = 180
-end
-echo "spacing_error_deg = $&worst"
-
+tran $&step $&record_stop
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata phases.txt v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7)
+let target_mhz = target / 1e6
+let record_from_ns = record_from * 1e9
+let record_stop_ns = record_stop * 1e9
+echo "target_mhz = $&target_mhz"
+echo "record_from_ns = $&record_from_ns"
+echo "record_stop_ns = $&record_stop_ns"
+echo "threshold_v = $&vmid"
 .endc
 .end

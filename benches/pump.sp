@@ -1,14 +1,18 @@
-charge pump currents, matching and off state
+charge pump currents, drive skew, matching and off state
 
-.option method=trap
+* tight tolerances because the charge of a 300 ps pulse is a few fC, below
+* the default chgtol
+.option method=trap reltol=1e-4 chgtol=1e-16
 .param share=0.325 bit0=0 bit1=1 on=1
 
 vsupply vdd 0 {vdd}
 vpump_supply pump_vdd 0 {vdd}
+
 * vctrl held through an rc, so that trap does not ring on an ideal source
 vvctrl vctrl_source 0 {share*vdd}
 rvctrl vctrl_source vctrl 100
 cvctrl vctrl 0 10p
+
 vcode0 code0_source 0 {bit0*vdd}
 vcode1 code1_source 0 {bit1*vdd}
 venable enable_source 0 {on*vdd}
@@ -16,18 +20,54 @@ xcode0_drive code0_source 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
 xcode1_drive code1_source 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 xenable_drive enable_source 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 
-* pulse pattern
-* down alone at 100 and 250 ns, up alone at 400 and 550 ns, both at 700 and 850 ns
-vup up_source 0 pwl(0 0 400n 0 400.05n {vdd} 402n {vdd} 402.05n 0 550n 0 550.05n {vdd}
-+ 556n {vdd} 556.05n 0 700n 0 700.05n {vdd} 702n {vdd} 702.05n 0 850n 0 850.05n {vdd}
-+ 860n {vdd} 860.05n 0)
-vdown down_source 0 pwl(0 0 100n 0 100.05n {vdd} 102n {vdd} 102.05n 0 250n 0 250.05n {vdd}
-+ 256n {vdd} 256.05n 0 700n 0 700.05n {vdd} 702n {vdd} 702.05n 0 850n 0 850.05n {vdd}
-+ 860n {vdd} 860.05n 0)
-xup_drive up_source 0 0 vdd vdd up sky130_fd_sc_hd__buf_2
-xup_b_drive up_source 0 0 vdd vdd up_b sky130_fd_sc_hd__inv_2
-xdown_drive down_source 0 0 vdd vdd down sky130_fd_sc_hd__buf_2
-xdown_b_drive down_source 0 0 vdd vdd down_b sky130_fd_sc_hd__inv_2
+* pfd output drive
+* The pwl sources and buf_1 stand for the pfd flops. Each path below copies
+* the output stages of circuits/pfd.spice, which must be kept equal to them.
+* Short pulses of 300 ps at 30, 50 and 90 ns (both, up, down), long pulses
+* of 4.3 ns at 130, 155 and 200 ns (both, up, down).
+vq_up q_up_source 0 pwl(0 0 30n 0 30.05n {vdd} 30.3n {vdd} 30.35n 0
++ 50n 0 50.05n {vdd} 50.3n {vdd} 50.35n 0 130n 0 130.05n {vdd} 134.3n {vdd} 134.35n 0
++ 155n 0 155.05n {vdd} 159.3n {vdd} 159.35n 0)
+vq_down q_down_source 0 pwl(0 0 30n 0 30.05n {vdd} 30.3n {vdd} 30.35n 0
++ 90n 0 90.05n {vdd} 90.3n {vdd} 90.35n 0 130n 0 130.05n {vdd} 134.3n {vdd} 134.35n 0
++ 200n 0 200.05n {vdd} 204.3n {vdd} 204.35n 0)
+xq_up q_up_source 0 0 vdd vdd q_up sky130_fd_sc_hd__buf_1
+xq_down q_down_source 0 0 vdd vdd q_down sky130_fd_sc_hd__buf_1
+
+xup_stage1 q_up 0 0 vdd vdd up_stage1 sky130_fd_sc_hd__inv_1
+xup_stage2 up_stage1 0 0 vdd vdd up_stage2 sky130_fd_sc_hd__inv_1
+xup_stage3 up_stage2 0 0 vdd vdd up_stage3 sky130_fd_sc_hd__inv_2
+xup up_stage3 0 0 vdd vdd up sky130_fd_sc_hd__inv_4
+xup_b_stage1 q_up 0 0 vdd vdd up_b_stage1 sky130_fd_sc_hd__inv_1
+xup_b_stage2 up_b_stage1 0 0 vdd vdd up_b_stage2 sky130_fd_sc_hd__inv_2
+xup_b up_b_stage2 0 0 vdd vdd up_b sky130_fd_sc_hd__inv_4
+xup_hold1 up_stage2 0 0 vdd vdd up_b_stage1 sky130_fd_sc_hd__inv_1
+xup_b_hold1 up_b_stage1 0 0 vdd vdd up_stage2 sky130_fd_sc_hd__inv_1
+xup_hold2 up_stage3 0 0 vdd vdd up_b_stage2 sky130_fd_sc_hd__inv_1
+xup_b_hold2 up_b_stage2 0 0 vdd vdd up_stage3 sky130_fd_sc_hd__inv_1
+xup_b_trim 0 up_b_stage2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+xdown_stage1 q_down 0 0 vdd vdd down_stage1 sky130_fd_sc_hd__inv_1
+xdown_stage2 down_stage1 0 0 vdd vdd down_stage2 sky130_fd_sc_hd__inv_1
+xdown_stage3 down_stage2 0 0 vdd vdd down_stage3 sky130_fd_sc_hd__inv_2
+xdown down_stage3 0 0 vdd vdd down sky130_fd_sc_hd__inv_4
+xdown_b_stage1 q_down 0 0 vdd vdd down_b_stage1 sky130_fd_sc_hd__inv_1
+xdown_b_stage2 down_b_stage1 0 0 vdd vdd down_b_stage2 sky130_fd_sc_hd__inv_2
+xdown_b down_b_stage2 0 0 vdd vdd down_b sky130_fd_sc_hd__inv_4
+xdown_hold1 down_stage2 0 0 vdd vdd down_b_stage1 sky130_fd_sc_hd__inv_1
+xdown_b_hold1 down_b_stage1 0 0 vdd vdd down_stage2 sky130_fd_sc_hd__inv_1
+xdown_hold2 down_stage3 0 0 vdd vdd down_b_stage2 sky130_fd_sc_hd__inv_1
+xdown_b_hold2 down_b_stage2 0 0 vdd vdd down_stage3 sky130_fd_sc_hd__inv_1
+xdown_b_trim 0 down_b_stage2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire estimates as in the pll
+cw_up up 0 3f
+cw_up_b up_b 0 3f
+cw_down down 0 3f
+cw_down_b down_b 0 3f
+cw_replica replica 0 3f
+cw_ngate ngate 0 5f
+cw_iref iref 0 10f
 
 xdut up up_b down down_b enable code0 code1 iref vctrl replica ngate pump_vdd 0 charge_pump
 xamp replica vctrl ngate ibias_amp pump_vdd 0 replica_amp
@@ -43,6 +83,9 @@ compose shares values 0.20 0.325 0.45
 let mismatch_worst = 0
 let isolated_worst = 0
 let offset_worst = 0
+let skew_worst = 0
+let skew_signed = 0
+let static_worst = 0
 let pump_current = 0
 let source_mid = vector(4)
 let code = 0
@@ -56,40 +99,52 @@ while code lt 4
     alterparam bit1 = $&bit1
     alterparam share = $&now
     reset
-    tran 0.1n 900n
+    tran 0.1n 225n
 
-    let q_down1 = 1
-    let q_down2 = 1
-    let q_up1 = 1
-    let q_up2 = 1
-    let q_both1 = 1
-    let q_both2 = 1
-    meas tran q_down1 integ i(vvctrl) from=99n to=140n
-    meas tran q_down2 integ i(vvctrl) from=249n to=290n
-    meas tran q_up1 integ i(vvctrl) from=399n to=440n
-    meas tran q_up2 integ i(vvctrl) from=549n to=590n
-    meas tran q_both1 integ i(vvctrl) from=699n to=740n
-    meas tran q_both2 integ i(vvctrl) from=849n to=890n
+    * charge windows of 20 ns, idle window before the first pulse
+    let q_idle = 1
+    let q_both_short = 1
+    let q_up_short = 1
+    let q_down_short = 1
+    let q_both_long = 1
+    let q_up_long = 1
+    let q_down_long = 1
+    meas tran q_idle integ i(vvctrl) from=9n to=29n
+    meas tran q_both_short integ i(vvctrl) from=29n to=49n
+    meas tran q_up_short integ i(vvctrl) from=49n to=69n
+    meas tran q_down_short integ i(vvctrl) from=89n to=109n
+    meas tran q_both_long integ i(vvctrl) from=129n to=149n
+    meas tran q_up_long integ i(vvctrl) from=154n to=174n
+    meas tran q_down_long integ i(vvctrl) from=199n to=219n
+    let finish = time[length(time) - 1]
+    if finish lt 224.9e-9
+      let failures = failures + 1
+    end
     let offset = 1
     let difference = v(replica) - v(vctrl)
-    meas tran offset avg difference from=50n to=95n
+    meas tran offset avg difference from=5n to=29n
     if abs(offset) gt offset_worst
       let offset_worst = abs(offset)
     end
     if code eq 2 and share_index eq 1
-      meas tran pump_now avg i(vpump_supply) from=50n to=95n
+      meas tran pump_now avg i(vpump_supply) from=5n to=29n
       let pump_current = pump_now
     end
-    if q_down1 eq 1 or q_down2 eq 1 or q_up1 eq 1 or q_up2 eq 1 or q_both1 eq 1 or q_both2 eq 1 or offset eq 1
+    if q_idle eq 1 or q_up_short eq 1 or q_up_long eq 1 or q_down_short eq 1 or q_down_long eq 1 or q_both_short eq 1 or q_both_long eq 1 or offset eq 1
       let failures = failures + 1
     end
 
     * i(vvctrl) is positive when the pump sources into vctrl
-    * Each current is the charge difference of a long and a short pulse, which
-    * cancels the switching charge at the edges.
-    let source = (q_down2 - q_down1) / 4e-9
-    let sink = (q_up1 - q_up2) / 4e-9
-    let net = (q_both2 - q_both1) / 8e-9
+    * Currents are differences of a long and a short pulse, which cancels the
+    * switching charge at the edges. Widths are each path's charge alone over
+    * the source current, so they carry the current mismatch too.
+    let source = (q_down_long - q_down_short) / 4e-9
+    let sink = (q_up_short - q_up_long) / 4e-9
+    let net = (q_both_long - q_both_short) / 4e-9
+    let width_up = (q_idle - q_up_short) / source
+    let width_down = (q_down_short - q_idle) / source
+    let skew = (width_up - width_down) * 1e12
+    let static = (q_idle - q_both_short) / source * 1e12
     let mismatch = 100 * abs(net) / source
     if mismatch gt mismatch_worst
       let mismatch_worst = mismatch
@@ -98,13 +153,22 @@ while code lt 4
     if isolated gt isolated_worst
       let isolated_worst = isolated
     end
+    if abs(skew) gt skew_worst
+      let skew_worst = abs(skew)
+      let skew_signed = skew
+    end
+    if abs(static) gt abs(static_worst)
+      let static_worst = static
+    end
     if share_index eq 1
       let source_mid[code] = source
     end
     let source_ua = source * 1e6
     let sink_ua = sink * 1e6
     let net_na = net * 1e9
-    echo "code $&code vctrl $&now vdd: source $&source_ua uA, isolated sink $&sink_ua uA, overlap net $&net_na nA"
+    let up_ps = width_up * 1e12
+    let down_ps = width_down * 1e12
+    echo "code $&code vctrl $&now vdd: source $&source_ua uA, sink alone $&sink_ua uA, overlap net $&net_na nA, widths up $&up_ps ps down $&down_ps ps, pair $&static ps"
     let share_index = share_index + 1
   end
   let code = code + 1
@@ -116,14 +180,15 @@ alterparam bit0 = 1
 alterparam bit1 = 1
 alterparam share = 0.325
 reset
-tran 0.1n 900n
+tran 0.1n 225n
 meas tran supply find v(vdd) at=1n
 let q_off = 1
-meas tran q_off integ i(vvctrl) from=50n to=900n
-if q_off eq 1
+meas tran q_off integ i(vvctrl) from=9n to=219n
+let finish = time[length(time) - 1]
+if q_off eq 1 or finish lt 224.9e-9
   let failures = failures + 1
 end
-let off_pa = abs(q_off) / 850e-9 * 1e12
+let off_pa = abs(q_off) / 210e-9 * 1e12
 
 echo "measure_failures = $&failures"
 if failures eq 0
@@ -137,6 +202,9 @@ if failures eq 0
   echo "icp_code3_ua = $&icp_code3_ua"
   echo "mismatch_pct = $&mismatch_worst"
   echo "isolated_mismatch_pct = $&isolated_worst"
+  echo "width_skew_ps = $&skew_worst"
+  echo "signed width skew at the worst point: $&skew_signed ps"
+  echo "pair offset at the worst point (positive when up is wider): $&static_worst ps"
   echo "off_pa = $&off_pa"
   let amp_offset_mv = offset_worst * 1e3
   let power_uw = -pump_current * supply * 1e6

@@ -26,8 +26,28 @@ xstart_pull3 pull2 enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.12 as
 xstart_kick nbias sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * outputs
-* 2x the core for 10 uA
-xring_out ibias_ring nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The ring share is vdd over res_high_po like iref. Its fall of about 5% from -40 to
+* 125 C offsets part of the ring's own speed-up when hot.
+xring_follower ring_mirror ref_gate ring_top vss sky130_fd_pr__nfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* ten strips, 10 ua at tt
+xring_r1 ring_top ring_r1 vss sky130_fd_pr__res_high_po_0p69 l=14.5
+xring_r2 ring_r1 ring_r2 vss sky130_fd_pr__res_high_po_0p69 l=14.5
+xring_r3 ring_r2 ring_r3 vss sky130_fd_pr__res_high_po_0p69 l=14.5
+xring_r4 ring_r3 ring_r4 vss sky130_fd_pr__res_high_po_0p69 l=14.5
+xring_r5 ring_r4 ring_r5 vss sky130_fd_pr__res_high_po_0p69 l=14.5
+xring_r6 ring_r5 ring_r6 vss sky130_fd_pr__res_high_po_0p69 l=14.5
+xring_r7 ring_r6 ring_r7 vss sky130_fd_pr__res_high_po_0p69 l=14.5
+xring_r8 ring_r7 ring_r8 vss sky130_fd_pr__res_high_po_0p69 l=14.5
+xring_r9 ring_r8 ring_r9 vss sky130_fd_pr__res_high_po_0p69 l=14.5
+xring_r10 ring_r9 vss vss sky130_fd_pr__res_high_po_0p69 l=14.5
+* The follower source sits at 0.4 vdd, too close to the ring diode at slow and cold to sink
+* from it directly, so its current is turned around twice.
+* lvt and wide so the follower drain stays near 1 v at slow and cold
+xring_mirror_p ring_mirror ring_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xring_mirror_pout ring_sink ring_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xring_sink_diode ring_sink ring_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l=2 leaves it saturated with the ring diode near 0.8 v
+xring_out ibias_ring ring_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.4x the core, a low tail current keeps the replica loop slow
 xamp_out ibias_amp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
 
@@ -37,7 +57,7 @@ xamp_out ibias_amp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.23 as=0.
 * l=0.5 because minimum length leaked 180 nA at fast and hot, w=4 keeps the
 * drop near 0.1% of vdd
 xtap_switch divider_top enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 51 kohm strips, 3.6 uA in the divider
+* 56 kohm strips at tt, 3.2 uA in the divider
 xtap_r1 divider_top tap1 vss sky130_fd_pr__res_high_po_0p35 l=50
 xtap_r2 tap1 tap2 vss sky130_fd_pr__res_high_po_0p35 l=50
 xtap_r3 tap2 tap3 vss sky130_fd_pr__res_high_po_0p35 l=50
@@ -84,5 +104,7 @@ xoff_p pbias enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15
 xoff_n nbias enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xoff_sense sense enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xoff_gate ref_gate enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xoff_ring ring_mirror enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xoff_sink ring_sink enable_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 .ends bias

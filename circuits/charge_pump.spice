@@ -1,11 +1,13 @@
 .subckt charge_pump up up_b down down_b enable code0 code1 iref vctrl replica ngate vdd vss
 
 * switch drive
-xenable_b enable vss vss vdd vdd enable_b sky130_fd_sc_hd__inv_1
-xsink_on up enable vss vss vdd vdd sink_on sky130_fd_sc_hd__and2_1
-xsink_off up_b enable_b vss vss vdd vdd sink_off sky130_fd_sc_hd__or2_1
-xsource_on_b down_b enable_b vss vss vdd vdd source_on_b sky130_fd_sc_hd__or2_1
-xsource_off_b down enable vss vss vdd vdd source_off_b sky130_fd_sc_hd__and2_1
+* Every switch gate is one inv_4 from its own pfd output, so the up and down
+* pairs see the same stage and edge. Enable acts on the output path below and
+* never on these gates.
+xsink_on up_b vss vss vdd vdd sink_on sky130_fd_sc_hd__inv_4
+xsink_off up vss vss vdd vdd sink_off sky130_fd_sc_hd__inv_4
+xsource_on_b down vss vss vdd vdd source_on_b sky130_fd_sc_hd__inv_4
+xsource_off_b down_b vss vss vdd vdd source_off_b sky130_fd_sc_hd__inv_4
 
 * code decode
 xstep1_b code0 code1 vss vss vdd vdd step1_b sky130_fd_sc_hd__nor2_1
@@ -16,9 +18,10 @@ xstep3_b code0 code1 vss vss vdd vdd step3_b sky130_fd_sc_hd__nand2_1
 xstep3 step3_b vss vss vdd vdd step3 sky130_fd_sc_hd__inv_1
 
 * source mirror
-* Widths scale 2.083 um per uA of a 2.88 uA iref, so the segments add to
-* 6.7, 9.0, 12.0 and 16.1 uA. Steps 1 to 3 are switched at the gate to keep
-* the drain headroom.
+* Widths are 2.083 um per uA of output for the 2.88 uA iref into a 6 um
+* diode, so the segments add to 6.7, 9.0, 12.0 and 16.1 uA. A new code
+* current takes the same ratio. Steps 1 to 3 are switched at the gate to
+* keep the drain headroom.
 * lvt for the follower headroom in bias, l=2 for output resistance
 xref_diode iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 6.7 uA base
@@ -44,8 +47,8 @@ xpark3 gate3 step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 
 
 * source steering
 * lvt keeps the source node near vctrl and the mirror saturated
-xsource_out vctrl source_on_b source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_dump replica source_off_b source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_out source_output source_on_b source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_dump source_dump source_off_b source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink
 * vov near 0.12 V at 16 uA, to stay saturated at 0.2 vdd
@@ -53,16 +56,33 @@ xsink sink ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.
 
 * sink steering
 * minimum length for small charge injection
-xsink_out vctrl sink_on sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_dump replica sink_off sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_out sink_output sink_on sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_dump sink_dump sink_off sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output enable
+* With enable low both currents keep flowing into the replica node, so the
+* replica loop stays settled while the pump is off. Each dump path carries a
+* copy of its enable device, so that each current source sees the same drop
+* whether it feeds vctrl or the replica.
+* lvt, because a standard device is nearly off at 0.45 vdd at slow and cold
+xsink_enable sink_output enable vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_match sink_dump vdd replica vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_enable source_output enable vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_match source_dump vdd replica vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica node and loop compensation
 * The replica amplifier drives ngate so that replica settles at vctrl with both
 * currents steered into it, which sets the sink current equal to the source.
-* 2 pf holds replica within about 50 mV through a 6 ns single-sided pulse
-xreplica_c replica vdd sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* 25 kohm and 5.2 pf put the zero near a third of the loop crossover
+* 2.0 pf in two plates holds replica within about 50 mV through a 6 ns
+* single-sided pulse
+xreplica_c1 replica vdd sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+xreplica_c2 replica vdd sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+* 25.8 kohm at tt with 5.2 pf in four plates, a zero near 1.2 MHz that damps
+* the replica loop
 xzero_r ngate zero vss sky130_fd_pr__res_high_po_0p35 l=25
-xzero_c zero vss sky130_fd_pr__cap_mim_m3_1 w=50.8 l=50.8
+xzero_c1 zero vss sky130_fd_pr__cap_mim_m3_1 w=25.33 l=25.33
+xzero_c2 zero vss sky130_fd_pr__cap_mim_m3_1 w=25.33 l=25.33
+xzero_c3 zero vss sky130_fd_pr__cap_mim_m3_1 w=25.33 l=25.33
+xzero_c4 zero vss sky130_fd_pr__cap_mim_m3_1 w=25.33 l=25.33
 
 .ends charge_pump

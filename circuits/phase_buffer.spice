@@ -18,4 +18,8 @@ xp_o out a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 xn_d out_b b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same gate load as xn_o
 xp_d out_b b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate load as xp_o
 
+* routing
+* out_b had only its drain junctions, and its trap ringing stalled the fast corner
+cw_out_b out_b vss 2f $ wire estimate
+
 .ends phase_buffer

@@ -1,26 +1,55 @@
 .subckt ring vctrl band0 band1 band2 hold ibias node0 node1 node2 node3 node4 node5 node6 node7 vdd vss
 
-* vctrl source
-xdeg vdd source vss sky130_fd_pr__res_high_po w=1 l=1 $ light degeneration, more would flatten the bottom of the range
-xsrc vring vctrl source vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ lvt keeps overdrive at the top of the lock range
+* replica gate at 0.5 vdd
+xreference_r1 vdd reference_upper vss sky130_fd_pr__res_high_po_0p35 l=50
+xreference_r2 reference_upper reference vss sky130_fd_pr__res_high_po_0p35 l=50
+xreference_r3 reference reference_lower vss sky130_fd_pr__res_high_po_0p35 l=50
+xreference_r4 reference_lower vss vss sky130_fd_pr__res_high_po_0p35 l=50
+* Equal plates to vdd and vss keep the reference at half the supply during a ramp, so it
+* needs no settling.
+xreference_cap_vdd1 reference vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ four plates, 3.2 pf, pole near 1 mhz against the divider noise
+xreference_cap_vdd2 reference vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xreference_cap_vss1 reference vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xreference_cap_vss2 reference vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* tuning branch
+xtune_deg vdd tune_source vss sky130_fd_pr__res_high_po_1p41 l=2 $ 540 ohm at tt, light so that xtune keeps its square law
+xtune tune_drain vctrl tune_source tune_source sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt for overdrive at 0.45 vdd in slow and cold, l=4 for a square law
+xreplica_deg vdd replica_source vss sky130_fd_pr__res_high_po_1p41 l=16 $ matches xtune_deg
+* The replica is narrower than xtune so that the tuning branch still carries more than the
+* replica at 0.45 vdd in fast and hot, where a dead zone would open at the top of the range.
+xreplica replica_drain reference replica_source replica_source sky130_fd_pr__pfet_01v8_lvt w=34 l=4 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 0.85x xtune, cancels its threshold drift with temperature
+cw_tune_well tune_source vss 30f $ n-well of xtune, bulk tied to its source
+cw_replica_well replica_source vss 25f $ n-well of xreplica
+
+* subtraction and mirrors
+* The replica current is taken out at tune_drain, so xtune and xreplica both see a drain
+* near 0.5 V and stay saturated over the lock range at every corner.
+xreplica_diode replica_drain replica_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ wide and lvt for a low drain voltage on xreplica
+xreplica_mirror tune_drain replica_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ matches xreplica_diode
+xtune_diode tune_drain tune_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ carries xtune less xreplica, matches xreplica_diode
+xtune_mirror tune_sum tune_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ matches xtune_diode
+xtune_load tune_sum tune_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ l=2 for a mirror that holds its ratio with 0.23 v across xtune_out
+xtune_out vring tune_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=416 l=2 ad=120.64 as=120.64 pd=832.58 ps=832.58 $ 2.6x xtune_load
 
 * fixed share
-xdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reference for the 10 ua sunk at ibias
-xshare vring ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20x the diode, fixed share of 200 ua
-
-* band legs of the fixed share
-xband_inv_n0 band0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-xband_inv_p0 band0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xband_inv_n1 band1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-xband_inv_p1 band1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xband_inv_n2 band2_b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-xband_inv_p2 band2_b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xleg0 leg0 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5x the diode, the share grows with the band code to even out the 1/c steps
-xleg_switch0 vring band0_b leg0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, scaled with its leg
-xleg1 leg1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5x the diode
-xleg_switch1 vring band1_b leg1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch, scaled with its leg
-xleg2 leg2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10x the diode
-xleg_switch2 vring band2_b leg2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch, scaled with its leg
+xshare_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes the 10 ua of bias port ibias_ring
+* The share gate is filtered near 40 khz because the reference noise would otherwise reach
+* the ring through a mirror gain of 43. Hold shorts the filter for start-up.
+xshare_r1 ibias share_filter1 vss sky130_fd_pr__res_high_po_0p35 l=50 $ ten strips, 507 kohm at tt
+xshare_r2 share_filter1 share_filter2 vss sky130_fd_pr__res_high_po_0p35 l=50
+xshare_r3 share_filter2 share_filter3 vss sky130_fd_pr__res_high_po_0p35 l=50
+xshare_r4 share_filter3 share_filter4 vss sky130_fd_pr__res_high_po_0p35 l=50
+xshare_r5 share_filter4 share_filter5 vss sky130_fd_pr__res_high_po_0p35 l=50
+xshare_r6 share_filter5 share_filter6 vss sky130_fd_pr__res_high_po_0p35 l=50
+xshare_r7 share_filter6 share_filter7 vss sky130_fd_pr__res_high_po_0p35 l=50
+xshare_r8 share_filter7 share_filter8 vss sky130_fd_pr__res_high_po_0p35 l=50
+xshare_r9 share_filter8 share_filter9 vss sky130_fd_pr__res_high_po_0p35 l=50
+xshare_r10 share_filter9 share_gate vss sky130_fd_pr__res_high_po_0p35 l=50
+xshare_cap share_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf beside about 8 pf of gate, pole near 30 khz
+xshare_bypass_n ibias hold share_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts the filter resistor while hold is high
+xshare_bypass_p ibias hold_b share_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts where ibias sits too high for the nmos
+xshare_out vring share_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=688 l=2 ad=199.52 as=199.52 pd=1376.58 ps=1376.58 $ 43x the diode, long and wide so it holds its current at 0.23 v in slow and cold
 
 * vring decoupling
 xdecap vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pf, holds vring over one cycle
@@ -28,24 +57,18 @@ xdecap vring vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pf, holds vrin
 * start-up hold
 xhold_inv_n hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 xhold_inv_p hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
-xhold_n node0 hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outdrives the stage 3 pmos
-xhold_p node4 hold_b vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outdrives the stage 3 nmos
+* Pulling node 7 low lets stage 3 drive node 4 to vring itself, so both holds fight only a
+* pmos, and the current that they sink is limited by the ring sources.
+xhold_n0 node0 hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ outdrives the stage 3 pmos at the full ring current
+xhold_n7 node7 hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_n0
 
 * hold dummies for equal node loads
-xdummy_n1 node1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xhold_n
-xdummy_n2 node2 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xhold_n
-xdummy_n3 node3 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xhold_n
-xdummy_n4 node4 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xhold_n
-xdummy_n5 node5 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xhold_n
-xdummy_n6 node6 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xhold_n
-xdummy_n7 node7 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xhold_n
-xdummy_p0 node0 vdd vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_p
-xdummy_p1 node1 vdd vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_p
-xdummy_p2 node2 vdd vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_p
-xdummy_p3 node3 vdd vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_p
-xdummy_p5 node5 vdd vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_p
-xdummy_p6 node6 vdd vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_p
-xdummy_p7 node7 vdd vring vring sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_p
+xdummy_n1 node1 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_n0
+xdummy_n2 node2 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_n0
+xdummy_n3 node3 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_n0
+xdummy_n4 node4 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_n0
+xdummy_n5 node5 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_n0
+xdummy_n6 node6 vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_n0
 
 * stages, last pair crossed
 xstage0 node0 node4 node1 node5 band0 band1 band2 vring vss ring_stage
@@ -63,6 +86,8 @@ cw_node5 node5 vss 3f $ wire estimate
 cw_node6 node6 vss 3f $ wire estimate
 cw_node7 node7 vss 3f $ wire estimate
 cw_vring vring vss 10f $ wire estimate
+cw_vctrl vctrl vss 5f $ wire estimate
+cw_tune_sum tune_sum vss 5f $ wire estimate
 cw_band0 band0 vss 10f $ wire estimate
 cw_band1 band1 vss 10f $ wire estimate
 cw_band2 band2 vss 10f $ wire estimate

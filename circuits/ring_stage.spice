@@ -13,27 +13,30 @@ xkn_n out_p out_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xkp_n out_p out_n vring vring sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xkp_p
 
 * band bank on out_p
-xs0_p out_p band0 c0_p vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ unit switch, its rc is a few ps on one unit
-xs1_p out_p band1 c1_p vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2x the unit switch
-xs2_p out_p band2 c2_p vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 4x the unit switch
-xc0_p c0_p vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ bank unit of about 7.6 ff, sets the band step
-xc1a_p c1_p vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
-xc1b_p c1_p vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
-xc2a_p c2_p vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
-xc2b_p c2_p vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
-xc2c_p c2_p vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
-xc2d_p c2_p vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
+* The switches sit between the bottom plates and vss, so their gate drive does not depend on
+* the ring swing. An off switch leaves the plate in series with its drain junction.
+* There is no fixed plate, because band 0 must reach 800 mhz in slow and cold.
+xc0_p out_p c0_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ smallest legal plate, 9.2 ff at tt
+xc1a_p out_p c1_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xc1b_p out_p c1_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xc2a_p out_p c2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xc2b_p out_p c2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xc2c_p out_p c2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xc2d_p out_p c2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xs0_p c0_p band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 ps with one unit at slow and hot
+xs1_p c1_p band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x the unit switch
+xs2_p c2_p band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x the unit switch
 
 * band bank on out_n
-xs0_n out_n band0 c0_n vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 1x the unit switch
-xs1_n out_n band1 c1_n vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ 2x the unit switch
-xs2_n out_n band2 c2_n vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 4x the unit switch
-xc0_n c0_n vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit
-xc1a_n c1_n vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
-xc1b_n c1_n vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
-xc2a_n c2_n vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
-xc2b_n c2_n vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
-xc2c_n c2_n vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
-xc2d_n c2_n vss sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ one unit, repeated for ratio
+xc0_n out_n c0_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit
+xc1a_n out_n c1_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xc1b_n out_n c1_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xc2a_n out_n c2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xc2b_n out_n c2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xc2c_n out_n c2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xc2d_n out_n c2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
+xs0_n c0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 ps with one unit at slow and hot
+xs1_n c1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x the unit switch
+xs2_n c2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x the unit switch
 
 .ends ring_stage

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop bench of the PLL on transistors, run by signoff as the command bench `loop`.
-
-It reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, picks the band and the preset vctrl for
-800 MHz from short oscillator runs at the corner, then runs the whole pll from those
-presets with the reference 2 ns early and prints the locked figures.
-"""
+"""Closed-loop bench of the PLL, run by signoff as the command bench `loop`."""
 
 import argparse
 import os
@@ -20,15 +15,41 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "model" / "pll_model"
 F_REF = 50e6
 RATIO = 16
 F_TARGET = F_REF * RATIO
 PROGRAM = {16: (4, 0), 12: (3, 0)}
 CODE = 2
-RESET_RELEASE = 1.1e-9
+RESET_RELEASE = 13e-9
+SETTLING_RELEASE = 25e-9
+EARLY = 2e-9
+RING_RELEASE = 2.1e-9
+# the pump is enabled well after the first edge pair has reset the pfd, so that its enable
+# transient falls outside the window of the first judged correction
+PUMP_LEAD = 5e-9
 LOCK_LOW, LOCK_MID, LOCK_HIGH = 0.20, 0.325, 0.45
-RECORDED = ["v(ref)", "v(xpll.div_out)", "v(phase0)", "v(xpll.vctrl)", "i(vdd)", "v(phase_ok)"]
+RECORDED = ["v(ref)", "v(xpll.div_out)", "v(phase0)", "v(xpll.vctrl)", "v(xpll.cap_top)", "i(vdd)"]
+RING = "xpll.xoscillator.xring."
+PROBES = [f"v({RING}vring)", f"v({RING}tune_source)", f"v({RING}tune_sum)", f"v({RING}share_gate)",
+          "v(xpll.ibias_ring)", "v(xpll.ibias_amp)", "v(xpll.iref)", "v(xpll.replica)", "v(xpll.ngate)"]
 BEHAVIOURAL = ("pfd", "charge_pump", "oscillator", "divider")
+SETTLING = ("oscillator", "divider")
+SETTLING_PRESCALE = 8
+SETTLING_STEP = 100e-12
+
+LOCKED_EDGES = 11
+STEP_EDGE = 12
+STEP = 500e-12
+STEP_CYCLES = 25
+# 2.5 us settles at tt but not at slow, where the pump slews vctrl the wrong way at first
+SETTLE_STOP = 5e-6
+# the settling run starts near the settled phase, since a 2 ns start slips cycles on the way in
+SETTLING_EARLY = 0.5e-9
+TRIM_CYCLES = 4
+SETTLED_DRIFT = 10e-12
+SIGN_THRESHOLD = 100e-12
+C1_OVER_C2 = 20
 
 
 class BenchError(RuntimeError):
@@ -49,14 +70,21 @@ def corner():
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "name": os.environ["SIGNOFF_CORNER"],
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
     }
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
 
 
 def run_ngspice(deck_text, name, work, minutes):
     deck = work / f"{name}.sp"
     log = work / f"{name}.log"
     deck.write_text(deck_text)
-    wall = time.time()
+    start = cpu_seconds()
     with open(log, "w") as handle:
         try:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle,
@@ -70,7 +98,7 @@ def run_ngspice(deck_text, name, work, minutes):
                     "could not find a valid modelname", "unknown subckt", "no such vector"):
         if pattern in text.lower():
             raise BenchError(f"{name}: ngspice reported '{pattern}', see {log}")
-    print(f"note: {name} took {time.time() - wall:.0f} s", file=sys.stderr)
+    print(f"note: {name} took {cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
     return text
 
 
@@ -104,211 +132,586 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(3)]
 
 
-def logic_drivers(vdd, pins):
-    """Pins held at logic levels, each through a kit buffer as the logic's outputs will be."""
-    lines = []
-    for pin, level in pins.items():
-        lines.append(f"vset_{pin} set_{pin} 0 {vdd if level else 0}")
-        lines.append(f"xbuf_{pin} set_{pin} 0 0 vdd_logic vdd_logic {pin} sky130_fd_sc_hd__buf_2")
-    return "\n".join(lines) + "\n"
+def logic_drivers(vdd):
+    """Static pins are held through a kit buffer as the logic's outputs will be. They carry no
+    current, so one buffer serves each level, which saves some 120 devices a run."""
+    return (f"vset_high set_high 0 {vdd}\n"
+            f"xbuf_high set_high 0 0 vdd_logic vdd_logic logic_high sky130_fd_sc_hd__buf_2\n"
+            f"vset_low set_low 0 0\n"
+            f"xbuf_low set_low 0 0 vdd_logic vdd_logic logic_low sky130_fd_sc_hd__buf_2\n")
+
+
+def level(bit):
+    return "logic_high" if bit else "logic_low"
+
+
+def sampler_loads():
+    return "".join(f"xload{k} phase{k} vdd_load 0 sampler_load\n" for k in range(8))
 
 
 # oscillator search
 
-def oscillator_deck(setup, band, vctrl, behavioural, model_params):
+def oscillator_deck(setup, band, vctrl, behavioural, model_params, record, loads=True, step=20e-12, stop=40e-9):
     vdd = setup["vdd"]
     osc = "oscillator_behavioural " + model_params.get("oscillator", "") if "oscillator" in behavioural else "oscillator"
-    pins = {"band0": 0, "band1": 0, "band2": 0, "enable": 1}
-    for bit, level in enumerate(band_bits(band)):
-        pins[f"band{bit}"] = level
+    bands = " ".join(level(bit) for bit in band_bits(band))
     return f"""oscillator search, band {band}
 {header_lines(setup)}{level_includes(behavioural)}
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
 vdd_load vdd_load 0 {vdd}
-{logic_drivers(vdd, pins)}
+{logic_drivers(vdd)}
 vctrl_source vctrl_drive 0 {vctrl}
 rvctrl vctrl_drive vctrl 1k
-xbias enable ibias_ring ibias_amp iref vdd 0 bias
+xbias logic_high ibias_ring ibias_amp iref vdd 0 bias
 rbias_amp ibias_amp vdd 100k
 rbias_iref iref vdd 100k
 vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
-xosc vctrl band0 band1 band2 hold ibias_ring phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div_clock vdd 0 {osc}
-{"".join(f"xload{k} phase{k} vdd_load 0 sampler_load" + chr(10) for k in range(8))}
+xosc vctrl {bands} hold ibias_ring phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div_clock vdd 0 {osc}
+{sampler_loads() if loads else ""}
 xclock_load div_clock vdd 0 clock_dummy
 .option method=trap
-.tran 20p 70n 0 20p
+.tran {step:.3g} {stop:.3g} 0 {step:.3g}
 .control
 set num_threads=1
 run
-meas tran t_first when v(phase0)={vdd / 2} rise=8
-meas tran t_last when v(phase0)={vdd / 2} rise=28
-if t_last > t_first
-  let frequency = 20 / (t_last - t_first)
-  echo "frequency_hz = $&frequency"
-else
-  echo "frequency_hz = failed"
-end
+set wr_singlescale
+set wr_vecnames
+wrdata {record} v(phase0)
 .endc
 .end
 """
 
 
-def oscillator_frequency(setup, band, vctrl, behavioural, model_params, work):
-    text = run_ngspice(oscillator_deck(setup, band, vctrl, behavioural, model_params),
-                       f"oscillator_b{band}_{vctrl:.4f}", work, 10)
-    found = re.findall(r"^frequency_hz = (\S+)", text, flags=re.M)
-    if not found or found[-1] == "failed":
-        raise BenchError(f"oscillator did not run in band {band} at vctrl {vctrl:.3f} V")
-    return float(found[-1])
+def oscillator_frequency(setup, band, vctrl, work, behavioural=(), model_params=None):
+    name = f"oscillator_b{band}_{vctrl:.4f}" + ("_behavioural" if behavioural else "")
+    record = work / f"{name}.txt"
+    # the bring-up oscillator is run as in the settling run, unloaded, prescaled and with its step
+    stop = 40e-9 * (SETTLING_PRESCALE if behavioural else 1)
+    deck = (oscillator_deck(setup, band, vctrl, behavioural, model_params, record.name, False, SETTLING_STEP, stop)
+            if behavioural else oscillator_deck(setup, band, vctrl, (), {}, record.name))
+    run_ngspice(deck, name, work, 10)
+    t, waves = measure.read_wrdata(record, ["v(phase0)"], t_stop=stop)
+    edges = measure.crossings(t, waves["v(phase0)"], setup["vdd"] / 2)
+    edges = edges[edges > 10e-9]
+    if len(edges) < 10:
+        raise BenchError(f"oscillator gave {len(edges)} edges after 10 ns in band {band} at vctrl {vctrl:.3f} V")
+    return measure.frequency_hz(edges) * (SETTLING_PRESCALE if behavioural else 1)
 
 
-def preset(setup, behavioural, model_params, work):
-    """Band nearest 800 MHz at mid-range, then vctrl by secant steps inside the lock range."""
+def preset(setup, work):
+    """Band nearest 800 MHz at mid-range by successive approximation, then vctrl by secant steps.
+
+    Returns the band, the preset vctrl and the measured (vctrl, frequency) points of that band.
+    """
     vdd = setup["vdd"]
     mid = LOCK_MID * vdd
-    frequencies = {band: oscillator_frequency(setup, band, mid, behavioural, model_params, work)
-                   for band in range(8)}
-    for band, frequency in frequencies.items():
-        print(f"f_b{band}_mid_mhz = {frequency / 1e6:.2f}")
-    band = min(frequencies, key=lambda b: abs(np.log(frequencies[b] / F_TARGET)))
+    frequencies = {}
+
+    def at_mid(band):
+        if band not in frequencies:
+            frequencies[band] = oscillator_frequency(setup, band, mid, work)
+            print(f"f_b{band}_mid_mhz = {frequencies[band] / 1e6:.2f}")
+        return frequencies[band]
+
+    # larger codes add bank capacitance and run slower
+    band = 0
+    for bit in (4, 2, 1):
+        if at_mid(band | bit) >= F_TARGET:
+            band |= bit
+    neighbours = [b for b in (band, band + 1) if b < 8]
+    band = min(neighbours, key=lambda b: abs(np.log(at_mid(b) / F_TARGET)))
 
     points = [(mid, frequencies[band])]
     step = 0.05 * vdd if frequencies[band] > F_TARGET else -0.05 * vdd
-    points.append((mid + step, oscillator_frequency(setup, band, mid + step, behavioural, model_params, work)))
+    points.append((mid + step, oscillator_frequency(setup, band, mid + step, work)))
     for _ in range(3):
         (v1, f1), (v2, f2) = points[-2], points[-1]
         if abs(f2 / F_TARGET - 1) < 2e-3:
             break
         slope = (np.log(f2) - np.log(f1)) / (v2 - v1)
         v3 = float(np.clip(v2 + (np.log(F_TARGET) - np.log(f2)) / slope, 0.5 * LOCK_LOW * vdd, 1.2 * LOCK_HIGH * vdd))
-        points.append((v3, oscillator_frequency(setup, band, v3, behavioural, model_params, work)))
-    vctrl, frequency = min(points, key=lambda p: abs(p[1] - F_TARGET))
-    (v1, f1), (v2, f2) = sorted(points[-2:])
-    gain = (f2 - f1) / (v2 - v1)
+        points.append((v3, oscillator_frequency(setup, band, v3, work)))
+    vctrl, frequency = min(points, key=lambda p: abs(np.log(p[1] / F_TARGET)))
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vctrl:.4f}")
     print(f"preset_frequency_mhz = {frequency / 1e6:.3f}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-    return band, vctrl
+    return band, vctrl, points
+
+
+def oscillator_fit(points, vctrl):
+    """Exponential through the search point at the preset, with the gain of its nearest neighbour."""
+    centre = [p for p in points if p[0] == vctrl][0]
+    other = min((p for p in points if p[0] != vctrl), key=lambda p: abs(p[0] - vctrl))
+    gain = (np.log(other[1]) - np.log(centre[1])) / (other[0] - centre[0])
+    if not gain < 0:
+        raise BenchError(f"oscillator gain {gain:.3f} /V about the preset is not negative")
+    print(f"kvco_mhz_per_v = {gain * centre[1] / 1e6:.1f}")
+    return {"fcentre": centre[1], "vcentre": centre[0], "gain": gain}
+
+
+def fit_text(fit, divide=1):
+    return f"fcentre={fit['fcentre']:.8g} vcentre={fit['vcentre']:.6g} gain={fit['gain']:.6g} divide={divide}"
+
+
+def calibrated_fit(setup, band, fit, work):
+    """Trap integration slows the bring-up oscillator a little, so its centre is rescaled from one
+    run of the model at the preset with the settling run's step."""
+    model_params = {"oscillator": fit_text(fit, SETTLING_PRESCALE)}
+    frequency = oscillator_frequency(setup, band, fit["vcentre"], work, ("oscillator",), model_params)
+    corrected = dict(fit, fcentre=fit["fcentre"] ** 2 / frequency)
+    print(f"note: bring-up oscillator ran at {frequency / 1e6:.3f} MHz for {fit['fcentre'] / 1e6:.3f} MHz",
+          file=sys.stderr)
+    return corrected
 
 
 # closed loop
 
-def loop_deck(setup, band, vctrl, reference_delay, stop, behavioural, model_params, pump_on, record):
-    """pump_on is the time at which the pump is enabled; a time past stop leaves it off."""
+def reference_source(vdd, edges, stop):
+    """Reference with 100 ps edges, rising at the given times and falling half a period later."""
+    half = 0.5 / F_REF
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + 100e-12, vdd), (edge + half, vdd), (edge + half + 100e-12, 0.0)]
+    if points[-1][0] < stop:
+        points.append((stop, 0.0))
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def loop_deck(setup, band, state, reference, stop, behavioural, model_params, pump_on, record, loads=True, step=25e-12,
+              release=RESET_RELEASE, probes=()):
+    """pump_on is the time at which the pump is enabled; a time past stop leaves it off.
+
+    state holds the initial vctrl and cap_top, reference the source's rising edge times.
+    """
     vdd = setup["vdd"]
     program, swallow = PROGRAM[RATIO]
-    pins = {"code0": CODE & 1, "code1": CODE >> 1, "enable": 1, "ladder_enable": 0,
-            "force_low": 0, "force_mid": 0, "force_high": 0, "ring_hold": 0}
-    for bit, level in enumerate(band_bits(band)):
-        pins[f"band{bit}"] = level
-    for bit in range(3):
-        pins[f"p{bit}"] = (program >> bit) & 1
-        pins[f"s{bit}"] = (swallow >> bit) & 1
-    period = 1 / F_REF
-    half = period / 2
+    pins = ([level(bit) for bit in band_bits(band)] + [level(CODE & 1), level(CODE >> 1)]
+            + [level((program >> bit) & 1) for bit in range(3)] + [level((swallow >> bit) & 1) for bit in range(3)]
+            + ["logic_low"] * 4 + ["pump_enable", "divider_reset", "ring_hold", "logic_high"])
     return f"""closed loop at {setup['name']}
 {header_lines(setup)}{level_includes(behavioural)}
 {pll_text(behavioural, model_params)}
 vdd vdd 0 {vdd}
 vdd_logic vdd_logic 0 {vdd}
 vdd_load vdd_load 0 {vdd}
-{logic_drivers(vdd, pins)}
+{logic_drivers(vdd)}
 * reference with real edges through a kit buffer
-vref_source ref_source 0 pulse(0 {vdd} {reference_delay} 100p 100p {half - 100e-12} {period})
+vref_source ref_source 0 {reference_source(vdd, reference, stop)}
 rref_source ref_source ref_pad 50
 xref_buffer ref_pad 0 0 vdd_logic vdd_logic ref sky130_fd_sc_hd__buf_2
-vreset_source reset_source 0 pwl(0 {vdd} {RESET_RELEASE - 100e-12} {vdd} {RESET_RELEASE} 0)
+vreset_source reset_source 0 pwl(0 {vdd} {release - 100e-12} {vdd} {release} 0)
 xreset_buffer reset_source 0 0 vdd_logic vdd_logic divider_reset sky130_fd_sc_hd__buf_2
+* the ring sits at its operating point until hold is released, as the logic's start step does
+vhold_source hold_source 0 pwl(0 {vdd} {RING_RELEASE - 100e-12} {vdd} {RING_RELEASE} 0)
+xhold_buffer hold_source 0 0 vdd_logic vdd_logic ring_hold sky130_fd_sc_hd__buf_2
 vpump_source pump_source 0 pwl(0 0 {pump_on - 100e-12} 0 {pump_on} {vdd})
 xpump_buffer pump_source 0 0 vdd_logic vdd_logic pump_enable sky130_fd_sc_hd__buf_2
-xpll ref phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div phase_ok band0 band1 band2 code0 code1 p0 p1 p2 s0 s1 s2
-+ force_low force_mid force_high ladder_enable pump_enable divider_reset ring_hold enable vdd 0 pll
-{"".join(f"xload{k} phase{k} vdd_load 0 sampler_load" + chr(10) for k in range(8))}
+xpll ref phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div phase_ok
++ {" ".join(pins)} vdd 0 pll
+{sampler_loads() if loads else ""}
 xdiv_load div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2
-.ic v(xpll.vctrl)={vctrl} v(xpll.cap_top)={vctrl}
+.ic v(xpll.vctrl)={state['vctrl']:.6g} v(xpll.cap_top)={state['cap_top']:.6g}
 .option method=trap
-.tran 25p {stop} 0 25p
+.tran {step:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set num_threads=1
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata {record} {" ".join(RECORDED)}
+wrdata {record} {" ".join(RECORDED + list(probes))}
 .endc
 .end
 """
 
 
-def first_divided_edge(setup, band, vctrl, behavioural, model_params, work):
-    record = work / "first_edge.txt"
-    run_ngspice(loop_deck(setup, band, vctrl, 30e-9, 45e-9, behavioural, model_params, 1.0, record.name),
-                "first_edge", work, 20)
-    t, waves = measure.read_wrdata(record, RECORDED, t_stop=45e-9)
-    edges = measure.crossings(t, waves["v(xpll.div_out)"], setup["vdd"] / 2)
-    edges = edges[edges > RESET_RELEASE + 2e-9]
-    if len(edges) == 0:
-        raise BenchError("the divider gave no edge in the first 45 ns")
-    return float(edges[0])
+def newton_load(text):
+    """Newton iterations a time point and the share of rejected points, from rusage."""
+    def value(key):
+        found = re.findall(rf"^{key}\s*=\s*(\S+)", text, flags=re.M)
+        if not found:
+            raise BenchError(f"ngspice printed no '{key}'")
+        return float(found[-1])
+    points = value("Transient timepoints")
+    return value("Transient iterations") / points, value("Rejected timepoints") / (points + value("Rejected timepoints"))
 
 
-def figures(setup, record, stop, pump_on):
+def edges_of(setup, record, stop, probes=()):
     vdd = setup["vdd"]
-    t, waves = measure.read_wrdata(record, RECORDED, t_stop=stop)
-    reference = measure.crossings(t, waves["v(ref)"], vdd / 2)
-    divided = measure.crossings(t, waves["v(xpll.div_out)"], vdd / 2)
-    output = measure.crossings(t, waves["v(phase0)"], vdd / 2)
+    t, waves = measure.read_wrdata(record, RECORDED + list(probes), t_stop=stop)
+    return t, waves, {
+        "reference": measure.crossings(t, waves["v(ref)"], vdd / 2),
+        "divided": measure.crossings(t, waves["v(xpll.div_out)"], vdd / 2),
+        "output": measure.crossings(t, waves["v(phase0)"], vdd / 2),
+    }
+
+
+def first_divided_edge(setup, band, state, behavioural, model_params, work, name, loads=True, stop=45e-9,
+                       step=25e-12, release=RESET_RELEASE):
+    record = work / f"{name}.txt"
+    run_ngspice(loop_deck(setup, band, state, [], stop, behavioural, model_params, 1.0, record.name, loads, step,
+                          release), name, work, 20)
+    _, _, edges = edges_of(setup, record, stop)
+    divided = edges["divided"][edges["divided"] > release]
+    if len(divided) == 0:
+        raise BenchError(f"{name}: the divider gave no edge in the first {stop * 1e9:.0f} ns")
+    # an earlier edge would set the pfd before the first reference edge and slip the pairing
+    if divided[0] < EARLY + 1e-9:
+        raise BenchError(f"{name}: first divided edge at {divided[0] * 1e9:.2f} ns, too soon to place the reference before it")
+    output = edges["output"][edges["output"] > 15e-9]
+    return float(divided[0]), output
+
+
+def reference_edges(first, count, step_edge=None):
+    """Rising reference edges from first, with a lead-in edge one period before it.
+
+    The divider is held in reset long enough for the lead-in edge to come before its first
+    edge. That edge leaves the pfd with up set, or clears a down set at time zero, so the
+    first divided edge is paired with the first reference edge whatever the pfd's starting
+    state."""
+    edges = first + np.arange(-1, count) / F_REF
+    if step_edge is not None:
+        edges[step_edge + 1:] += STEP
+    if edges[0] < 0.5e-9:
+        raise BenchError(f"lead-in reference edge at {edges[0] * 1e9:.2f} ns, before the run starts")
+    return edges
+
+
+def settled_state(setup, t, waves, reference, errors):
+    """Filter voltages just before the last reference edge, and the phase error it ends with.
+
+    The bring-up divider's edges carry up to a step of timing noise, so settling is judged on
+    the drift of the ten-cycle mean and not on single cycles."""
+    tail = errors[-10:]
+    drift = float(np.mean(tail) - np.mean(errors[-20:-10]))
+    print(f"settling_spread_ps = {(np.max(tail) - np.min(tail)) * 1e12:.2f}")
+    print(f"settling_drift_ps = {drift * 1e12:.2f}")
+    if abs(drift) > SETTLED_DRIFT:
+        raise BenchError(f"settling run: the mean phase error still moves {drift * 1e12:.1f} ps in ten cycles")
+    sample = reference[-1] - 2e-9
+    return {"vctrl": float(np.interp(sample, t, waves["v(xpll.vctrl)"])),
+            "cap_top": float(np.interp(sample, t, waves["v(xpll.cap_top)"])),
+            "phase_error": float(np.mean(tail))}
+
+
+def settling_run(setup, band, vctrl, fit, work):
+    """Oscillator and divider behavioural, everything else on transistors, from the preset.
+
+    The bring-up oscillator runs eight times slower and the bring-up divider divides by two,
+    which gives the same divided phase with a tenth of the divider events and time points.
+    """
+    model_params = {"oscillator": fit_text(fit, SETTLING_PRESCALE),
+                    "divider": f"ratio={RATIO // SETTLING_PRESCALE} vhigh={setup['vdd']}"}
+    start = {"vctrl": vctrl, "cap_top": vctrl}
+    first, _ = first_divided_edge(setup, band, start, SETTLING, model_params, work, "settling_first_edge", loads=False,
+                               stop=70e-9, step=SETTLING_STEP, release=SETTLING_RELEASE)
+    count = int(SETTLE_STOP * F_REF)
+    reference = reference_edges(first - SETTLING_EARLY, count)
+    stop = reference[-1] + 2e-9
+    pump_on = reference[2] - PUMP_LEAD
+    record = work / "settling.txt"
+    # the bring-up phases are ideal sources, so the sampler loads are left off
+    run_ngspice(loop_deck(setup, band, start, reference, stop, SETTLING, model_params, pump_on, record.name,
+                          False, SETTLING_STEP, SETTLING_RELEASE), "settling", work, 60)
+
+    t, waves, edges = edges_of(setup, record, stop)
+    compared = edges["reference"][edges["reference"] > pump_on]
+    errors = measure.phase_errors_s(compared, edges["divided"])
+    np.savetxt(setup["dir"] / "settling_trace.txt",
+               np.column_stack([compared, errors, np.interp(compared, t, waves["v(xpll.vctrl)"])]),
+               header="t_s phase_error_s vctrl_v")
+    settle = measure.settle_time_s(compared, errors, 100e-12, min_settled=10)
+    print(f"settle_ns = {(settle - compared[0]) * 1e9:.1f}")
+    print(f"settling_first_error_ps = {errors[0] * 1e12:.1f}")
+
+    # buffer delay from the source edge to the reference at the pfd
+    delays = edges["reference"][:len(reference)] - (reference[:len(edges["reference"])] + 50e-12)
+    state = settled_state(setup, t, waves, compared, errors)
+    state["buffer_delay"] = float(np.median(delays))
+    print(f"settled_vctrl_v = {state['vctrl']:.4f}")
+    print(f"settled_phase_error_ps = {state['phase_error'] * 1e12:.2f}")
+    return state
+
+
+def count_errors(reference, divided, output):
+    """Cycles with other than one divided edge, and divided periods with other than RATIO output edges."""
+    errors = 0
+    for start, stop in zip(reference[:-1], reference[1:]):
+        inside = divided[(divided >= start - 0.5 / F_REF) & (divided < stop - 0.5 / F_REF)]
+        errors += len(inside) != 1
+    in_range = divided[(divided >= reference[0] - 0.5 / F_REF) & (divided <= reference[-1] + 0.5 / F_REF)]
+    for start, stop in zip(in_range[:-1], in_range[1:]):
+        errors += np.count_nonzero((output >= start) & (output < stop)) != RATIO
+    return int(errors)
+
+
+def filter_charge(t, vctrl, cap_top, start, stop):
+    """Charge change on the filter over [start, stop], in units of C2, each end averaged over
+    one output period so that the ring's ripple on vctrl cancels."""
+    def mean(node, t0):
+        window = np.linspace(t0, t0 + 1 / F_TARGET, 21)
+        return float(np.mean(np.interp(window, t, node)))
+    period = 1 / F_TARGET
+    return ((mean(vctrl, stop) - mean(vctrl, start - period))
+            + C1_OVER_C2 * (mean(cap_top, stop) - mean(cap_top, start - period)))
+
+
+def correction_signs(t, waves, reference, divided, errors, offset):
+    """Cycles whose error from the static offset exceeds SIGN_THRESHOLD, and those among them whose
+    pump charge has the wrong sign. A late divided edge must lower vctrl (negative Kvco)."""
+    judged = wrong = 0
+    for ref_edge, error in zip(reference, errors):
+        if abs(error - offset) < SIGN_THRESHOLD:
+            continue
+        div_edge = ref_edge + error
+        charge = filter_charge(t, waves["v(xpll.vctrl)"], waves["v(xpll.cap_top)"],
+                               min(ref_edge, div_edge) - 0.2e-9, max(ref_edge, div_edge) + 1.5e-9)
+        judged += 1
+        wrong += np.sign(charge) != -np.sign(error - offset)
+    return judged, int(wrong)
+
+
+def retuned(state, first, frequency, fit):
+    """Filter voltages moved through the fit to bring the ring to F_TARGET, and the first divided
+    edge moved with them. The ring's phase runs from its release, so that edge time scales with
+    the period."""
+    shift = float(np.log(F_TARGET / frequency) / fit["gain"])
+    moved = dict(state, vctrl=state["vctrl"] + shift, cap_top=state["cap_top"] + shift)
+    return moved, RING_RELEASE + (first - RING_RELEASE) * frequency / F_TARGET
+
+
+def window_means(t, waves, names, t0, t1):
+    # time-weighted, because the pump pulses crowd the time points
+    inside = (t >= t0) & (t <= t1)
+    span = t[inside][-1] - t[inside][0]
+    return {name: float(np.trapezoid(waves[name][inside], t[inside]) / span) for name in names}
+
+
+def trim_run(setup, band, state, first, fit, work):
+    """A short run in the state of the transistor run, reference at the settled phase and the pump
+    enabled, whose ring frequency after the enable sets the start."""
+    reference_at_pfd = reference_edges(first - state["phase_error"], TRIM_CYCLES + 2)
+    reference = reference_at_pfd - state["buffer_delay"] - 50e-12
+    pump_on = reference_at_pfd[2] - PUMP_LEAD
+    stop = reference_at_pfd[-1] + 2e-9
+    record = work / "transistor_trim.txt"
+    run_ngspice(loop_deck(setup, band, state, reference, stop, (), {}, pump_on, record.name, probes=PROBES),
+                "transistor_trim", work, 20)
+    t, waves, edges = edges_of(setup, record, stop, PROBES)
+    divided = edges["divided"][edges["divided"] > RESET_RELEASE]
+    if len(divided) == 0:
+        raise BenchError("transistor_trim: the divider gave no edge")
+
+    # pump off before the enable, on after it
+    output = edges["output"]
+    windows = {"off": (15e-9, pump_on - 1e-9), "on": (pump_on + 2e-9, stop - 1e-9)}
+    frequencies = {}
+    names = ["v(xpll.vctrl)"] + PROBES
+    means = {}
+    for state_name, (t0, t1) in windows.items():
+        frequencies[state_name] = measure.frequency_hz(measure.edges_between(output, t0, t1), min_edges=10)
+        means[state_name] = window_means(t, waves, names, t0, t1)
+        inside = (t >= t0) & (t <= t1)
+        deviation = (waves["v(xpll.vctrl)"][inside] - means[state_name]["v(xpll.vctrl)"]) ** 2
+        ripple = float(np.sqrt(np.trapezoid(deviation, t[inside]) / (t[inside][-1] - t[inside][0])))
+        print(f"trim_pump_{state_name}_offset_pct = {(frequencies[state_name] / F_TARGET - 1) * 100:.4f}")
+        print(f"trim_pump_{state_name}_vctrl_v = {means[state_name]['v(xpll.vctrl)']:.5f}")
+        print(f"trim_pump_{state_name}_vctrl_ripple_mv = {ripple * 1e3:.3f}")
+    for name in PROBES:
+        label = name[2:-1].replace(RING, "ring.").replace("xpll.", "")
+        print(f"note: trim {label} moves {(means['on'][name] - means['off'][name]) * 1e3:+.3f} mV with the pump enabled",
+              file=sys.stderr)
+    errors = measure.phase_errors_s(edges["reference"][1:], divided)
+    print("note: trim phase errors " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps", file=sys.stderr)
+
+    # the run keeps its own mean vctrl offset, so the start moves by the gap to F_TARGET alone
+    return retuned(state, float(divided[0]), frequencies["on"], fit)
+
+
+def transistor_run(setup, band, state, fit, work):
+    """Every block on transistors, from the settled filter voltages, with the first divided edge
+    placed at the settled phase; ten locked cycles, then the phase step."""
+    # The ring in the pll runs a few tenths of a percent off the oscillator bench, and faster
+    # again once the pump is enabled, so the start is trimmed in two runs through the fit.
+    first, output = first_divided_edge(setup, band, state, (), {}, work, "transistor_ring_check")
+    frequency = measure.frequency_hz(output, min_edges=10)
+    print(f"ring_offset_pct = {(frequency / F_TARGET - 1) * 100:.3f}")
+    state, first = retuned(state, first, frequency, fit)
+    state, first = trim_run(setup, band, state, first, fit, work)
+    count = STEP_EDGE + STEP_CYCLES + 1
+    reference_at_pfd = reference_edges(first - state["phase_error"], count, STEP_EDGE)
+    reference = reference_at_pfd - state["buffer_delay"] - 50e-12
+    stop = reference_at_pfd[-1] + 2e-9
+    pump_on = reference_at_pfd[2] - PUMP_LEAD
+    record = work / "transistor.txt"
+    text = run_ngspice(loop_deck(setup, band, state, reference, stop, (), {}, pump_on, record.name),
+                       "transistor", work, 60)
+    iterations, _ = newton_load(text)
+    print(f"transistor_iterations_per_point = {iterations:.2f}")
+
+    t, waves, edges = edges_of(setup, record, stop)
+    measured = edges["reference"]
+    if len(measured) != count + 1:
+        raise BenchError(f"transistor run: {len(measured)} reference edges, {count + 1} expected")
+    measured = measured[1:]
+    errors = measure.phase_errors_s(measured, edges["divided"])
+    np.savetxt(setup["dir"] / "transistor_trace.txt",
+               np.column_stack([measured, errors, np.interp(measured, t, waves["v(xpll.vctrl)"])]),
+               header="t_s phase_error_s vctrl_v")
+    print(f"start_error_ps = {errors[0] * 1e12:.1f}")
+
+    # locked cycles
+    locked = slice(1, 1 + LOCKED_EDGES)
+    window = measured[locked]
+    t0, t1 = float(window[0]), float(window[-1])
+    lock_errors = errors[locked]
+    offset = float(np.mean(lock_errors))
+    f_reference = measure.frequency_hz(window)
+    out_window = measure.edges_between(edges["output"], t0, t1)
+    print(f"phase_error_ps = {np.max(np.abs(lock_errors)) * 1e12:.2f}")
+    print(f"static_offset_ps = {offset * 1e12:.2f}")
+    print(f"frequency_error_ppm = {abs(measure.frequency_error_ppm(out_window, RATIO * f_reference)):.3f}")
+    print(f"spur_dbc = {measure.spur_dbc(out_window, RATIO * f_reference, f_reference):.1f}")
+    print(f"power_mw = {measure.average_power_mw(t, -waves['i(vdd)'], setup['vdd'], t0, t1):.3f}")
+    vctrl = float(np.mean(waves["v(xpll.vctrl)"][(t >= t0) & (t <= t1)]))
+    print(f"locked_vctrl_v = {vctrl:.4f}")
+
+    # count and correction over the locked and the step cycles
+    compared = measured[1:]
+    print(f"count_errors = {count_errors(compared, edges['divided'], edges['output'])}")
+    judged, wrong = correction_signs(t, waves, compared, edges["divided"], errors[1:], offset)
+    if judged == 0:
+        raise BenchError("transistor run: no cycle moved far enough from lock to judge the correction sign")
+    print(f"correction_cycles = {judged}")
+    print(f"correction_sign_errors = {wrong}")
+    return {"vctrl": vctrl, "step": errors[STEP_EDGE:STEP_EDGE + STEP_CYCLES]}
+
+
+# model comparison
+
+def read_step(text, cycles=STEP_CYCLES):
+    """Phase errors in s from the model's step output; anything but exactly the expected lines fails."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or lines[-1] != ["end"]:
+        raise BenchError("model step output does not end with 'end'")
+    body = lines[:-1]
+    if len(body) != cycles:
+        raise BenchError(f"model step output has {len(body)} cycles, {cycles} expected")
+    values = []
+    for k, fields in enumerate(body):
+        if len(fields) != 4 or fields[0] != "cycle" or fields[1] != str(k) or fields[2] != "phase_error_ps":
+            raise BenchError(f"model step output line {k + 1} is garbled: {' '.join(fields)}")
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise BenchError(f"model step output line {k + 1} is not a number: {fields[3]}")
+        if not np.isfinite(value):
+            raise BenchError(f"model step output line {k + 1} is not finite")
+        values.append(value * 1e-12)
+    return np.array(values)
+
+
+def model_step(parameters, band, code, vctrl, ring_gain_scale=1.0, model=MODEL):
+    if not Path(model).is_file():
+        raise BenchError(f"no model binary at {model} (make model)")
+    command = [str(model), "step", str(parameters), "--band", str(band), "--code", str(code),
+               "--ratio", str(RATIO), "--vctrl", f"{vctrl:.6g}", "--step-ps", f"{STEP * 1e12:g}",
+               "--cycles", str(STEP_CYCLES)]
+    if ring_gain_scale != 1.0:
+        command += ["--ring-gain-scale", f"{ring_gain_scale:g}"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        raise BenchError(f"model step failed ({result.returncode}): {result.stderr.strip()}")
+    return read_step(result.stdout)
+
+
+def step_error_pct(model, transistor, step=STEP):
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.shape != transistor.shape or model.size < STEP_CYCLES:
+        raise BenchError(f"step records of {model.size} and {transistor.size} cycles, {STEP_CYCLES} each expected")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise BenchError("step record holds NaN or infinity")
+    return float(np.max(np.abs(model - transistor)) / step * 100)
+
+
+def compare_with_model(setup, band, transistor, work):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import blocks
+    start = cpu_seconds()
+    try:
+        parameters = blocks.write_parameters(setup, work / "blocks")
+    except blocks.BlockError as error:
+        raise BenchError(f"block benches for the model failed: {error}")
+    print(f"blocks_cpu_minutes = {(cpu_seconds() - start) / 60:.2f}")
+    model = model_step(parameters, band, CODE, transistor["vctrl"])
+    np.savetxt(setup["dir"] / "step_response.txt",
+               np.column_stack([np.arange(STEP_CYCLES), transistor["step"] * 1e12, model * 1e12]),
+               header="cycle transistor_ps model_ps")
+    print(f"step_error_pct = {step_error_pct(model, transistor['step']):.2f}")
+
+
+# single whole-transistor run
+
+def single_figures(setup, record, stop, pump_on):
+    t, waves, edges = edges_of(setup, record, stop)
+    reference, divided, output = edges["reference"], edges["divided"], edges["output"]
     if len(reference) < 12 or len(divided) < 12:
         raise BenchError(f"too few edges: {len(reference)} reference, {len(divided)} divided")
 
-    # last ten reference cycles
     window = reference[-11:]
     t0, t1 = float(window[0]), float(window[-1])
     errors = measure.phase_errors_s(window[:-1], measure.edges_between(divided, t0 - 10e-9, t1))
-    phase_error = float(np.max(np.abs(errors)))
     f_reference = measure.frequency_hz(window)
     out_window = measure.edges_between(output, t0, t1)
-    ppm = measure.frequency_error_ppm(out_window, RATIO * f_reference)
-    spur = measure.spur_dbc(out_window, RATIO * f_reference, f_reference)
-    supply = -waves["i(vdd)"]
-    power = measure.average_power_mw(t, supply, vdd, t0, t1)
 
-    # settling trace for the plot and the notes
     compared = reference[(reference > pump_on)][:-1]
     all_errors = measure.phase_errors_s(compared, divided)
-    trace = np.column_stack([compared, all_errors, np.interp(compared, t, waves["v(xpll.vctrl)"])])
-    np.savetxt(setup["dir"] / "lock_trace.txt", trace, header="t_s phase_error_s vctrl_v")
+    np.savetxt(setup["dir"] / "lock_trace.txt",
+               np.column_stack([compared, all_errors, np.interp(compared, t, waves["v(xpll.vctrl)"])]),
+               header="t_s phase_error_s vctrl_v")
     try:
         settle = measure.settle_time_s(compared, all_errors, 100e-12, min_settled=10)
         print(f"settle_ns = {(settle - compared[0]) * 1e9:.1f}")
     except measure.MeasureError as error:
         print(f"note: phase error never settled under 100 ps: {error}", file=sys.stderr)
     print(f"first_phase_error_ps = {all_errors[0] * 1e12:.1f}")
-    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
-    print(f"frequency_error_ppm = {abs(ppm):.3f}")
-    print(f"spur_dbc = {spur:.1f}")
-    print(f"power_mw = {power:.3f}")
+    print(f"phase_error_ps = {np.max(np.abs(errors)) * 1e12:.2f}")
+    print(f"static_offset_ps = {np.mean(errors) * 1e12:.2f}")
+    print(f"frequency_error_ppm = {abs(measure.frequency_error_ppm(out_window, RATIO * f_reference)):.3f}")
+    print(f"spur_dbc = {measure.spur_dbc(out_window, RATIO * f_reference, f_reference):.1f}")
+    print(f"power_mw = {measure.average_power_mw(t, -waves['i(vdd)'], setup['vdd'], t0, t1):.3f}")
     print(f"vctrl_final_v = {float(np.mean(waves['v(xpll.vctrl)'][t >= t0])):.4f}")
 
 
-def fitted_oscillator(setup, band, vctrl, work):
-    """Exponential fit of the transistor oscillator about the preset, for the bring-up model."""
-    vdd = setup["vdd"]
-    low, high = vctrl - 0.03 * vdd, vctrl + 0.03 * vdd
-    f_low = oscillator_frequency(setup, band, low, (), {}, work)
-    f_high = oscillator_frequency(setup, band, high, (), {}, work)
-    gain = (np.log(f_high) - np.log(f_low)) / (high - low)
-    centre = np.exp(0.5 * (np.log(f_low) + np.log(f_high)))
-    return f"fcentre={centre:.6g} vcentre={0.5 * (low + high):.6g} gain={gain:.6g}"
+def single_run(setup, band, vctrl, points, behavioural, args, work):
+    model_params = {"divider": f"ratio={RATIO} vhigh={setup['vdd']}"}
+    if "oscillator" in behavioural:
+        model_params["oscillator"] = fit_text(oscillator_fit(points, vctrl))
+    start = {"vctrl": vctrl, "cap_top": vctrl}
+    first, _ = first_divided_edge(setup, band, start, behavioural, model_params, work, "first_edge")
+    print(f"first_divided_edge_ns = {first * 1e9:.3f}")
+    length = args.probe_ns * 1e-9 if args.probe_ns else args.stop_us * 1e-6
+    reference = reference_edges(first - EARLY, int(length * F_REF) + 2)
+    stop = reference[1] + length
+    pump_on = reference[2] - PUMP_LEAD
+    record = work / "loop.txt"
+    text = run_ngspice(loop_deck(setup, band, start, reference, stop, behavioural, model_params, pump_on, record.name),
+                       "loop", work, 150)
+    iterations, rejected = newton_load(text)
+    print(f"iterations_per_point = {iterations:.2f}")
+    print(f"rejected_points_pct = {rejected * 100:.1f}")
+    if not args.probe_ns:
+        single_figures(setup, record, stop, pump_on)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--behavioural", default="", help="blocks run as bring-up models, comma separated")
-    parser.add_argument("--stop-us", type=float, default=2.6, help="closed-loop run length")
-    parser.add_argument("--probe-ns", type=float, default=0, help="time a short closed-loop run only")
-    parser.add_argument("--preset", default="", help="band,vctrl to skip the oscillator search")
+    parser.add_argument("--single", action="store_true", help="one whole-transistor run from the preset instead of two runs")
+    parser.add_argument("--behavioural", default="", help="with --single, blocks run as bring-up models, comma separated")
+    parser.add_argument("--stop-us", type=float, default=2.6, help="with --single, closed-loop run length")
+    parser.add_argument("--probe-ns", type=float, default=0, help="with --single, time a short run only")
     args = parser.parse_args()
 
     setup = corner()
@@ -317,34 +720,20 @@ def main():
     for block in behavioural:
         if block not in BEHAVIOURAL:
             raise BenchError(f"no bring-up model for {block}")
-    model_params = {"divider": f"ratio={RATIO} vhigh={setup['vdd']}"}
+    if behavioural and not args.single:
+        raise BenchError("--behavioural needs --single")
 
-    if args.preset:
-        band_text, vctrl_text = args.preset.split(",")
-        band, vctrl = int(band_text), float(vctrl_text)
+    band, vctrl, points = preset(setup, work)
+    if args.single:
+        single_run(setup, band, vctrl, points, behavioural, args, work)
     else:
-        band, vctrl = preset(setup, (), {}, work)
-    if "oscillator" in behavioural:
-        model_params["oscillator"] = fitted_oscillator(setup, band, vctrl, work)
-
-    first = first_divided_edge(setup, band, vctrl, behavioural, model_params, work)
-    reference_delay = first - 2e-9
-    print(f"first_divided_edge_ns = {first * 1e9:.3f}")
-
-    stop = reference_delay + (args.probe_ns * 1e-9 if args.probe_ns else args.stop_us * 1e-6)
-    record = work / "loop.txt"
-    wall = time.time()
-    # the pfd starts in an unknown state, so the pump is enabled just before the second
-    # reference edge, after one edge pair has cleared it
-    pump_on = reference_delay + 1 / F_REF - 1e-9
-    run_ngspice(loop_deck(setup, band, vctrl, reference_delay, stop, behavioural, model_params, pump_on, record.name),
-                "loop", work, 100)
-    minutes = (time.time() - wall) / 60
-    print(f"loop_cpu_minutes = {minutes:.2f}")
-    if args.probe_ns:
-        print(f"probe_ns = {args.probe_ns:.0f}")
-        return
-    figures(setup, record, stop, pump_on)
+        fit = calibrated_fit(setup, band, oscillator_fit(points, vctrl), work)
+        state = settling_run(setup, band, vctrl, fit, work)
+        print("note: settle_ns and settled_* come from the settling run (behavioural oscillator and divider); "
+              "every other figure below comes from the transistor run")
+        transistor = transistor_run(setup, band, state, fit, work)
+        compare_with_model(setup, band, transistor, work)
+    print(f"loop_cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 
 if __name__ == "__main__":

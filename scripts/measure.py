@@ -61,7 +61,7 @@ def read_wrdata(path, names, t_stop=None):
     names, then one time column and one column a vector). Files without the
     header, or in the default form of time and value pairs, are also read.
     Header names are compared with names ignoring case, and v(x) matches x
-    and i(x) matches x#branch. With t_stop given, the file must reach t_stop
+    and i(x) matches x#branch. Leading lines that start with * are comments. With t_stop given, the file must reach t_stop
     within its last time step.
     """
     names = [names] if isinstance(names, str) else list(names)
@@ -74,6 +74,8 @@ def read_wrdata(path, names, t_stop=None):
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from error
     rows = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    while rows and rows[0][1][0].startswith("*"):
+        rows = rows[1:]
     if not rows:
         raise MeasureError(f"{path}: file is empty")
 

@@ -1,10 +1,11 @@
 * bring-up model of the oscillator: a quadrature oscillator whose frequency follows
 * f = fcentre * exp(gain * (vctrl - vcentre)), fitted to the oscillator bench at the corner
+* divide > 1 runs it that many times slower, for a divider model that divides less by as much
 .subckt oscillator_behavioural vctrl band0 band1 band2 hold ibias phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div_clock vdd vss
-.param fcentre=800e6 vcentre=0.585 gain=-0.55 edge=20
+.param fcentre=800e6 vcentre=0.585 gain=-0.55 edge=20 divide=1
 
 * amplitude-held quadrature pair, in nanoseconds
-bomega omega vss V={2*pi*1e-9*fcentre*exp(gain*(v(vctrl)-vcentre))}
+bomega omega vss V={2*pi*1e-9*fcentre/divide*exp(gain*(v(vctrl)-vcentre))}
 bx vss x I={1e9*(-v(omega)*v(y)) + 1e9*v(x)*(1-v(x)*v(x)-v(y)*v(y))}
 cx x vss 1
 by vss y I={1e9*v(omega)*v(x) + 1e9*v(y)*(1-v(x)*v(x)-v(y)*v(y))}

@@ -48,10 +48,14 @@ Cause
    the second stage.
 
 Fix
-   Every stage has its own clocked nmos, and the third-stage clocked nmos is
-   placed next to the output, so the output is isolated in clock low and sees
-   only the small tail node at the rising edge. The flop is the nine-transistor
-   form with both clocked pmos devices and the data pmos at the supply.
+   In the counters every stage has its own clocked nmos, and the third-stage
+   clocked nmos is placed next to the output, so the output is isolated in
+   clock low and sees only the small tail node at the rising edge.
+   ``counter_dff`` is this nine-transistor form with both clocked pmos devices
+   and the data pmos at the supply, plus its clear. The 4/5 core and the
+   terminal and retiming flops keep the shared clocked nmos and live with the
+   early level instead (see "Early level of a held low in the eight-transistor
+   flop").
 
 Run
    Schematic, scratch toggle testbench at ss 125 C, 10 ns clock, with the
@@ -211,3 +215,29 @@ Fix
 Run
    Schematic, scratch hold testbench of ``tspc_dff`` at tt, ss 125 C and
    ff -40 C, 50 ns clock low.
+
+Counter clear in the first stage
+--------------------------------
+
+What failed
+   A counter flop that takes its clear as data in its first stage clears
+   only at its next rising clock edge. At P = 4 the program counter reaches
+   100 and asserts clear. Bit 0 already holds its cleared level and makes no
+   edge, so bits 1 and 2 never clear and no second divided edge appears
+   (the design review, finding 6).
+
+Cause
+   The program and swallow counters ripple, so every bit above bit 0 is
+   clocked by the bit below it. A bit whose clock input already sits at its
+   cleared level never sees an edge.
+
+Fix
+   ``xmn_clear`` in ``counter_dff`` pulls the second-stage node low in either
+   clock phase, so q is set without a clock edge and holds until the next
+   prescaler edge.
+
+Run
+   Schematic, divider bench at tt on a copy of the project with
+   ``tests/faults/counter_clear_first_stage.patch`` applied. Every checked
+   period was wrong (``ratio_errors`` 40, ``runaway_errors`` 3), against 0
+   and 0 on the clean divider at tt.

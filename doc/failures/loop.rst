@@ -100,3 +100,160 @@ Fix
 
 Run
    ``signoff sim`` of the loop bench, tt, full transistors, 2.6 us.
+
+Slow transient at the fast corner
+---------------------------------
+
+What failed
+   At the fast corner the closed loop advanced at about 2.7 s a simulated ns
+   against 0.75 s at tt, so the single whole-transistor run needs about two
+   hours. A 12 ns probe of the loop deck with the pump off took 11.6 Newton
+   iterations a time point and rejected 116 of 890 points, against 4.5 and
+   none at tt.
+
+Cause
+   Trapezoidal ringing on the output of the matching-load inverter in every
+   phase buffer (``out_b`` of ``phase_buffer``, driven by ``xn_d`` and
+   ``xp_d``). The node has no load and no wire estimate, only the drain
+   junctions of its own devices, which are smallest at ff and -40 °C with low
+   capacitors. Its voltage alternated from point to point in the probe, more
+   than on any other node of the deck.
+
+Fix
+   A 2 fF wire estimate on ``out_b`` takes a later probe (band 4, vctrl
+   0.608 V) from 10.2 iterations a point and 59 rejected points to 5.3 and
+   22, and its transient time from 20.8 s to 10.5 s. The estimate is now
+   in ``circuits/phase_buffer.spice``.
+
+Run
+   12 ns probes of the loop deck at fast, pump off. Gmin at 1e-10 and rshunt
+   at 1e10 left the load unchanged, and Gear integration brought it to 4.2
+   iterations a point, which pointed to trapezoidal ringing.
+
+Bring-up divider's first edge on the first clock
+------------------------------------------------
+
+What failed
+   The first settling run of the two-run form pumped vctrl from 0.632 V to
+   0.80 V in one cycle with the divided edge 1.9 ns late, and slipped a whole
+   cycle before it settled.
+
+Cause
+   The counter of the bring-up divider started at zero and raised its output
+   on the first clock edge after the reset was released. That edge came
+   before the first reference edge and set the down flop of the phase
+   detector, so every later divided edge was paired with the next reference
+   edge and the down pulse lasted most of a cycle. The bench had looked for
+   the first divided edge only from 2 ns after the release and so placed the
+   reference after the second one.
+
+Fix
+   The model starts its count at one, so its first edge comes after a whole
+   count as the real divider's does. The bench takes the first divided edge
+   after the release and fails when it comes too soon to place the reference
+   2 ns before it.
+
+Run
+   Settling run of the loop bench at tt, 3 us.
+
+Phase detector paired one edge late
+-----------------------------------
+
+What failed
+   With the bring-up divider repaired, the settling run still pumped vctrl up
+   by 8 mV as soon as the pump was enabled, and then by about 150 mV a cycle
+   while the divided edge was 1.9 ns late.
+
+Cause
+   The down flop of the phase detector came out of the operating point set.
+   The first reference edge only cleared it, and the first divided edge then
+   set it again and held it until the next reference edge. Enabling the pump
+   after one edge pair does not cure a flop that starts set.
+
+Fix
+   The divider reset is held long enough for one more reference edge to come
+   a period before the first compared one. That edge sets up or clears a
+   stale down, so the first divided edge is paired with the first compared
+   reference edge whatever state the flops start in.
+
+Run
+   Settling run of the loop bench at tt, 70 ns with up and down recorded.
+
+Ring not started in the transistor run
+--------------------------------------
+
+What failed
+   At the slow corner the 45 ns check of the transistor run (band 0, vctrl
+   0.513 V) gave no output edge and no divided edge.
+
+Cause
+   The loop decks held ring_hold low from time zero, so the ring stayed at
+   its operating point. At tt it had started from numerical asymmetry.
+
+Fix
+   The loop decks assert ring_hold through a kit buffer until 2.1 ns, as
+   the start step of the logic does. The same check at slow then ran the
+   ring at 800.85 MHz with the first divided edge at 31.7 ns.
+
+Run
+   ``signoff sim`` of the loop bench at slow, and the 45 ns check deck alone.
+
+Transistor run leaving lock after the pump enable
+-------------------------------------------------
+
+What failed
+   The first transistor run of the two-run form at tt started 11 ps from
+   the settled phase and ran to -260 ps over the ten locked cycles
+   (1225 ppm, step_error_pct 54.2). With the pump off the ring ran at
+   799.95 MHz, and with it enabled at 800.95 to 801.40 MHz for nearly the
+   same mean vctrl.
+
+Cause
+   The start was trimmed with the pump off. The trim run at tt shows that
+   the bias block and the ring's fixed share do not move when the pump is
+   enabled (``ibias_ring``, ``ibias_amp``, ``iref`` and ``share_gate``
+   within 0.03 mV). The pump's replica loop does. With enable low the
+   ``replica`` node of ``charge_pump`` sits at 718 mV against vctrl at
+   651 mV, and on enable it falls to vctrl while ``ngate`` moves by
+   11.7 mV. vctrl steps up 3.7 mV in the first cycle after the enable and
+   then falls to 1 mV below its start as the charge spreads into C1 and the
+   sink current settles, so the ring runs slow and then fast.
+
+Fix
+   The loop bench now trims the start in a five-cycle run with the pump
+   enabled and the reference at the settled phase, and places the
+   reference from that run's own divided edge. At tt this gives a start
+   2.7 ps from the settled phase, 0 of 7 wrong correction signs and a
+   static offset of -43 ps, but the enable transient still carries the
+   phase error to 131.9 ps (669 ppm, step_error_pct 35.4), so lock_phase,
+   lock_frequency and model_agreement still miss. The remaining fix is in
+   the charge pump: the replica loop must stay at vctrl while the pump is
+   disabled, so that the enable moves neither ``ngate`` nor vctrl.
+
+Run
+   ``signoff sim`` of the loop bench at tt, before and after the trim run.
+
+Settling run at slow slewing the wrong way
+------------------------------------------
+
+What failed
+   At the slow corner the settling run (band 0, vctrl 0.512 V, reference
+   0.5 ns early, 2.5 us) did not settle under 100 ps. vctrl fell 9 mV in the
+   first two cycles and then rose to 581 mV while the divided edge fell
+   behind by up to 9.9 ns, and the loop slipped cycles until about 1.2 us.
+   At 2.45 us the phase error was still -122 ps.
+
+Cause
+   Once the up pulse passes about 0.6 ns the pump's net charge moves vctrl
+   up, the wrong way. The same slewing was seen at tt with the 2 ns start.
+   The replica loop of the charge pump holds its node with 2 pF for a 6 ns
+   single-sided pulse, and the transient of the pump enable above points to
+   the same loop. The cause inside the pump has not been found.
+
+Fix
+   None in the pump yet. The settling run was put back to 5 us, which
+   settled at slow with the 2 ns start, and the bench has not been rerun
+   at slow with it.
+
+Run
+   ``signoff sim`` of the loop bench at slow, 2.5 us settling run.

@@ -8,8 +8,8 @@ The first phase check delayed ref and div through sky130_fd_sc_hd__dlygate4sd3_1
 At ss and 125 C ngspice stopped with a fatal BSIM4 parameter error (negative Dsub
 and Pclm) in the pfet_01v8_hvt inside the cell. The hvt PMOS bin used by the delay
 cells is broken at that corner. The 1 ns sample delays are now a res_high_po and
-MIM rc between a buf_4 and a buf_1, and no cell with hvt devices is used. The failure
-came from a direct ngspice run of the delay cells at ss, 1.71 V, 125 C.
+MIM rc between a buf_4 and a buf_1, and no delay cell is used. The failure came
+from a direct ngspice run of the delay cells at ss, 1.71 V, 125 C.
 
 Long weak PMOS has no valid model at the slow corner
 ----------------------------------------------------
@@ -83,10 +83,11 @@ Lengthening the replica amplifier input pair to 2 um cut its offset from 3.8 mV
 to 1.2 mV but also cut its transconductance, so the loop crossover fell below the
 zero of the 10 kohm and 2.6 pF compensation. After a 6 ns single-sided pulse the
 replica node overshot by 25 mV and still sat 2 mV off 150 ns later. The zero
-resistor is now 25 kohm, the replica capacitor 2 pF and the compensation
-capacitor 5.2 pF. This also halves the change of sink current during a long
-single-sided pulse. The ringing showed in a direct ngspice run of the pump
-testbench deck at tt, code 3, vctrl at 0.20 vdd.
+resistor is now a 25 um strip of res_high_po_0p35 (25.8 kohm at tt), the
+replica capacitor 2 pF and the compensation capacitor 5.2 pF. This also halves
+the change of sink current during a long single-sided pulse. The ringing
+showed in a direct ngspice run of the pump testbench deck at tt, code 3, vctrl
+at 0.20 vdd.
 
 Control script pitfalls in ngspice
 ----------------------------------
@@ -143,3 +144,88 @@ measured 0.80 ns at fast but 1.60 ns at slow and 1.91 ns at ss, 1.71 V and
 -40 C. The buf_1 output resistance at slow and cold was comparable to the strip
 and added to the rc. The driver is now a buf_4 and the strip 13 um long. The
 delay is printed as sample_delay_ps by the pfd testbench.
+
+Unequal up and down switch drive
+--------------------------------
+
+The first loop locked 70.9 ps from zero phase at tt and 96.9 ps at slow (the
+design review, finding L4). The sink switches were driven through buf_2 and
+and2, the source switches through inv_2 and or2, and enable was gated into
+every switch gate, so the two switch pairs changed state at different points of
+their edges. Every switch gate is now one inv_4 from its own pfd output, the
+pfd splits each flop output into a true and a complement path held together by
+cross-coupled inverters, and enable acts on series devices in the two output
+paths instead of the gates. The pump testbench drives the pump from copies of
+the pfd output stages and prints the effective widths, each path's charge from
+a 300 ps pulse alone over the source current. The worst case over codes and
+vctrl from 0.20 to 0.45 vdd is:
+
+==========================  ==================  =========================
+Run                         Up minus down (ps)  Both pulses together (ps)
+==========================  ==================  =========================
+tt                          +2.3                +2.4
+tt at -40 C                 +1.8                +2.0
+slow (ss, 1.71 V, 125 C)    +4.3                +4.8
+slow at -40 C               -8.2                -7.4
+fast (ff, 1.89 V, -40 C)    +0.9                +1.2
+==========================  ==================  =========================
+
+The slow and cold entry misses the 5 ps limit at code 0 with vctrl at 0.20 and
+0.325 vdd (-8.2 and -6.5 ps). Codes 1 to 3 stay within 3.5 ps there. The excess
+grows as Icp falls, which points to about 0.04 fC of switching charge on the
+source side. In direct ngspice runs of the testbench deck at that crossing,
+halving the source switches or doubling the enable devices did not move it.
+The figures come from signoff sim of the pump testbench,
+schematic, at each run named.
+
+Shared enable device moved the current source nodes
+---------------------------------------------------
+
+The first output enable used one device for both outputs and one matching
+device for both dump paths. A single-sided pulse then moved the source and sink
+nodes by the drop of the shared device, and the down width fell by about 25 ps
+from 0.20 to 0.45 vdd in a direct ngspice run at tt. Each path now has its own
+device, so each current source sees the same drop in both states.
+
+Enable devices nearly off at slow and cold
+------------------------------------------
+
+With nfet_01v8 (w=2 l=0.15) as enable and matching devices, at ss, 1.71 V and
+-40 C with vctrl at 0.45 vdd, the source-side matching device dropped 0.32 V
+and the down width read 420 ps against 306 ps up at code 2. The four devices
+are now nfet_01v8_lvt. The failure came from the pump testbench deck at that
+crossing, run directly in ngspice.
+
+Complement paths one stage apart
+--------------------------------
+
+A first split of the pfd outputs used two inverters for up and three for up_b,
+with a dummy gate load to match the mean delay. The complement crossed the true
+output up to 11 ps away, and the widths differed by up to about 15 ps at tt.
+One cross-coupled pair at the middle nodes still left about 10 ps between the
+crossings at some corners. Two pairs in series bring the crossings within a few
+ps, and the pfd testbench prints them.
+
+Short-pulse charge below the solver tolerance
+---------------------------------------------
+
+A 300 ps pulse delivers 2 to 6 fC, below the default chgtol of ngspice (10 fC).
+The widths then moved with the step limit, for example 305 ps at a 10 ps limit
+against 342 ps at 50 ps in the same case at tt. With two whole pfds driving the
+pump and a 0.1 ns step limit, trap also rang after the inv_4 edges and made
+extra pulses on up, and each run took about 40 s. The pump testbench now sets
+reltol=1e-4 and chgtol=1e-16, which agrees with reltol=1e-6 within 0.3 ps at
+ss, -40 C and code 0, and it drives the pump from copies of the pfd output
+stages.
+
+MIM plates beyond the kit's range
+---------------------------------
+
+C1 was four 49.85 um plates, the pump's zero capacitor one 50.8 um plate and
+the replica capacitor one 31.5 um plate, beyond the 2 to 30 um side that the
+kit's generator draws (the design review, finding L5). An ngspice ac run of
+the kit model gives 2.0 fF/um2 over (w + 0.15 um)(l + 0.15 um) at tt (9.25 fF
+for a 2 um plate, 1818 fF for a 30 um plate), so the model has no separate
+perimeter term. C1 is now sixteen 24.85 um plates, the zero capacitor four
+25.33 um plates and the replica capacitor two 22.23 um plates, each within
+0.1% of its former total.

@@ -143,3 +143,156 @@ Run
    ``benches/phases.sp`` at the typical corner with mismatch, schematic,
    five samples before the change and 16 after it, and the same deck with
    a phase_buffer copy whose mismatch is off.
+
+Second ring: band 0 short in slow and cold
+------------------------------------------
+
+What failed
+   The second ring as first drawn (tuning branch and replica with 3.96 kOhm
+   sources, fixed 2 x 2 um plate on every node) ran band 0 at 661 MHz at
+   0.20 vdd in ss, 1.71 V, -40 °C, fed from the bias block. Band 7 at
+   0.45 vdd in ff, 1.89 V, 125 °C ran at 595 MHz, so the two ends of the
+   range could not both be met by scaling the current.
+
+Cause
+   The node capacitance in band 0 was about 80 fF, not the 55 to 78 fF of
+   the plan, so the fixed plate and the bank unit were a smaller part of it
+   and the ring was slower at equal current.
+
+Fix
+   The fixed plate was removed. Band 0 at ss, -40 °C rose to 803 MHz and
+   the band 7 to band 0 ratio grew to 2.2 at ss and 1.74 at ff.
+
+Run
+   Scratch decks of the oscillator with the bias block, bands 0 and 7 at
+   0.20, 0.325 and 0.45 vdd, ss -40 °C and ff 125 °C, schematic.
+
+Second ring: tuning device and replica out of saturation
+--------------------------------------------------------
+
+What failed
+   At ff, 1.89 V, 125 °C and 0.20 vdd, ``xtune`` had 0.17 V from source to
+   drain, its drain sitting on an nfet_01v8_lvt diode w=64 l=4 at 0.79 V.
+   ``xreplica``, whose drain was on ``tune_sum``, had about 0.1 V. The band
+   tuned only 1.06 from 0.20 to 0.45 vdd there, and the slope of the tuning
+   current rose toward the top of the range.
+
+Cause
+   The margin of ``xtune`` to saturation is vctrl plus its threshold less the
+   diode voltage, which does not depend on its own size. The replica drain
+   was one PMOS gate drop below vdd.
+
+Fix
+   The NMOS diodes went to w=128 l=2 (drain near 0.5 V), and the replica got
+   its own matched diode, whose mirror takes the replica current out at
+   ``tune_drain``. Both devices then stay saturated at every corner.
+
+Run
+   Scratch decks as above, with the source and drain voltages printed.
+
+Second ring: mirrors short of their ratio at low headroom
+---------------------------------------------------------
+
+What failed
+   With 0.25 V from vdd to vring at ss, -40 °C, the tuning mirror gave 2.26
+   of its nominal 2.8 and the share 87% of its nominal current. At ff, 125 °C
+   the tuning mirror gave 3.0, because the NMOS mirror output sat at 1.3 V
+   against 0.5 V on its diode.
+
+Cause
+   Drain-induced barrier lowering of the l=0.5 and l=1 lvt devices, with the
+   diode and its output at very different drain voltages.
+
+Fix
+   Both PMOS mirrors and the share diode went to l=2 at the same W/L, and the
+   NMOS mirrors to l=2. The tuning mirror then gives 2.4 to 2.6 of its
+   nominal 2.6 across the corners.
+
+Run
+   Scratch decks as above.
+
+Second ring: local gain spread of 1.6
+-------------------------------------
+
+What failed
+   With a degenerated tuning device the local d ln f / dV rose from the
+   bottom to the top of the lock range in every band, a spread of 1.59 at
+   tt, 1.60 at ss -40 °C and 1.63 at ff 125 °C against 1.38.
+
+Cause
+   A degenerated device gives a current linear in vctrl, and the gain goes as
+   its slope over the ring current, so it follows the current ratio of about
+   1.5 across the range.
+
+Fix
+   Attempts, each a scratch sweep of band 0 at five points:
+
+   - l=2 output mirrors to remove the loss of the share at high current,
+     1.58 at tt;
+   - 1 kOhm source resistor with ``xtune`` at w=40 l=1, 2.03 at tt, because
+     a short device in strong inversion is still nearly linear;
+   - 540 Ohm source resistor with ``xtune`` at w=40 l=4, 1.12 at tt. A long
+     device keeps its square law, and the gain of a square law plus a fixed
+     share is flat near the point where the share equals the square term.
+
+   The last one was kept, with the replica at w=34 l=4.
+
+Run
+   Scratch sweeps of band 0 at 0.20, 0.2625, 0.325, 0.3875 and 0.45 vdd, tt.
+
+Second ring: tuning margin under 1 when hot
+-------------------------------------------
+
+What failed
+   With the square-law source, the tuning margin (band tuning against the
+   largest step, twice the drift and the count resolution) came to about
+   0.98 at ss, 125 °C and at ff, 125 °C. The drift at mid-range was 6.2% at
+   ss.
+
+Cause
+   The share was flat over temperature while the ring runs faster when hot
+   at equal current, and the square law tunes less when hot because of the
+   lower mobility.
+
+Fix
+   The share reference lost its beta-multiplier part and is now vdd over
+   res_high_po alone, which falls by about 5% from -40 to 125 °C. The tuning
+   mirror went from 2.2 to 2.6 and the share mirror from 47 to 43, which
+   raised the hot tuning ratio from 1.31 to 1.39 at ss.
+
+Run
+   Scratch sweeps of band 0 at five points, ss and ff at both temperature
+   ends, and the bias block alone at the five corner and temperature cases.
+
+Second ring: tuning margin at ss and 125 °C
+-------------------------------------------
+
+What failed
+   The band_tuning figure is 0.77 at ss, 1.71 V, 125 °C, against 1. Band 0
+   tunes 1.36 across the lock range there, and the drift from -40 to 125 °C
+   at 0.325 vdd is 8.2% in band 0 and 11.9% in band 7, so a step of 1.15,
+   two drifts and the count resolution need about 1.55.
+
+Cause
+   At 1.71 V and ss the ring stages have little overdrive, and the ring at
+   equal current runs faster when hot. The fall of the share reference by
+   about 5% when hot offsets only part of it. At ff the drift is under 3%
+   and the margin is 1.28 or more.
+
+Fix
+   Not found. Each attempt and its figure, all vco_ends or scratch runs on
+   the schematic:
+
+   - share reference with a tenth from the beta multiplier (flat over
+     temperature) and a tuning mirror of 2.2: margin about 0.98 at ss,
+     125 °C by hand from a scratch sweep of band 0, drift 6.2% in band 0;
+   - share reference from vdd over res_high_po alone, tuning mirror 2.6 and
+     share mirror 43: 0.77 in the vco_ends bench at slow, 125 °C, because
+     the drift of the upper bands (to 11.9%) is larger than the scratch
+     sweep of band 0 showed.
+
+   A larger tuning ratio raises the local gain, already 0.6 to 1.0 /V, and a
+   share with a stronger fall when hot moves the ff drift the other way.
+
+Run
+   vco_ends bench at slow with 125 °C and with -40 °C, schematic.

@@ -1,0 +1,367 @@
+Loop model
+==========
+
+The loop model (``model/``) is an event-driven C++17 simulator of the PLL built around the
+Verilated control logic (``rtl/pll_control.sv``). Its parameters come from block benches that
+``scripts/blocks.py`` runs at the same corner, and its noise sources from the decks of
+``scripts/noise.py``. signoff runs both, then the model, as the command bench ``model``
+(``scripts/model.py``). ``make model`` builds ``build/model/pll_model``, and the bench builds it
+when it is missing.
+
+Linear loop
+-----------
+
+The open-loop gain is
+
+.. math::
+
+   G(s) = \frac{I_{cp} K_{vco} Z(s)}{N s}, \qquad
+   Z(s) = \frac{1 + s R C_1}{s (C_1 + C_2)\,(1 + s R C_1 C_2 / (C_1 + C_2))}
+
+with :math:`I_{cp}` the mean of the up and down currents of the code at the lock point and
+:math:`K_{vco}` the magnitude of the local slope of the oscillator table at the lock point (not
+a secant over the lock range). The lock point is the vctrl at which the chosen band runs at
+N x 50 MHz. A table that folds over below the lock range can reach the target twice, and the
+crossing on a falling stretch is then taken, because the loop holds only there. The bandwidth is the highest frequency at which :math:`|G/(1+G)|` falls through
+-3 dB, so peaking is allowed, and the phase margin is read at the unity-gain crossing of
+:math:`G`. C2 includes the gate of the ring's vctrl source, the pump's output devices and the
+vctrl wire at the operating point.
+
+Event engine
+------------
+
+Between events the filter state is advanced exactly for a constant pump current. The charge
+:math:`C_1 v_1 + C_2 v_2` grows linearly and the difference across R relaxes with
+:math:`\tau = R C_1 C_2 / (C_1 + C_2)`. While a force gate is on, cap_top is also driven through
+the ladder's Thevenin resistance, and the two-node state is advanced with its matrix
+exponential. vctrl is kept between 0 V and vdd.
+
+Ring phase integrates :math:`f(\mathrm{band}, v_{ctrl})` from the oscillator table
+(monotone cubic in ln f, straight in ln f beyond the ends) with three-point Gauss steps of at
+most 1 ns. A divided edge is emitted the divider delay after the ring completes N cycles, and
+the N-th ring edge after the divider reset is released gives the first one.
+
+The events are:
+
+* reference edges (50 MHz, both edges go to the logic),
+* divided edges, and the fall of div_clock half a divided period later,
+* phase detector transitions. A reference edge sets up and a divided edge sets down, both
+  high start the reset, and the end of the reset delay clears both. Edges during the reset
+  are ignored,
+* phase_ok samples one sample delay after each reference and each divided edge. phase_ok is
+  high when both samples found up and down low,
+* bus clock edges (100 MHz). The host writes ratio, then control = 1, each as an APB setup
+  and access cycle, from 200 ns on.
+
+Up sinks current from vctrl, because the ring slows as vctrl rises. The pump is off whenever
+pump_enable or bias_enable is low. ring_hold freezes the ring phase and its release restarts
+the ring from there. The logic's outputs (band, code, p, s, the force gates, ladder_enable,
+pump_enable, divider_reset, ring_hold and bias_enable) take effect at the event that changed
+them.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Output
+   * - ``pll_model figures PARAMETERS NOISE [--spectrum FILE]``
+     - the figures below as ``name value`` lines, then ``end``. ``--pump-scale K0,K1,K2,K3``
+       and ``--c2-scale K`` multiply the measured pump currents of each code and C2, to find
+       the values that would centre the loop. The bench never sets them
+   * - ``pll_model step PARAMETERS --band B --code C --ratio N --vctrl V``
+     - ``cycle K phase_error_ps X`` for the 25 reference cycles after a 500 ps delay of the
+       reference, then ``end``. The loop runs with the logic bypassed for 400 reference cycles
+       first. ``--ring-gain-scale`` scales the table's slope about V, for tests only
+   * - ``pll_model calibrate PARAMETERS --ratio N``
+     - band, code and lock vctrl chosen by a cold start
+   * - ``pll_model check PARAMETERS``
+     - the mid-range frequency and gain of every band
+   * - ``pll_model linear --icp --kvco --r --c1 --c2 --ratio``
+     - bandwidth, crossover and phase margin of the linear loop
+
+Any unreadable, truncated or garbled input file makes the model exit non-zero.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg
+     - worst over three sets of lock points. First, N = 12 to 16 with the band and code of a
+       cold start of the Verilated logic. Second, the same lock points with code 3 (phase
+       margin only). Third, every point of the process sweep
+   * - lock_vctrl_margin_v
+     - least distance of the lock vctrl to the nearer end of the lock range over the first and
+       third sets (negative outside)
+   * - sweep_*
+     - the worst margin, bandwidths and phase margin of the process sweep alone, each with the
+       scale, ratio, band and code where it occurs (for example sweep_phase_margin_scale)
+   * - lock_time_us
+     - from the enable write until the lock flag is set and every later phase error stays
+       under 100 ps, worst over N = 12 to 16, with the code the logic picks and with code 0
+       forced in the pump. A run that does not lock within 60 us prints 60
+   * - runaway_recovered
+     - 1 when the loop, closed in band 0 and code 0 from vctrl = 0 V with the target at band
+       0's mid-range frequency and N = 16, has every phase error of the last 2 us of a 40 us
+       run under 100 ps
+   * - drift_bandwidth_min_mhz, drift_bandwidth_max_mhz, drift_phase_margin_deg,
+       drift_vctrl_margin_v
+     - band and code from a calibration on the oscillator table at -40 °C, held on the table
+       at 125 °C, and the reverse, N = 12 to 16
+   * - jitter_ps, jitter_SOURCE_ps
+     - integrated rms jitter from 10 kHz to 25 MHz at the noise file's operating point
+       (an estimate)
+
+Process sweep
+-------------
+
+The process sweep moves the ring against its targets, as a ring a few percent faster or slower
+would. Every frequency of the corner's table is multiplied by one scale, in 1% steps, and
+N = 12 to 16 at 50 MHz is calibrated through the Verilated logic on the scaled table. The lock
+point, local gain and pump current of each step come from the scaled table and the code the
+logic picks. The reference stays at 50 MHz, because scaling it would change the trim counts.
+
+The scales run from one step below the scale that lifts the 800 MHz target above the boundary
+between bands 0 and 1, to one step above the scale that drops the 600 MHz target below the
+boundary between bands 6 and 7, and always include 1. A boundary lies midway between the
+mid-range frequencies of its two bands, where the nearest-band rule changes its choice. Every
+adjacent pair of bands therefore changes hands at some ratio and scale. sweep_scale_min,
+sweep_scale_max, sweep_points and sweep_calibration_failures are printed with the figures.
+
+Jitter estimate
+---------------
+
+Every source is a one-sided density on the noise file's offset grid, interpolated as a power
+law between points, and shaped at the output as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Output phase noise
+   * - ring, bias
+     - :math:`S_\phi |1/(1+G)|^2`
+   * - pump
+     - :math:`S_i D (2 \pi N / I_{cp})^2 |G/(1+G)|^2`, with D the reset width over the
+       reference period
+   * - divider, pfd
+     - :math:`S_t (2 \pi N f_{ref})^2 |G/(1+G)|^2`
+   * - resistor
+     - :math:`4kTR\,|Z_{C2}/(R + Z_{C1} + Z_{C2})|^2 (K_{vco}/f)^2 |1/(1+G)|^2`
+   * - buffer
+     - :math:`S_\phi`, unshaped
+
+The jitter of each source is :math:`\sqrt{\int S_\phi\,df} / (2 \pi N f_{ref})`, and the total
+is the root sum of squares. Ring noise is random in the model only, because ngspice devices
+are silent in transient, so every jitter figure is an estimate from .noise and the ring's
+impulse sensitivity. ``--spectrum`` writes the output phase noise by source, and
+``scripts/phase_noise_plot.py`` draws it into ``doc/plots/phase_noise.png``.
+
+Parameters file
+---------------
+
+``scripts/blocks.py`` writes the file (``write_parameters(setup, work)``). It is plain text,
+one key and its values a line, ``#`` comments, and ``end`` as the last line. A file without
+``end``, with an unknown key, a repeated key or a value that is not a number is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Values
+   * - corner
+     - corner name
+   * - vdd_v, temperature_c
+     - supply and temperature of the corner
+   * - lock_range_v
+     - 0.20 and 0.45 vdd
+   * - oscillator_hz
+     - temperature (°C), band, vctrl (V), frequency (Hz). Every band at the corner's
+       temperature and at the other ends of -40 and 125 °C
+   * - pump_up_a, pump_down_a
+     - code, vctrl (V), current (A) with up or down alone, at 0.20, 0.325 and 0.45 vdd
+   * - pfd_reset_s
+     - up pulse width with aligned edges, from the edge to the end of the reset
+   * - pfd_sample_delay_s
+     - reference edge to the phase_ok sampling edge
+   * - divider_delay_s
+     - div_clock rise to div_out rise, at 400 MHz and N = 12 (the input period must exceed the
+       delay, because each divided edge is paired with the last div_clock edge before it)
+   * - filter_r_ohm, filter_c1_f, filter_c2_f
+     - R and C1 of the filter alone, and C2 at vctrl with the ring source at the operating
+       point, the pump and the amplifier attached
+   * - ladder_tap_v, ladder_thevenin_ohm
+     - tap (low, mid, high), open-circuit voltage or Thevenin resistance at cap_top
+   * - operating_point
+     - band, vctrl, code and frequency of the noise decks (the nearest band at mid-range and
+       code 2 when written, then the calibration's choice at N = 16 in the model bench)
+
+Block benches
+-------------
+
+Each deck includes the corner header and leaf netlist that signoff gives the command, and the
+levels above from ``circuits/``. Blocks are fed by the real bias and driven through kit
+buffers. Up to three decks run at once, one ngspice thread each, and the environment variable
+BLOCKS_PARALLEL can lower that number on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Content
+   * - oscillator table
+     - bias, oscillator, eight sampler loads and the divider input (clock_dummy and its wire),
+       vctrl driven through 100 Ohm. Every vctrl level is a transient of its own, started from
+       the operating point with the ring held, because vring settles over tens of ns after a
+       step of vctrl. The hold is released at 0.5 ns, the next 0.3 ns and 1.3 periods are
+       skipped, and the following 1.15 periods, in which at least one phase shows a whole
+       period, are measured. At the corner's temperature vctrl runs from 0.15 to 0.50 vdd in
+       steps of 0.05 vdd, with 0 V added in band 0 for the runaway case. At the other
+       temperature ends it has four points over the same span. The temperature is set by a
+       ``.temp`` card after the header
+   * - pump
+     - pump, replica amplifier and bias, 2 ns and 6 ns pulses of down and of up alone into
+       vctrl held by 100 Ohm and 10 pF. Each current is the charge difference of the long and
+       the short pulse over 4 ns, which cancels the switching charge
+   * - pfd
+     - pfd driving the pump, aligned edges, second cycle
+   * - divider
+     - phase buffer driven with the ring's swing at 400 MHz, divider at N = 12, loaded by the
+       divided-clock buffer and the pfd
+   * - filter
+     - AC admittance at vctrl at 1 kHz and 50 MHz, first of the filter alone for R and C1,
+       then with the ladder (off), pump, replica amplifier and ring attached for C2. R is not
+       taken from the second run, because the ring's tuning device adds a real part at
+       50 MHz that reads as a lower R (15.7 against 29.7 kOhm at slow). The ring's supply
+       (vring) is held at the mean measured in the oscillator table, because the ring has no
+       DC state like its oscillation
+   * - ladder
+     - each tap forced onto cap_top with the filter attached, open-circuit voltage and a
+       10 uA probe
+
+Pump, pfd, divider, filter and ladder are measured at the corner's temperature alone, so the
+temperature drift figures use them unchanged.
+
+Results
+-------
+
+Every figure below is from the model, fed by schematic block benches at the same corner
+(model bench at tt, slow and fast, run through ``make tables`` on the rebuilt ring). The slow run
+was repeated after the divider delay deck moved to a 400 MHz input, and the tt and fast runs
+took their divider delay at 800 MHz, which is unambiguous there (875 and 604 ps against a
+1.25 ns period). Rows of the specification are judged by signoff on the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - bandwidth_min_mhz
+     - 1.975
+     - 1.676
+     - 1.685
+   * - bandwidth_max_mhz
+     - 2.104
+     - 2.450
+     - 2.350
+   * - phase_margin_deg
+     - 62.0
+     - 61.8
+     - 61.6
+   * - lock_vctrl_margin_v
+     - 0.124
+     - 0.091
+     - 0.096
+   * - sweep scales, points
+     - 0.88 to 1.20, 165
+     - 1.00 to 1.60, 305
+     - 0.68 to 1.00, 165
+   * - sweep_phase_margin_deg
+     - 65.0
+     - 64.6
+     - 61.6 (scale 0.70, N = 13, band 3, code 0)
+   * - lock_time_us
+     - 15.9
+     - 17.2
+     - 15.2
+   * - runaway_recovered
+     - 1
+     - 1
+     - 1
+   * - drift_bandwidth_min_mhz
+     - 1.310
+     - 1.338
+     - 1.334
+   * - drift_bandwidth_max_mhz
+     - 3.158
+     - 2.649
+     - 3.242
+   * - drift_phase_margin_deg
+     - 62.7
+     - 64.0
+     - 58.5
+   * - drift_vctrl_margin_v
+     - 0.110
+     - -0.007
+     - 0.041
+   * - jitter_ps (estimate)
+     - 7.70
+     - 9.38
+     - 7.10
+   * - jitter_ring_ps, jitter_pump_ps
+     - 5.98, 3.19
+     - 7.36, 4.02
+     - 5.49, 2.55
+   * - jitter_resistor_ps, jitter_bias_ps
+     - 2.73, 2.42
+     - 3.30, 2.55
+     - 2.61, 2.61
+   * - jitter_divider_ps, jitter_pfd_ps, jitter_buffer_ps
+     - 0.20, 0.06, 0.09
+     - 0.33, 0.07, 0.14
+     - 0.12, 0.05, 0.06
+   * - R, C1, C2
+     - 25.0 kOhm, 20.0 pF, 1.03 pF
+     - 29.7 kOhm, 22.5 pF, 1.07 pF
+     - 21.1 kOhm, 17.7 pF, 0.98 pF
+   * - CPU (blocks, noise, whole bench)
+     - 176, 65, 243 s
+     - 183, 88, 275 s
+     - 152, 101, 256 s
+
+The cold starts pick code 1 at tt, code 1 or 2 at slow (2 at N = 14) and code 0 at fast. The
+worst phase margin is that of code 3 at a cold-start lock point at tt and slow (N = 14), and a
+sweep point at fast. The drift rows miss in two ways. With band and code chosen at -40 °C and
+held at 125 °C (or the reverse), the bandwidth reaches 3.16 MHz at tt and 3.24 MHz at fast, and
+at slow the lock vctrl ends 7 mV outside the lock range. Every jitter figure is an estimate
+from .noise and the ring's impulse sensitivity (see the noise sources), and slow is the worst
+corner.
+``doc/plots/phase_noise.png`` shows the output phase noise by source of the model bench at
+slow, drawn by ``scripts/phase_noise_plot.py`` from ``build/model_slow_phase_noise.txt``.
+
+.. image:: plots/phase_noise.png
+
+Tables for the logic bench
+--------------------------
+
+``make tables`` runs the model bench at tt, slow and fast and copies each parameters file to
+``tests/cases/loop_parameters_CORNER.txt``. The bench's output and its output phase noise are
+kept as ``build/model_CORNER.log`` and ``build/model_CORNER_phase_noise.txt``. It is not run
+in CI.
+
+Tests
+-----
+
+``make model-test`` runs ``model/tests/known_answers.cpp`` and ``tests/test_model.py``. The
+third-order loop of the design review (finding 2: 21 uA, 25 kOhm, 20 pF, 1 pF, 300 MHz/V,
+N = 16) must give an f-3dB of 2.21 MHz within 1%, with fc 1.49 MHz and 65°. Jitter
+integration is checked on a flat and a 1/f² spectrum against their closed forms, and the
+filter step against its closed form. A truncated and a garbled parameters file must fail.

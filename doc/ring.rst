@@ -1,0 +1,394 @@
+Ring oscillator
+===============
+
+The ring is four pseudo-differential stages with the last pair crossed, so its eight
+nodes give the eight phases 45° apart. It runs from its own supply node ``vring``, which
+two PMOS mirrors feed from vdd. One carries a fixed share of the bias block's ring
+reference. The other carries a tuning current that a square-law V-to-I branch makes from
+vctrl, less a replica of the same branch held at 0.5 vdd. The ring slows as vctrl rises
+(Kvco < 0). A 3-bit MIM bank on every node sets the band, and band 0 is the fastest.
+
+Every figure in this section comes from the schematic (``ring``, ``ring_stage``,
+``oscillator`` and ``bias`` as drawn in circuits/), simulated by the vco and vco_ends
+benches unless a scratch run is named.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Port
+     - Direction
+     - Use
+   * - vctrl
+     - in
+     - loop filter voltage, lock range 0.20 to 0.45 vdd
+   * - band0, band1, band2
+     - in
+     - bank code, full-swing logic levels
+   * - hold
+     - in
+     - high holds node 0 and node 7 low and shorts the share filter
+   * - ibias
+     - in
+     - the ring sinks the bias port ibias_ring (10 uA at tt) here, into ``xshare_diode``
+   * - node0 to node7
+     - out
+     - ring phases, node k+4 is the complement of node k
+   * - vdd, vss
+     - supply
+     - 1.71 to 1.89 V
+
+Tuning law
+----------
+
+The ring current is
+
+   I_ring(v) = I_share + 2.6 (I_tune(v) - I_replica)
+
+where I_tune is the drain current of ``xtune`` (gate on vctrl) and I_replica that of
+``xreplica`` (gate at 0.5 vdd from a four-strip divider). The replica subtracts the
+threshold of the lvt PMOS, which moves by about 0.25 V from -40 to 125 °C. It is 0.85 times
+as wide as ``xtune``, so the difference stays positive at 0.45 vdd in fast and hot.
+
+``xtune`` is long (l=4) and only lightly degenerated (540 Ohm, gm R near 0.2), so its
+current keeps a square law in the overdrive u. The relative slope of the ring current is
+then
+
+   d ln I_ring / dv = 2 k K u / (S + k K u^2)
+
+with k the mirror ratio and S the share less the replica term. This is flat where
+u^2 is near S / (k K), which is how the share and the mirror ratio were chosen. A
+degenerated device gives a current linear in vctrl instead, and the gain then follows
+1 / I_ring across the range (a spread of 1.6, see the failure notes).
+
+The replica current is taken out at ``tune_drain`` by its own NMOS diode and mirror, so
+both PMOS devices drain into an NMOS diode near 0.5 V and stay saturated over the lock
+range at every corner. ``xtune_diode`` carries the difference, ``xtune_mirror`` takes it
+from ``tune_sum``, and ``xtune_load`` and ``xtune_out`` mirror it into vring at 2.6 times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 40
+
+   * - Device
+     - Size
+     - Reason
+   * - ``xtune``, ``xreplica``
+     - pfet_01v8_lvt w=40 l=4 and w=34 l=4, bulk at source
+     - square law, overdrive at 0.45 vdd in slow and cold
+   * - ``xtune_deg``, ``xreplica_deg``
+     - res_high_po_1p41 l=2 (540 Ohm)
+     - light degeneration that keeps the square law
+   * - NMOS diodes and mirrors
+     - nfet_01v8_lvt w=128 l=2
+     - drain of ``xtune`` near 0.5 V
+   * - ``xtune_load``, ``xtune_out``
+     - pfet_01v8_lvt w=160 l=2 and w=416 l=2
+     - ratio 2.6, held down to 0.23 V across ``xtune_out``
+   * - ``xshare_diode``, ``xshare_out``
+     - pfet_01v8_lvt w=16 l=2 and w=688 l=2
+     - ratio 43, held down to 0.23 V across ``xshare_out``
+
+Note that vctrl sees 0.73 to 0.74 pF from the source section at 0.325 vdd (scratch AC
+run of the source section at tt, ss -40 °C and ff 125 °C), mostly the gate of ``xtune``.
+With the drawn C2 plate of about 0.9 pF, C2 comes to 1.6 pF against the 1 pF of the loop
+plan, so the plate must shrink to about 0.3 pF or the filter must be recomputed.
+
+Fixed share
+-----------
+
+The bias block sinks ibias_ring from ``xshare_diode``, and ``xshare_out`` mirrors it into
+vring at 43 times (about 420 uA at tt). The reference is vdd over res_high_po alone, so it
+follows vdd and the resistor corner (-15% at slow, +21% at fast) and falls by about 5% from
+-40 to 125 °C. That fall offsets part of the ring's own speed-up when hot.
+
+The mirror gate is filtered by 507 kOhm (ten res_high_po_0p35 strips, l=50) with one
+30 x 30 um plate and about 8 pF of ``xshare_out`` gate, a pole near 30 kHz. A transmission
+gate driven by hold shorts the resistor. The share gate must slew from vdd to its operating
+point on the reference current alone, so the ring must stay in hold until the bias has
+settled. The start-up sequence asserts hold from reset and releases it after 1 us.
+
+Bank
+----
+
+Every node carries a bank of one, two and four 2 x 2 um plates switched by band0, band1
+and band2. The top plates are on the ring node and the bottom plates go through nfet_01v8
+switches (w=2, 4 and 8, l=0.15) to vss, so the switches conduct over the whole ring swing.
+There is no fixed plate. The band 7 to band 0 frequency ratio is 2.2 at ss and 1.74 at ff
+(scratch sweeps at 0.20 vdd).
+
+Hold
+----
+
+While hold is high, ``xhold_n0`` and ``xhold_n7`` (nfet_01v8, w=4 l=0.15) pull node 0 and
+node 7 low. Stage 3 then drives node 4 to vring with its own PMOS, and no device pulls node
+4 down. Every other node carries one nfet_01v8 w=4 drain with its gate at vss, so all nodes
+are loaded alike. On release, node 7 and node 0 rise and launch a normal differential edge.
+
+Bias interface
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - ibias_ring into the ring (uA)
+     - -40 °C
+     - corner
+     - 125 °C
+   * - tt
+     - 10.24
+     - 10.10
+     - 9.71
+   * - slow
+     - 8.51
+     - 8.12
+     - 8.12
+   * - fast
+     - 12.59
+     - 12.59
+     - 11.89
+
+The bias bench loads ibias_ring with the ring itself, held, with vctrl at 0.325 vdd. The
+bias_ring_current row allows 7.8 to 13.1 uA, which is the vdd over res_high_po spread with
+5% for temperature and 3% for the mirrors. The bias bench also gives the time from a 1 us
+supply ramp to 95% of the ring reference as 1.07 to 1.52 us, with the share gate as load.
+
+Measured figures
+----------------
+
+Runs are the vco bench at the three corners and the vco_ends bench at both temperature
+ends of each corner, all on the schematic. Frequencies are in MHz. The band 0 top is at
+0.20 vdd and the band 7 bottom at 0.45 vdd. The gain spread is the largest over the
+smallest local d ln f / dV over four segments of the lock range, worst band. The tuning
+margin is the worst band's ln f tuning across the lock range over its largest adjacent
+step, twice its drift from -40 to 125 °C at 0.325 vdd and ln(1 + 2/32) for the count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 10 10 10 12 10
+
+   * - Case
+     - band 0 top
+     - band 7 bottom
+     - overlap (%)
+     - gain spread
+     - tuning margin
+     - drift (%)
+     - vdd - vring (mV)
+   * - ss, 1.71 V, -40 °C
+     - 880
+     - 263
+     - 27.6
+     - 1.15
+     - 1.00
+     - 8.2 to 11.9
+     - 228
+   * - ss, 1.71 V, 125 °C
+     - 900
+     - 310
+     - 16.4
+     - 1.27
+     - 0.77
+     - 8.2 to 11.9
+     - 304
+   * - tt, 1.8 V, -40 °C
+     - 1150
+     - 382
+     - 31.5
+     - 1.20
+     - 1.62
+     - 2.0 to 5.6
+     - 282
+   * - tt, 1.8 V, 25 °C
+     - 1138
+     - 406
+     - 24.5
+     - 1.21
+     - not run
+     - not run
+     - 317
+   * - tt, 1.8 V, 125 °C
+     - 1114
+     - 427
+     - 18.9
+     - 1.29
+     - 1.20
+     - 2.3 to 5.7
+     - 365
+   * - ff, 1.89 V, -40 °C
+     - 1472
+     - 551
+     - 31.9
+     - 1.24
+     - 1.73
+     - 0.1 to 2.6
+     - 336
+   * - ff, 1.89 V, 125 °C
+     - 1364
+     - 583
+     - 19.8
+     - 1.30
+     - 1.31
+     - 0.1 to 2.6
+     - 421
+
+The tuning margin misses 1 at ss, 125 °C (see the failure notes). The drift at ss is 8 to
+12%, because a ring with little overdrive at 1.71 V runs faster when hot, and the band
+tunes 1.36 there against the 1.55 that two drifts and a step need.
+
+Local gain, d ln f / dV in 1/V at the bottom, middle and top of the lock range, band 0:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16
+
+   * - Case
+     - 0.20 to 0.2625 vdd
+     - 0.2625 to 0.3875 vdd
+     - 0.3875 to 0.45 vdd
+   * - ss, 1.71 V, -40 °C
+     - -0.88
+     - -1.00
+     - -0.91
+   * - ss, 1.71 V, 125 °C
+     - -0.61
+     - -0.74
+     - -0.77
+   * - tt, 1.8 V, 125 °C
+     - -0.57
+     - -0.68
+     - -0.73
+   * - ff, 1.89 V, 125 °C
+     - -0.52
+     - -0.61
+     - -0.66
+
+Band 7 is within 2% of band 0 in every case. The gain is 0.5 to 1.0 /V, above the 0.55 /V
+of the loop plan, so the gain trim will pick lower pump codes. The lowest code (6.7 uA)
+with 1.0 /V at ss and -40 °C still gives the plan's nominal product of 6.6 uA/V, but the
+model bench must judge the bandwidth rows from the measured gains.
+
+Hold, from the vco_ends runs with band 0 at 0.20 vdd (the largest ring current): node 4
+stays within 0.1% of vring at every corner and temperature end, and node 0 and node 7 sit
+at 41 to 84 mV and 69 to 140 mV.
+
+Start: hold is released at 1 us after a 20 ns supply ramp, and 2 ns after the latched
+pattern. Measured from the release, the worst band runs in order at its final period
+within 2.8 ns at tt, 4.2 ns at slow and 1.8 ns at fast (vco bench, start_ns). The ramp
+case measures from the release because the start-up sequence holds the ring for its first
+microsecond, and the ring would otherwise start on a share gate that is still slewing.
+
+Source noise
+------------
+
+The relative noise of the ring current was taken from a scratch .noise run of the source
+section alone (the devices from ``xreference_r1`` to ``xshare_out``, with the bias block,
+vctrl at 0.325 vdd and vring held 0.4 V below vdd). It was shaped by the third-order loop
+(fz 0.32 MHz, fp 6.7 MHz, crossover 1.27 MHz, β 0.7) and integrated from 10 kHz to 25 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 16
+
+   * - Case
+     - S at 100 kHz (1/Hz)
+     - S at 1 MHz (1/Hz)
+     - jitter (ps)
+   * - tt, 1.8 V, 25 °C
+     - 6.2e-14
+     - 2.4e-15
+     - 7.5
+   * - ss, 1.71 V, -40 °C
+     - 1.0e-13
+     - 2.6e-15
+     - 8.3
+   * - ff, 1.89 V, 125 °C
+     - 4.2e-14
+     - 2.3e-15
+     - 7.1
+
+The white part above the loop zero dominates. It comes from the NMOS and PMOS mirrors,
+which run near weak inversion so that they keep their drains low and their outputs
+saturated at 0.23 V. An ideal 10 uA reference in place of the bias block lowers the tt
+figure to 7.1 ps, and four times the area in the mirrors changes it by less than 0.1 ps.
+These entries belong in the jitter budget beside the 7 ps of the ring stages, which
+exceeds the 14 ps row unless the mirror noise is lowered.
+
+Review of the ring plan
+-----------------------
+
+The plan of this ring was reviewed with the specification and the architecture alone. Its
+six findings were handled as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60
+
+   * - No.
+     - Outcome
+   * - R1
+     - The mirrors did lose their ratio at 0.25 V (2.26 of 2.8 at ss, -40 °C). Both mirrors
+       went to l=2 and lower current density. The vco benches print the share, the tuning
+       mirror current and vring at both ends of the lock range in bands 0 and 7, and the
+       range rows judge the result directly. No headroom row on current was added.
+   * - R2
+     - Confirmed at 0.17 V across ``xtune``. The drain now sits on a w=128 l=2 lvt diode
+       near 0.5 V, and the replica drains into its own diode.
+   * - R3
+     - Adopted. The band_tuning row requires tuning of step plus twice the drift plus the
+       count resolution, with the drift measured in the same run at both temperature ends.
+   * - R4
+     - Confirmed at 7.1 to 8.3 ps from the sources. Not fixed.
+   * - R5
+     - Adopted. The bias_ring_current row allows 7.8 to 13.1 uA.
+   * - R6
+     - The bulk of ``xtune`` and ``xreplica`` is at its source, with a wire load for the
+       n-well on each source node.
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 14 34
+
+   * - Row
+     - Figure
+     - Limit
+     - Where
+   * - ring_gain_flatness
+     - vco.gain_ratio
+     - max 1.38
+     - every corner
+   * - ring_gain_flatness_ends
+     - vco_ends.gain_ratio
+     - max 1.38
+     - every corner, both temperature ends
+   * - range_high_cold
+     - vco_ends.fmax_mhz
+     - min 800 MHz
+     - slow, -40 °C
+   * - range_low_hot
+     - vco_ends.fmin_mhz
+     - max 600 MHz
+     - fast, 125 °C
+   * - band_overlap_ends
+     - vco_ends.overlap_pct
+     - min 5%
+     - every corner, both temperature ends
+   * - band_tuning
+     - vco_ends.tune_margin
+     - min 1
+     - every corner, both temperature ends
+   * - ring_hold, ring_hold_ends
+     - vco.hold_node4_ratio, vco_ends.hold_node4_ratio
+     - min 0.8
+     - every corner, and both temperature ends
+   * - bias_ring_current
+     - bias.ibias_ring_ua
+     - 7.8 to 13.1 uA
+     - every corner, both temperature ends

@@ -1,6 +1,6 @@
 # derivedphaseclock
 
-derivedphaseclock is an integer-N charge-pump PLL clock multiplier IP on SKY130 at 1.8 V (5% either way) for -40 to 125 °C. It multiplies a 50 MHz reference by N = 12 to 16 and delivers eight phases 45° apart at 600 to 800 MHz, one to each sampler of the serial receive lanes. The oscillator is a four-stage pseudo-differential ring whose eight nodes give the eight phases. The divider is built on the eight-transistor single-clock dynamic flop of "High Performance Dual-Modulus Prescaler with Low Power D-flipflops" (sections II.2 and III.1), with a 4/5 synchronous core followed by asynchronous program and swallow counters of the same flops, N = 4P+S.
+derivedphaseclock is an integer-N charge-pump PLL clock multiplier IP on SKY130 at 1.8 V (5% either way) for -40 to 125 °C. It multiplies a 50 MHz reference by N = 12 to 16 and delivers eight phases 45° apart at 600 to 800 MHz, one to each sampler of the serial receive lanes. The oscillator is a four-stage pseudo-differential ring whose eight nodes give the eight phases. The divider is built on the eight-transistor single-clock dynamic flop of "High Performance Dual-Modulus Prescaler with Low Power D-flipflops" (sections II.2 and III.1), with a 4/5 synchronous core followed by asynchronous program and swallow counters, N = 4P+S. The core flops keep the reference's shared clocked NMOS. The counters use a nine-transistor form of the flop with a clear, because a clear merged into the first stage stalls a ripple counter (the design notes of the divider).
 
 ```
             +-------+  up/down  +-------------+ vctrl +------------------------------+
@@ -21,49 +21,55 @@ The ring slows as vctrl rises, so an up pulse (reference early) sinks current fr
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet). They come from one whole run of the CI script on a clean clone, from the bench named in the last column. The closed-loop run at the fast corner needs about two hours of CPU, so the loop bench's 60-minute limit stops it there and its rows stay pending at that corner. Every run of the CI script leaves its own table in `build/signoff/pll/spec/table.md`.
+Figures are from the schematic (no block is drawn yet) and from the loop model fed by schematic block benches. Each comes from a run of its bench with `signoff sim` at that corner on the netlists of this commit, named in the last column. Every run of the CI script leaves its own table in `build/signoff/pll/spec/table.md`, and `signoff/pending` lists what is not met with its reason.
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency of the slowest band (MHz) | at most 600 | 477.8 | 415.9 | 564.6 | met | vco bench |
-| range_high, highest frequency of the fastest band (MHz) | at least 800 | 980.2 | 826.0 | 1195.4 | met | vco bench |
-| band_overlap, least overlap of adjacent bands (%) | at least 5 | 15.9 | 6.15 | 23.3 | met | vco bench |
-| ring_start, worst start time (ns) | at most 500 | 20.4 | 20.8 | 20.1 | met | vco bench |
-| prescaler_high, 4/5 core (MHz) | at least 1000 | 3200 | 2200 | 4000 | met (end of sweep at tt and fast) | prescaler bench |
-| prescaler_low, 4/5 core (MHz) | at most 200 | 50 | 50 | 50 | met (end of sweep) | prescaler bench |
-| divider_ratios, wrong periods, N = 12 to 31 | 0 | 0 | 0 | 0 | met | divider bench |
-| divider_runaway, wrong periods, fastest ring | 0 | 0 | 0 | 0 | met | divider bench |
-| phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 3.17 | 3.35 | 2.83 | met | phases bench |
-| lock_typical_phase and lock_phase, phase error (ps) | at most 100 | 70.9 | 96.9 | not measured | met at tt and slow, pending at fast | loop bench |
-| lock_typical_frequency and lock_frequency (ppm) | at most 100 | 2.9 | 4.6 | not measured | met at tt and slow, pending at fast | loop bench |
-| reference_spur (dBc) | at most -32 | -82.2 | -83.8 | not measured | met at tt and slow, pending at fast | loop bench |
-| power, 800 MHz, all buffers loaded (mW) | at most 14 (8 stretch) | 3.99 | | | met, stretch met | loop bench |
-| bandwidth_low, bandwidth_high, phase_margin | 1.2 to 3 MHz, 55 deg | | | | pending, the loop model is not built | |
-| lock_time, jitter | 20 us, 14 ps (10 stretch) | | | | pending, the loop model is not built | |
-| model_agreement | at most 20% | | | | pending, the loop model is not built | |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | | | | pending, the control logic is not built | |
+| range_low, lowest frequency of the slowest band (MHz) | at most 600 | 406 | 310 | 551 (583 at 125 °C) | met | vco and vco_ends benches, schematic |
+| range_high, highest frequency of the fastest band (MHz) | at least 800 | 1138 | 900 (880 at -40 °C) | 1472 | met | vco and vco_ends benches, schematic |
+| band_overlap, least overlap of adjacent bands (%) | at least 5 | 24.5 | 16.4 | 31.9 | met | vco bench, schematic |
+| ring_start, worst start after the release of hold (ns) | at most 500 | 2.8 | 4.2 | 1.8 | met | vco bench, schematic |
+| prescaler_high and prescaler_low, 4/5 core (MHz) | 1000 and 200 | 1000, 200 | 1000, 200 | 1000, 200 | met (ends of the 200 to 1000 MHz sweep) | prescaler bench, schematic |
+| divider_ratios and divider_runaway, wrong periods | 0 | 0, 0 | | | met at tt | divider bench, schematic |
+| phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 3.60 | | | met at tt | phases bench, schematic |
+| bandwidth_low and bandwidth_high, N = 12 to 16 after trim (MHz) | 1.2 to 3 | 1.98 to 2.10 | 1.68 to 2.45 | 1.69 to 2.35 | met | model bench (model) |
+| phase_margin (deg) | at least 55 | 62.0 | 61.8 | 61.6 | met | model bench (model) |
+| lock_time, cold start with search and trim (us) | at most 20 | 15.9 | 17.2 | 15.2 | met | model bench (model) |
+| jitter, 10 kHz to 25 MHz, estimate (ps) | at most 14 (10 stretch) | 7.70 | 9.38 | 7.10 | met, stretch met | model bench (model, from .noise and the ring's ISF) |
+LOOPROWS| logic_bench, failures of the self-checking bench | 0 | 0 | | | met | logic bench (model with the Verilated logic) |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | met | logic bench (Icarus) |
+| flow_routing, flow_setup, flow_hold | | | | | pending, the OpenROAD flow is not built | |
 
-The project adds its own rows on the phase detector (reset pulse 200 to 400 ps, phase_ok with the divided edge 3 ns early, 3 ns late and aligned), the charge pump (up and down mismatch under 5% over the lock range, replica amplifier offset under 5 mV) and the trim ladder (Thevenin resistance under 5 kOhm). Everything still open is listed in `signoff/pending`, which CI prints.
+The jitter estimate adds the ring (5.5 to 7.4 ps), the pump (2.6 to 4.0 ps), the filter resistor (2.6 to 3.3 ps), the bias through the fixed share's mirror (2.4 to 2.6 ps), and the divider, the phase detector and the buffers (under 0.4 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter.
+
+The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold), the bias (ring current), the phase detector (reset pulse, phase_ok), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway) and the loop (count, correction sign, static offset within 50 ps).
 
 ![Oscillator tuning](doc/plots/tuning.png)
 
-![Lock transient](doc/plots/lock_tt.png)
+![Phase noise by source](doc/plots/phase_noise.png)
 
-The plots are generated by `scripts/plots.py` from the oscillator bench logs and the lock trace of the loop bench (tt) of that run.
+The tuning plot is generated by `scripts/plots.py` from the oscillator bench logs. The phase noise plot is generated by `scripts/phase_noise_plot.py` from the model bench at the slow corner, the worst for jitter.
 
 ## Use
 
-The sign-off tool `signoff` is needed, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The sign-off tool `signoff` is needed, with ngspice 45 and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The model and the logic need g++, Verilator and Icarus Verilog, and the logic's lint needs Yosys.
 
-The main job, the closed transistor loop at the typical corner with its oscillator search:
-
-    make loop            # signoff sim signoff/pll.toml loop --corner tt
-
-The tests of the measurement code:
+The tests, as CI runs them after `make model`:
 
     make test            # python3 -m pytest -q tests
 
-The whole sign-off, as CI runs it, is `signoff run -j "$(nproc)" signoff/pll.toml`. Single block benches run with `make vco CORNER=slow` and the like.
+The whole sign-off, as CI runs it, is `signoff run -j "$(nproc)" signoff/pll.toml`. `.ci/run` installs what is missing, builds the model, runs the tests and the sign-off, and prints the minutes of simulation by bench and the pending list.
+
+| Target | What it runs |
+|---|---|
+| `make model` | Verilates the control logic into the loop model, build/model/pll_model |
+| `make model-test` | the model's known-answer tests |
+| `make logic-bench`, `make logic-reset`, `make rtl-lint` | the self-checking logic bench, the Icarus reset test, Verilator and Yosys lint |
+| `make tables` | regenerates tests/cases/loop_parameters_CORNER.txt from the block benches, for the logic bench |
+| `make vco CORNER=slow` (also prescaler, divider, vco_ends) | one bench at one corner |
+| `make loop CORNER=tt` | the two-run loop bench at one corner |
+| `make loop-single CORNER=tt` | the single whole-transistor loop run, outside CI (results in the loop bench notes) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in the crossings notes) |
 
 ## Layout of the repository
 
@@ -71,9 +77,11 @@ The whole sign-off, as CI runs it, is `signoff run -j "$(nproc)" signoff/pll.tom
 |---|---|
 | circuits | leaf cells, and the levels ring, oscillator, divider and pll |
 | benches | ngspice decks, the bench load sampler_load, and the bring-up models in behavioural |
-| scripts | measurement code and the loop bench |
-| tests | tests of the measurement code, with their inputs in tests/cases |
+| rtl | the control logic in SystemVerilog (doc/logic.rst) |
+| model | the event-driven loop model in C++17 around the Verilated logic (doc/model.rst) |
+| scripts | measurement code, the block measurements and noise decks of the model bench, and the loop and logic benches |
+| tests | tests of the measurement code and the model, the logic testbenches, the planted faults, and their inputs in tests/cases |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | design review, loop notes and design failure notes |
+| doc | design review, ring, loop, model, noise and logic notes, crossings, and design failure notes |
 
 Python 3.11 with numpy, scipy, pytest and matplotlib is used (`requirements.txt`).
