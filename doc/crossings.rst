@@ -9,8 +9,8 @@ crossings by ``make crossings``, which runs benches/crossings.toml with one simu
 time. CI does not run it. The configuration holds the same benches and figures as the
 sign-off, with the specification's limits copied as rows.
 
-Every figure on this page is from the schematic, printed by the bench named in its row at
-the crossing named in its row.
+Every figure on this page is from the schematic, printed by ``signoff sim`` of the bench
+named in its row in that configuration, at the crossing named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -207,10 +207,10 @@ Phase detector at slow_cold
 
 The reset pulse is self-timed. reset_b falls when both flops are set and rises when their
 outputs fall, so it lasts one reset-to-Q delay of sky130_fd_sc_hd__dfrtp_1 and one nand2
-delay. At ss, 1.71 V and -40 °C that is 295 ps, which clears Q but not the flop's inner
-latch. When reset_b rises, Q sets again, because the clock is still high, and the PFD
-oscillates with a period of about 640 ps until the reference falls. In lock this happens
-every cycle, so phase_ok never holds.
+delay. At ss, 1.71 V and -40 °C that is 295 ps, which clears Q but leaves the flop's inner
+latch set. When reset_b rises, Q sets again, because the clock is still high, and the PFD
+oscillates with a period of about 640 ps until the reference falls. phase_ok then reads low
+even with aligned edges, and in lock this would happen every reference cycle.
 
 The width of reset_b that the flop needs was found in direct ngspice runs of the pfd bench
 deck at that crossing with skew 0, with the gate load of ``xreset_trim`` widened in a
@@ -278,8 +278,8 @@ corner). The low resistors also weaken the degeneration of the tuning source. Th
 not show which of these sets the spread. A run of the vco_ends deck with the resistors low
 and the capacitors high would separate the resistor corner from the capacitor corner.
 
-The band tuning margin of 0.85 follows from the same compression and from a drift of 4.6 to
-7.6% from -40 to 125 °C at 0.325 vdd. The sign-off's slow corner misses the same row at 0.77.
+The band tuning margin of 0.85 comes with the same loss of gain and a drift of 4.6 to 7.6%
+from -40 to 125 °C at 0.325 vdd. The sign-off's slow corner misses the same row at 0.77.
 
 Not run
 -------

@@ -29,8 +29,9 @@ Plan review
        ring's second version tunes through a separate V-to-I branch (see L1).
      - The vco bench prints the local d ln f / dV at the bottom, middle and top of the lock
        range in every band, and the row ring_gain_flatness holds their ratio within 1.38 at
-       every corner and both temperature ends (1.15 to 1.30). The crossings run covers slow
-       and cold and fast and hot.
+       every corner and both temperature ends (1.15 to 1.30). At the crossings the spread
+       is 1.15 to 1.32, and 1.48 at ss, 1.71 V, 125 °C with low resistors and capacitors
+       (pending).
    * - 2
      - The stated f-3dB was wrong. R 25 kOhm, C1 20 pF, C2 1 pF, Icp 21 uA, 300 MHz/V and N
        16 give fc 1.49 MHz and PM 65 degrees but f-3dB 2.21 MHz, so the spread reached 3.2
@@ -64,7 +65,8 @@ Plan review
        transistor cold start.
      - Row ring_start: every band from a supply ramp and from the latched pattern, at every
        corner, measured from the release of hold, which the start-up sequence keeps for 1
-       us (1.8 to 4.2 ns). The crossings run covers slow and cold and fast and hot.
+       us (1.8 to 4.2 ns). The crossings run did not include the vco bench's cold starts
+       (the crossings notes).
    * - 6
      - A clear merged into the first stage stalls the ripple counters (at P = 4 the program
        counter sits at 100).
@@ -108,7 +110,7 @@ Plan review
        step response.
      - The loop bench takes spur, power and the step response from the transistor run. A
        test scales the ring gain by 0.7 on one side of the step comparison and expects more
-       than 20%.
+       than 20%; on the tt block parameters it gives 17.7%, so it stands as a listed miss.
    * - 12
      - Acquisition was under-budgeted at 2.5 us.
      - low
@@ -120,8 +122,8 @@ Plan review
      - low
      - A timed probe decides between one run and the two-run form.
      - The single run took about 36 minutes at tt and slow and two hours at fast, so CI
-       uses the two-run form at every corner (loop bench notes). The loop bench prints
-       loop_cpu_minutes.
+       uses the two-run form at every corner (the loop bench notes). The two-run bench took
+       19.5, 18.4 and 20.9 CPU minutes at tt, slow and fast in a CI run.
 
 Second review of the plan
 -------------------------
@@ -206,7 +208,8 @@ short run at one corner or by a whole run of the CI script.
      - high
      - Headroom from L1, bottom-plate bank switches, and no fixed plate on the ring nodes.
      - Rows range_high_cold (880 MHz at slow, -40 °C) and range_low_hot (583 MHz at fast,
-       125 °C), and the crossings run.
+       125 °C). The crossings run gives 880 to 1319 MHz at the top and 263 to 526 MHz at
+       the bottom.
    * - L3
      - During hold the hold pmos loses to stage 3's nmos, so nodes 0 and 4 both sit near
        0.13 V.
@@ -222,8 +225,9 @@ short run at one corner or by a whole run of the CI script.
      - One inv_4 from each pfd output drives each of the four switch gates, and enable acts
        on series devices outside the pulse path.
      - Row pump_width_skew: 2.3 ps at tt, 4.3 ps at slow, 0.9 ps at fast. Row
-       pump_width_skew_cold misses at ss, 1.71 V, -40 °C (8.2 ps at code 0, pending). The
-       loop bench prints static_offset_ps.
+       pump_width_skew_cold misses at ss, 1.71 V, -40 °C (8.2 ps at code 0, pending), and
+       the crossings run gives 5.5 ps at ss, 1.71 V, 125 °C with low passives. The loop
+       bench's static offset is -41.2 ps at tt and -12.6 ps at fast.
    * - L5
      - MIM plates are outside the kit's 2 to 30 um (C1 49.85 um, the pump's zero capacitor
        50.8 um, the replica capacitor 31.5 um, bank units 1.8 um).
@@ -248,8 +252,9 @@ short run at one corner or by a whole run of the CI script.
        SIGNOFF OPEN.
      - high
      - The two-run form at every corner.
-     - The loop bench at tt, slow and fast in CI. See the pending list for the corners that
-       do not lock yet.
+     - The loop bench at tt, slow and fast in CI: lock_phase is met at fast (50.7 ps), and
+       tt (132.3 ps, from the pump's enable transient) and slow (the transistor run loses
+       lock) are pending.
    * - L9
      - The phase spacing figure was computed in the deck, and its vctrl search left the
        lock range.
@@ -263,7 +268,8 @@ short run at one corner or by a whole run of the CI script.
      - The two-run form, and the cause at fast found: the unloaded out_b node of
        phase_buffer rang under trap integration (10.2 Newton iterations a point against 4.2
        at tt). A 2 fF wire estimate halves the fast probe's time.
-     - The loop bench prints loop_cpu_minutes, and CI prints every bench's minutes.
+     - The loop bench prints loop_cpu_minutes (19.5, 18.4 and 20.9 at tt, slow and fast),
+       and CI prints every bench's minutes.
    * - L11
      - The divider decks loaded the divided output with buf_1, and the prescaler and
        divider decks left out the div_clock wire.
@@ -337,3 +343,34 @@ kit devices and arithmetic.
      - low
      - Bulk at the source, with the n-well's wire load.
      - Read in the netlist.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the ranges (the crossings
+notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - At ss, 1.71 V, -40 °C the pfd's reset lasts 295 ps, below the 311 to 324 ps that the
+       kit flop needs, so the flops set again and the pfd oscillates while both inputs are
+       high.
+     - high
+     - None yet. A longer reset breaks the 400 ps of pfd_reset at slow. Own flops released
+       from the cleared inner node, or a shorter chain to up and down, are the candidates.
+     - The pfd bench of make crossings at ss, 1.71 V, -40 °C. Listed as pending.
+   * - X2
+     - At ss, 1.71 V, 125 °C with low resistors and capacitors the ring's gain spread is
+       1.48 and its band tuning margin 0.85, because the bias reference rises and vdd -
+       vring falls to 251 mV.
+     - medium
+     - None yet.
+     - The vco_ends bench of make crossings. Listed as pending.

@@ -12,7 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-POSITIONS = {"bottom": 0.20, "lower": 0.2625, "mid": 0.325, "upper": 0.3875, "top": 0.45}
+# the vco bench names its points by frequency: top is the fast end of the band, at 0.20 vdd
+POSITIONS = {"top": 0.20, "mid": 0.325, "bottom": 0.45}
 CORNERS = ("tt", "slow", "fast")
 
 

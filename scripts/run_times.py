@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Minutes of simulation by bench, read from the run folders of a signoff run.
 
-Each run is one ngspice thread (or one command), so its wall time from the
-command file to the last line of its log stands for its CPU time.
+A deck's run is one ngspice thread, so its wall time from the command file to
+the last line of its log stands for its CPU time. A command bench or a fault
+may run several decks at once, so its wall time is less than its CPU time.
 """
 
 import sys
@@ -10,9 +11,9 @@ from collections import defaultdict
 from pathlib import Path
 
 
-def run_minutes(folder):
-    log = folder / "run.log"
-    starts = [path.stat().st_mtime for path in (folder / "run.log.cmd", folder / "run.sp") if path.exists()]
+def run_minutes(log):
+    folder = log.parent
+    starts = [path.stat().st_mtime for path in (log.with_name(log.name + ".cmd"), folder / "run.sp") if path.exists()]
     if not starts:
         return None
     return max(0.0, log.stat().st_mtime - min(starts)) / 60
@@ -25,12 +26,15 @@ def main(top):
         return 1
     totals = defaultdict(float)
     counts = defaultdict(int)
-    for log in sorted(top.rglob("run.log")):
-        minutes = run_minutes(log.parent)
+    logs = sorted([*top.rglob("run.log"), *top.rglob("command.log")])
+    for log in logs:
+        if "run" in log.parent.relative_to(top).parts[2:]:
+            continue
+        minutes = run_minutes(log)
         if minutes is None:
             continue
         parts = log.parent.relative_to(top).parts
-        group = "/".join(parts[:2]) if parts[0] == "spec" else "/".join(parts[:-1]) or parts[0]
+        group = "/".join(parts[:2])
         totals[group] += minutes
         counts[group] += 1
     if not totals:
