@@ -82,8 +82,8 @@ The whole sign-off, as CI runs it, is `signoff run -j "$(nproc)" signoff/pll.tom
 |---|---|
 | circuits | leaf cells, and the levels ring, oscillator, divider and pll |
 | benches | ngspice decks, the bench load sampler_load, and the bring-up models in behavioural |
-| rtl | the control logic in SystemVerilog (doc/logic.rst) |
-| model | the event-driven loop model in C++17 around the Verilated logic (doc/model.rst) |
+| rtl | the control logic in SystemVerilog |
+| model | the event-driven loop model in C++17 around the Verilated logic |
 | scripts | measurement code, the block measurements and noise decks of the model bench, and the loop and logic benches |
 | tests | tests of the measurement code and the model, the logic testbenches, the planted faults, and their inputs in tests/cases |
 | signoff | the configuration, the locked limits and the pending list |
