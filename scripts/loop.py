@@ -364,9 +364,9 @@ def first_divided_edge(setup, band, state, behavioural, model_params, work, name
 
 
 def reference_edges(first, count, step_edge=None):
-    """Rising reference edges from first, with a lead-in edge one period before it.
+    """Rising reference edges from first, with a priming edge one period before it.
 
-    The divider is held in reset long enough for the lead-in edge to come before its first
+    The divider is held in reset long enough for the priming edge to come before its first
     edge. That edge leaves the pfd with up set, or clears a down set at time zero, so the
     first divided edge is paired with the first reference edge whatever the pfd's starting
     state."""
@@ -374,7 +374,7 @@ def reference_edges(first, count, step_edge=None):
     if step_edge is not None:
         edges[step_edge + 1:] += STEP
     if edges[0] < 0.5e-9:
-        raise BenchError(f"lead-in reference edge at {edges[0] * 1e9:.2f} ns, before the run starts")
+        raise BenchError(f"priming reference edge at {edges[0] * 1e9:.2f} ns, before the run starts")
     return edges
 
 

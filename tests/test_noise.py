@@ -115,7 +115,7 @@ def test_cycle_mean_uneven_phases():
 
 # ngspice output
 
-@pytest.mark.parametrize("name", ["noise_spectra.raw", "noise_spectra_ascii.raw"])
+@pytest.mark.parametrize("name", ["noise_spectra.spectrum", "noise_spectra_ascii.spectrum"])
 def test_device_spectra_split(name):
     frequency, devices = noise.device_spectra(CASES / name)
     assert list(frequency) == [1e3, 1e5, 1e7]
@@ -128,7 +128,7 @@ def test_device_spectra_split(name):
     assert set(devices) == {"m.xa.mnfet", "r.xb.r1"}
 
 
-@pytest.mark.parametrize("name", ["noise_spectra_truncated.raw", "noise_spectra_garbled.raw", "no_such_file.raw"])
+@pytest.mark.parametrize("name", ["noise_spectra_truncated.spectrum", "noise_spectra_garbled.spectrum", "no_such_file.spectrum"])
 def test_bad_raw_fails(name):
     with pytest.raises(NoiseError):
         noise.device_spectra(CASES / name)

@@ -27,15 +27,15 @@ def header(section):
 
 def main():
     body = b"".join(struct.pack("<" + "d" * len(row), *row) for row in rows())
-    (HERE / "noise_spectra.raw").write_bytes(header("Binary").encode() + body)
-    (HERE / "noise_spectra_truncated.raw").write_bytes(header("Binary").encode() + body[:-20])
+    (HERE / "noise_spectra.spectrum").write_bytes(header("Binary").encode() + body)
+    (HERE / "noise_spectra_truncated.spectrum").write_bytes(header("Binary").encode() + body[:-20])
     lines = []
     for index, row in enumerate(rows()):
         lines.append(f" {index}\t{row[0]:.6e}")
         lines += [f"\t{value:.6e}" for value in row[1:]]
-    (HERE / "noise_spectra_ascii.raw").write_text(header("Values") + "\n".join(lines) + "\n")
+    (HERE / "noise_spectra_ascii.spectrum").write_text(header("Values") + "\n".join(lines) + "\n")
     garbled = "\n".join(lines).replace("1.000000e+00", "1.0000x0e+00", 1)
-    (HERE / "noise_spectra_garbled.raw").write_text(header("Values") + garbled + "\n")
+    (HERE / "noise_spectra_garbled.spectrum").write_text(header("Values") + garbled + "\n")
 
 
 if __name__ == "__main__":
