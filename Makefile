@@ -48,8 +48,12 @@ model-test: build/model/known_answers build/model/pll_model
 tables:
 	$(PYTHON) scripts/tables.py
 
-plots:
-	$(PYTHON) scripts/plots.py
+# tuning reads the oscillator logs of a whole signoff run in build/signoff/pll, so it is drawn
+# only when asked for (make plots PLOTS="lock tuning")
+PLOTS ?= lock
+
+plots: build/model/pll_model
+	$(PYTHON) scripts/plots.py $(PLOTS)
 
 .PHONY: rtl-lint logic-reset logic-bench
 

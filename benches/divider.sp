@@ -1,6 +1,6 @@
 derivedphaseclock divider bench
 .include circuits/divider.spice
-.option method=trap
+.option method=trap klu
 .csparam vsupply={vdd}
 .param period=1n
 

@@ -3,7 +3,7 @@ derivedphaseclock divider bench, runaway
 .include circuits/ring.spice
 .include circuits/oscillator.spice
 .include benches/sampler_load.spice
-.option method=trap
+.option method=trap klu
 .csparam vsupply={vdd}
 
 vsupply vdd 0 {vdd}
@@ -69,7 +69,8 @@ let vmid = vs / 2
 * runaway test, every divided period against n ring periods
 * The windows hold at least one whole period for a ring at 760 MHz or faster. Edges are taken
 * from 3 ns after each change, so the first checked period starts with the new bits.
-tran 15p 100n
+* 11 ps keeps 50 steps a cycle for the fast corner's runaway ring near 1.7 GHz
+tran 11p 100n
 let runaway_errors = 0
 let windows = vector(3)
 compose windows values 5n 42n 100n

@@ -65,8 +65,9 @@ let target = 800e6
 let step = 25p
 let search_from = 2n
 let band_stop = 6.5n
-let vctrl_stop = 5n
-let record_from = 2n
+let settle_from = 4.5n
+let vctrl_stop = 7.5n
+let record_from = 4.5n
 let record_stop = 12n
 
 let band = 3
@@ -103,8 +104,15 @@ while stage < 2
   end
   let edge_first = -1
   let edge_last = -1
-  meas tran edge_first when v(phase0)=$&vmid rise=1 from=$&search_from
-  meas tran edge_last when v(phase0)=$&vmid rise=2 from=$&search_from
+
+  * The ring is still speeding up by about 1% a few ns after hold is released, so the
+  * vctrl trials time a later period, the one that the record starts on.
+  let edges_from = search_from
+  if stage > 0
+    let edges_from = settle_from
+  end
+  meas tran edge_first when v(phase0)=$&vmid rise=1 from=$&edges_from
+  meas tran edge_last when v(phase0)=$&vmid rise=2 from=$&edges_from
 
   * a band too slow for two edges counts as half the target, so the walk moves on
   if edge_first < 0 | edge_last <= edge_first

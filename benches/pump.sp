@@ -184,8 +184,11 @@ tran 0.1n 225n
 meas tran supply find v(vdd) at=1n
 let q_off = 1
 meas tran q_off integ i(vvctrl) from=9n to=219n
+let off_offset = 1
+let difference = v(replica) - v(vctrl)
+meas tran off_offset avg difference from=5n to=219n
 let finish = time[length(time) - 1]
-if q_off eq 1 or finish lt 224.9e-9
+if q_off eq 1 or off_offset eq 1 or finish lt 224.9e-9
   let failures = failures + 1
 end
 let off_pa = abs(q_off) / 210e-9 * 1e12
@@ -200,12 +203,31 @@ if failures eq 0
   echo "icp_code1_ua = $&icp_code1_ua"
   echo "icp_code2_ua = $&icp_code2_ua"
   echo "icp_code3_ua = $&icp_code3_ua"
+
+  * adjacent code ratios, which the gain trim takes as near 4/3
+  let step_min = 10
+  let step_max = 0
+  let code = 1
+  while code lt 4
+    let ratio = source_mid[code] / source_mid[code - 1]
+    if ratio lt step_min
+      let step_min = ratio
+    end
+    if ratio gt step_max
+      let step_max = ratio
+    end
+    let code = code + 1
+  end
+  echo "code_step_min = $&step_min"
+  echo "code_step_max = $&step_max"
   echo "mismatch_pct = $&mismatch_worst"
   echo "isolated_mismatch_pct = $&isolated_worst"
   echo "width_skew_ps = $&skew_worst"
   echo "signed width skew at the worst point: $&skew_signed ps"
   echo "pair offset at the worst point (positive when up is wider): $&static_worst ps"
   echo "off_pa = $&off_pa"
+  let off_offset_mv = abs(off_offset) * 1e3
+  echo "off_offset_mv = $&off_offset_mv"
   let amp_offset_mv = offset_worst * 1e3
   let power_uw = -pump_current * supply * 1e6
   echo "amp_offset_mv = $&amp_offset_mv"

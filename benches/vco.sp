@@ -56,14 +56,24 @@ while band < 8
     alter vband1 dc = level1
     alter vband2 dc = level2
     alter vctrl_source dc = vc
+    * Every run ends 26 ns after the release, or 2 ns and 12 cycles later in a slow band. The
+    * latched case steps at a fiftieth of the cycle that the sweep measured at this vctrl. The
+    * ramp case leaves its step to the truncation error, with a 5 ns limit for the static hold.
+    let cycle = 2n
+    if frequency[band * 5 + 2] > 0
+      let cycle = 1e-6 / frequency[band * 5 + 2]
+    end
+    let window = 26n
+    if 2n + 12 * cycle > window
+      let window = 2n + 12 * cycle
+    end
     let origin = 1u
-    let stop_time = 1.06u
-    let largest_step = 1n
+    let largest_step = 5n
     if case = 1
       let origin = 2n
-      let stop_time = 28n
-      let largest_step = 25p
+      let largest_step = cycle / 50
     end
+    let stop_time = origin + window
     let attempt = 0
     while attempt < 2
       tran 25p $&stop_time 0 $&largest_step

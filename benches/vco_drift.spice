@@ -12,51 +12,107 @@ let end_temperature = vector(2)
 let end_temperature[0] = -40
 let end_temperature[1] = 125
 let vc = vs * 0.325
+
+* scalars kept outside the transient plots, which every run destroys
+let f_end = 0
+let edges = 0
+let last = 0
+let first_window = 0
+let time_step = 0
+let measured = 0
+let attempt = 0
+let drift_ratio = 1
+
+* the end at which the deck runs was measured by the sweep, over the same window
+let run_temperature = 1000
+if $?temp
+  let run_temperature = $temp
+end
+
 let end = 0
 while end < 2
   let t = end_temperature[end]
-  option temp = $&t
+  if t <> run_temperature
+    option temp = $&t
+  end
+  let drift_ratio = 1
   let band = 0
   while band < 8
-    let bit0 = band - 2 * floor(band / 2)
-    let bit1 = floor(band / 2) - 2 * floor(band / 4)
-    let bit2 = floor(band / 4)
-    let level0 = vs * bit0
-    let level1 = vs * bit1
-    let level2 = vs * bit2
-    alter vband0 dc = level0
-    alter vband1 dc = level1
-    alter vband2 dc = level2
-    alter vctrl_source dc = vc
-    tran 20p 16n 0 20p
-    let wave = v(phase0)
-    let times = time
-    let count = length(wave)
-    let edges = 0
-    let last = 0
-    let first_window = 0
-    let index = 1
-    while index < count
-      if wave[index] >= vmid
-        if wave[index - 1] < vmid
-          let crossing = times[index - 1] + (vmid - wave[index - 1]) * (times[index] - times[index - 1]) / (wave[index] - wave[index - 1])
-          if crossing > 4n
-            if edges = 0
-              let first_window = crossing
+    if t = run_temperature
+      let f_end = drift_mid[band]
+      if f_end = 0
+        echo "error: band $&band at $&t C does not oscillate"
+        let failures = failures + 1
+        let f_end = 1
+      end
+    else
+      let bit0 = band - 2 * floor(band / 2)
+      let bit1 = floor(band / 2) - 2 * floor(band / 4)
+      let bit2 = floor(band / 4)
+      let level0 = vs * bit0
+      let level1 = vs * bit1
+      let level2 = vs * bit2
+      alter vband0 dc = level0
+      alter vband1 dc = level1
+      alter vband2 dc = level2
+      alter vctrl_source dc = vc
+
+      * 50 to 54 steps of the run's own cycle, predicted from the sweep and the drift of the
+      * band before, as in the sweep
+      let time_step = 12p
+      if cycles[band * 5 + 2] > 0
+        let time_step = 0.97 * cycles[band * 5 + 2] * drift_ratio / 50
+      end
+      let measured = 0
+      let attempt = 0
+      while measured = 0
+        tran $&time_step 16n 0 $&time_step
+        let wave = v(phase0)
+        let times = time
+        let count = length(wave)
+        let edges = 0
+        let last = 0
+        let first_window = 0
+        let index = 1
+        while index < count
+          if wave[index] >= vmid
+            if wave[index - 1] < vmid
+              let crossing = times[index - 1] + (vmid - wave[index - 1]) * (times[index] - times[index - 1]) / (wave[index] - wave[index - 1])
+              if crossing > 4n
+                if edges = 0
+                  let first_window = crossing
+                end
+                let last = crossing
+                let edges = edges + 1
+              end
             end
-            let last = crossing
-            let edges = edges + 1
+          end
+          let index = index + 1
+        end
+        let measured = 1
+        let attempt = attempt + 1
+        if edges >= 3
+          let cycle = (last - first_window) / (edges - 1)
+          let steps = cycle / time_step
+          if steps < 50 or steps > 54
+            if attempt < 3
+              let time_step = 0.99 * cycle / 50
+              let measured = 0
+            end
           end
         end
+        destroy all
       end
-      let index = index + 1
-    end
-    if edges < 3
-      echo "error: band $&band at $&t C does not oscillate"
-      let failures = failures + 1
-      let f_end = 1
-    else
-      let f_end = (edges - 1) / (last - first_window)
+      if edges < 3
+        echo "error: band $&band at $&t C does not oscillate"
+        let failures = failures + 1
+        let f_end = 1
+      else
+        let f_end = 1 / cycle
+        if cycles[band * 5 + 2] > 0
+          let drift_ratio = cycle / cycles[band * 5 + 2]
+        end
+      end
     end
     let f_end_mhz = f_end / 1e6
     if end = 0
@@ -69,7 +125,6 @@ while end < 2
     else
       let drift[band] = abs(ln(f_end / cold[band]))
     end
-    destroy all
     let band = band + 1
   end
   let end = end + 1

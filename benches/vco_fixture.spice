@@ -2,7 +2,7 @@
 .include circuits/ring.spice
 .include circuits/oscillator.spice
 .include benches/sampler_load.spice
-.option method=trap
+.option method=trap klu
 .csparam vsupply={vdd}
 
 .param supply_start=1 hold_level=1 hold_release=1n node_even=0 node_odd=0

@@ -14,11 +14,17 @@ let fractions[2] = 0.325
 let fractions[3] = 0.3875
 let fractions[4] = 0.45
 let frequency = vector(40)
+let cycles = vector(40)
+let drift_mid = vector(8)
 let headroom_mv = 1e4
 let stop_time = 0
 let time_step = 0
+let cycle = 0
 
 * frequency sweep, each run started by a 1 ns hold
+* Every run takes 50 to 54 steps of its own cycle, so that the small frequency error of trap
+* is nearly the same at all points and cancels in the local gain. The cycle is predicted from
+* the band before, or from the trend of band 0, and a run outside that range is repeated.
 let band = 0
 while band < 8
   let bit0 = band - 2 * floor(band / 2)
@@ -30,46 +36,120 @@ while band < 8
   alter vband0 dc = level0
   alter vband1 dc = level1
   alter vband2 dc = level2
-  let stop_time = 12n
-  let time_step = 15p
+  let window_stop = 12n
   if band > 3
-    let stop_time = 15n
-    let time_step = 20p
+    let window_stop = 15n
   end
   let point = 0
   while point < 5
     let vc = vs * fractions[point]
     alter vctrl_source dc = vc
-    tran $&time_step $&stop_time 0 $&time_step
-    let wave = v(phase0)
-    let times = time
-    let count = length(wave)
-    let edges = 0
-    let last = 0
-    let first_window = 0
-    let index = 1
-    while index < count
-      if wave[index] >= vmid
-        if wave[index - 1] < vmid
-          let crossing = times[index - 1] + (vmid - wave[index - 1]) * (times[index] - times[index - 1]) / (wave[index] - wave[index - 1])
-          if crossing > 3n
-            if edges = 0
-              let first_window = crossing
+    let stop_time = window_stop
+
+    * the drift deck takes its mid-range figure from the same run, over 4 to 16 ns
+    let drift_run = 0
+    if point = 2
+      if $?drift_window
+        let drift_run = 1
+        let stop_time = 16n
+      end
+    end
+
+    let slot = band * 5 + point
+    let guess = 0
+    let reference = 1
+    if band = 0
+      if point = 1
+        let guess = cycles[0]
+      end
+      if point > 1
+        let guess = cycles[slot - 1] * cycles[slot - 1]
+        let reference = cycles[slot - 2]
+      end
+    else
+      if point = 0
+        let guess = cycles[0]
+        if band > 1
+          let guess = cycles[slot - 5] * cycles[slot - 5]
+          let reference = cycles[slot - 10]
+        end
+      else
+        let guess = cycles[slot - 5] * cycles[band * 5]
+        let reference = cycles[band * 5 - 5]
+      end
+    end
+    let time_step = 12p
+    if reference > 0
+      if guess > 0
+        let time_step = 0.97 * guess / reference / 50
+      end
+    end
+
+    let measured = 0
+    let attempt = 0
+    while measured = 0
+      tran $&time_step $&stop_time 0 $&time_step
+      let wave = v(phase0)
+      let times = time
+      let count = length(wave)
+      let edges = 0
+      let last = 0
+      let first_window = 0
+      let drift_edges = 0
+      let drift_last = 0
+      let drift_first = 0
+      let index = 1
+      while index < count
+        if wave[index] >= vmid
+          if wave[index - 1] < vmid
+            let crossing = times[index - 1] + (vmid - wave[index - 1]) * (times[index] - times[index - 1]) / (wave[index] - wave[index - 1])
+            if crossing > 3n
+              if crossing <= window_stop
+                if edges = 0
+                  let first_window = crossing
+                end
+                let last = crossing
+                let edges = edges + 1
+              end
             end
-            let last = crossing
-            let edges = edges + 1
+            if crossing > 4n
+              if drift_edges = 0
+                let drift_first = crossing
+              end
+              let drift_last = crossing
+              let drift_edges = drift_edges + 1
+            end
+          end
+        end
+        let index = index + 1
+      end
+      let measured = 1
+      let attempt = attempt + 1
+      if edges >= 3
+        let cycle = (last - first_window) / (edges - 1)
+        let steps = cycle / time_step
+        if steps < 50 or steps > 54
+          if attempt < 3
+            let time_step = 0.99 * cycle / 50
+            let measured = 0
+            destroy all
           end
         end
       end
-      let index = index + 1
     end
-    let slot = band * 5 + point
+
     if edges >= 3
-      let frequency[slot] = (edges - 1) / (last - first_window) / 1e6
+      let frequency[slot] = 1e-6 / cycle
+      let cycles[slot] = cycle
     else
       let frequency[slot] = 0
       let failures = failures + 1
       echo "error: band $&band at vctrl $&vc does not oscillate"
+    end
+    if drift_run = 1
+      if drift_edges >= 3
+        let drift_mid[band] = (drift_edges - 1) / (drift_last - drift_first)
+      end
     end
 
     * source currents and headroom at the ends of the lock range in bands 0 and 7

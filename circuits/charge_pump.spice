@@ -7,7 +7,7 @@
 xsink_on up_b vss vss vdd vdd sink_on sky130_fd_sc_hd__inv_4
 xsink_off up vss vss vdd vdd sink_off sky130_fd_sc_hd__inv_4
 xsource_on_b down vss vss vdd vdd source_on_b sky130_fd_sc_hd__inv_4
-xsource_off_b down_b vss vss vdd vdd source_off_b sky130_fd_sc_hd__inv_4
+xsource_on down_b vss vss vdd vdd source_on sky130_fd_sc_hd__inv_4
 
 * code decode
 xstep1_b code0 code1 vss vss vdd vdd step1_b sky130_fd_sc_hd__nor2_1
@@ -19,19 +19,19 @@ xstep3 step3_b vss vss vdd vdd step3 sky130_fd_sc_hd__inv_1
 
 * source mirror
 * Widths are 2.083 um per uA of output for the 2.88 uA iref into a 6 um
-* diode, so the segments add to 6.7, 9.0, 12.0 and 16.1 uA. A new code
+* diode, so the segments add to 6.1, 8.2, 10.9 and 14.7 uA. A new code
 * current takes the same ratio. Steps 1 to 3 are switched at the gate to
 * keep the drain headroom.
 * lvt for the follower headroom in bias, l=2 for output resistance
 xref_diode iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 6.7 uA base
-xsource0 source iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.96 l=2 ad=4.05 as=4.05 pd=28.5 ps=28.5
-* 2.3 uA step
-xsource1 source gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.79 l=2 ad=1.39 as=1.39 pd=10.16 ps=10.16
-* 3.0 uA step
-xsource2 source gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=2 ad=1.81 as=1.81 pd=13.08 ps=13.08
-* 4.1 uA step
-xsource3 source gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.54 l=2 ad=2.48 as=2.48 pd=17.66 ps=17.66
+* 6.1 uA base
+xsource0 source iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.70 l=2 ad=3.68 as=3.68 pd=25.98 ps=25.98
+* 2.1 uA step
+xsource1 source gate1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.36 l=2 ad=1.26 as=1.26 pd=9.30 ps=9.30
+* 2.7 uA step
+xsource2 source gate2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.69 l=2 ad=1.65 as=1.65 pd=11.96 ps=11.96
+* 3.7 uA step
+xsource3 source gate3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.77 l=2 ad=2.25 as=2.25 pd=16.12 ps=16.12
 
 * segment gates
 * lvt pass, because the iref gate sits only about 1 V above ground at slow
@@ -46,9 +46,16 @@ xpark2 gate2 step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 
 xpark3 gate3 step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * source steering
-* lvt keeps the source node near vctrl and the mirror saturated
-xsource_out source_output source_on_b source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsource_dump source_dump source_off_b source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each path is a transmission gate, and each inverter drives the pfet of one
+* path and the nfet of the other. A pfet alone sits in saturation below about
+* 0.3 vdd when cold, so the source node, which carries the mirror drains,
+* dipped at every edge and recovered over several hundred ps, and a 300 ps
+* down pulse at code 0 gained about 0.08 fC. The nfets hold the node near
+* vctrl at the low end and the pfets at the high end.
+xsource_out source_output source_on_b source vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource_out_n source source_on source_output vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource_dump source_dump source_on source vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsource_dump_n source source_on_b source_dump vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sink
 * vov near 0.12 V at 16 uA, to stay saturated at 0.2 vdd
@@ -60,14 +67,18 @@ xsink_out sink_output sink_on sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2
 xsink_dump sink_dump sink_off sink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output enable
-* With enable low both currents keep flowing into the replica node, so the
-* replica loop stays settled while the pump is off. Each dump path carries a
-* copy of its enable device, so that each current source sees the same drop
-* whether it feeds vctrl or the replica.
+* With enable low the output paths are parked on the replica node, so both
+* currents flow into it through every pulse and the replica loop settles at
+* vctrl. Enabling the pump then moves neither ngate nor vctrl. Each dump path
+* carries a copy of its enable device, so that each current source sees the
+* same drop whether it feeds vctrl or the replica.
+xenable_b enable vss vss vdd vdd enable_b sky130_fd_sc_hd__inv_1
 * lvt, because a standard device is nearly off at 0.45 vdd at slow and cold
 xsink_enable sink_output enable vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink_park sink_output enable_b replica vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_match sink_dump vdd replica vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource_enable source_output enable vctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsource_park source_output enable_b replica vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource_match source_dump vdd replica vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica node and loop compensation

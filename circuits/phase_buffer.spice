@@ -1,9 +1,12 @@
 .subckt phase_buffer in in_b out vdd vss
 
 * input pair
-xn_a a in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong against the pmos for a trip point inside the ring swing, wide for matching
+* The pair is split unequally on purpose. The rising edge of out comes from xn_a pulling a
+* down against xk_a, and b only releases xk_a, so the b side gives up its area to xn_a.
+* Out therefore falls later than it rises, with a duty near 0.68 at the slow corner.
+xn_a a in vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ its threshold mismatch sets the spacing of the rising edges
 xp_a a in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, still partly on while in sits at vring
-xn_b b in_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xn_a
+xn_b b in_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 3.5 plus 0.5 um keeps the gate load that each ring node was sized for
 xp_b b in_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches xp_a
 
 * cross-coupled pull-ups

@@ -62,7 +62,7 @@ one temperature end and the chip at the other.
      - CPU (s)
      - Rows
    * - pfd
-     - 228
+     - 265
      - pfd_reset, pfd_reset_down, phase_ok_aligned, phase_ok_lag, phase_ok_lead,
        pfd_measures
    * - pump
@@ -106,23 +106,22 @@ Results
      - Action
    * - pfd
      - slow_cold
-     - The flops set again after each reset, so up and down oscillate while both inputs
-       are high. No reset width or phase_ok figure is printed (measure_failures 4).
-     - missed
-     - listed, see below
+     - reset 338 and 337 ps, phase_ok 1, 0 and 0, sample delay 1368 ps
+     - met
+     - kept as rows at slow and -40 °C, see below
    * - pfd
      - fast_hot_low
-     - reset 258 and 255 ps, phase_ok 1, 0 and 0, sample delay 801 ps
+     - reset 266 and 265 ps, phase_ok 1, 0 and 0, sample delay 801 ps
      - met
      -
    * - pfd
      - fast_passives_high
-     - reset 208 and 206 ps, phase_ok 1, 0 and 0, sample delay 1068 ps
+     - reset 211 and 211 ps, phase_ok 1, 0 and 0, sample delay 1068 ps
      - met
      -
    * - pfd
      - slow_passives_low
-     - reset 381 and 377 ps, phase_ok 1, 0 and 0, sample delay 892 ps
+     - reset 359 and 358 ps, phase_ok 1, 0 and 0, sample delay 891 ps
      - met
      -
    * - pump
@@ -205,53 +204,15 @@ passives against the transistors.
 Phase detector at slow_cold
 ---------------------------
 
-The reset pulse is self-timed. reset_b falls when both flops are set and rises when their
-outputs fall, so it lasts one reset-to-Q delay of sky130_fd_sc_hd__dfrtp_1 and one nand2
-delay. At ss, 1.71 V and -40 °C that is 295 ps, which clears Q but leaves the flop's inner
-latch set. When reset_b rises, Q sets again, because the clock is still high, and the PFD
-oscillates with a period of about 640 ps until the reference falls. phase_ok then reads low
-even with aligned edges, and in lock this would happen every reference cycle.
-
-The width of reset_b that the flop needs was found in direct ngspice runs of the pfd bench
-deck at that crossing with skew 0, with the gate load of ``xreset_trim`` widened in a
-scratch copy. The slow column is the same deck at 125 °C, and its first entry is the
-sign-off's pfd run at slow.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 18 18 18 18 28
-
-   * - xreset_trim w (um)
-     - reset_b low (ps)
-     - up width (ps)
-     - up width at slow (ps)
-     - Result
-   * - 0.42 (as drawn)
-     - 295
-     - 370
-     - 381
-     - oscillates
-   * - 1
-     - 311
-     - 398
-     - not run
-     - oscillates
-   * - 1.5
-     - 324
-     - 420
-     - 445
-     - resets
-   * - 2
-     - 338
-     - 442
-     - 473
-     - resets
-
-The flop needs between 311 and 324 ps of reset at slow_cold, and the output chain adds
-75 to 105 ps to that at up. A wider reset therefore breaks the 400 ps limit of pfd_reset at
-ss, so the fix is not a longer delay. It needs a reset that lasts until the flops' inner
-state is cleared, for example own resettable flops whose reset is released from the
-cleared inner node, or a shorter output chain between the flops and up and down.
+With the kit's sky130_fd_sc_hd__dfrtp_1 as its flops, the pfd set again after every reset
+at this crossing and oscillated while both inputs were high, so no reset width or phase_ok
+figure was printed (measure_failures 4). The reset was released when Q fell, before the
+flops' master latches had cleared, and a longer reset delay pushed pfd_reset above 400 ps
+at the slow corner. The records and the fix are in doc/failures/pfd.rst. The pfd now has
+its own flops and holds the reset until their slave nodes have fallen, and the figures in
+the results table are with that circuit. The slow corner at -40 °C is this crossing, and
+the rows pfd_reset_cold, pfd_reset_down_cold, phase_ok_aligned_cold and pfd_measures_cold
+of signoff/pll.toml run the pfd bench there.
 
 Charge pump width skew
 ----------------------

@@ -364,9 +364,12 @@ notes).
        kit flop needs, so the flops set again and the pfd oscillates while both inputs are
        high.
      - high
-     - None yet. A longer reset breaks the 400 ps of pfd_reset at slow. Own flops released
-       from the cleared inner node, or a shorter chain to up and down, are the candidates.
-     - The pfd bench of make crossings at ss, 1.71 V, -40 °C. Listed as pending.
+     - The pfd has its own flops, and reset_b is held low until both slave nodes have
+       cleared, so the pulse width at up no longer depends on the reset's length
+       (Phase detector failures).
+     - pfd bench rows pfd_reset_cold, pfd_reset_down_cold, phase_ok_aligned_cold and
+       pfd_measures_cold at slow, -40 °C, and the pfd bench of make crossings at all four
+       crossings, all met on the schematic.
    * - X2
      - At ss, 1.71 V, 125 °C with low resistors and capacitors the ring's gain spread is
        1.48 and its band tuning margin 0.85, because the bias reference rises and vdd -
@@ -374,3 +377,44 @@ notes).
      - medium
      - None yet.
      - The vco_ends bench of make crossings. Listed as pending.
+
+Transistor loop at three corners
+--------------------------------
+
+The two-run loop bench at tt, slow and fast showed two more faults in the locked cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - With the pump disabled, its output paths were open while the pfd pulsed, so the
+       replica node sat 67 mV above vctrl and the enable stepped vctrl by 3.7 mV.
+     - high
+     - Both output paths are parked on the replica node while enable is low.
+     - Pump bench row pump_disabled_offset at every corner, and the loop bench's locked
+       cycles.
+   * - T2
+     - The ring's off bank plates under the nodes that ring_hold leaves high start below
+       their running level and settle over microseconds, so the ring speeds up by 0.36%
+       in 600 ns at slow in band 0 after each release of hold. The share filter's bypass
+       also leaves 0.6 mV on share_gate, which decays in about 5 us.
+     - medium
+     - None in the ring yet. The loop bench starts its transistor runs with the plates at
+       their running level, as after the microseconds that the final band runs before
+       the loop closes. A plate precharge under hold is the candidate fix.
+     - Direct ngspice runs of the loop bench's oscillator deck at slow (the ring's failure
+       notes). Listed as pending.
+   * - T3
+     - The pfd's own flops keep reset_b low for 0.7 to 1.4 ns, so an input edge inside
+       that time is lost and the detector's linear range falls by up to 7% of the
+       reference period.
+     - low
+     - None. In lock the inputs are within 100 ps of each other.
+     - Not run. The model takes the pulse width at up from the pfd bench but not this
+       dead time, so acquisition with it is not judged.

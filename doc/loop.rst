@@ -35,19 +35,17 @@ Sequence
 #. Transistor run. Every analog block is on transistors. The operating point is solved
    with vctrl and cap_top held by ``.ic`` at their settled values just before the last
    settled reference edge, and both are released at time zero through the real circuit.
-   The ring in the pll does not run exactly as on the oscillator bench, so the start is
-   trimmed in two short runs. A 45 ns run with the pump off measures the ring at the
-   settled vctrl and finds the first divided edge after the divider reset is released
-   at 13 ns. Both voltages are moved by the fitted gain to bring the ring to 800 MHz,
-   and the first divided edge is moved in proportion to the period. A trim run of five
-   reference cycles then starts in the state of the transistor run, with the reference
-   at the settled phase and the pump enabled as in that run. Its ring frequency after
-   the enable moves both voltages once more, and its own first divided edge, scaled in
-   the same way, places the reference of the transistor run. The reference edge at the
-   pfd precedes that divided edge by the settled phase error. Reference edges 1 to 11
-   are the locked cycles. From
-   edge 12 every reference edge is 500 ps later, and edges 12 to 36 are the 25 cycles of
-   the step response.
+   Every off bank plate of the ring is also started at its running level, as in a ring
+   that has run for microseconds since its last band change (see Pump enable and ring
+   plates). The ring in the pll does not run exactly as on the oscillator bench, so a
+   45 ns check with the pump off measures the ring at the settled vctrl and finds the
+   first divided edge after the divider reset is released at 13 ns. Both voltages are
+   moved by the fitted gain to bring the ring to 800 MHz, and the first divided edge is
+   moved in proportion to the period. The reference edge at the pfd precedes that
+   divided edge by the settled phase error. Reference edges 1 to 24 let the transistor
+   loop settle from this start with the pump on, edges 25 to 35 are the locked cycles,
+   and from edge 36 every reference edge is 500 ps later, so that edges 36 to 60 are the
+   25 cycles of the step response.
 #. Model comparison. ``scripts/blocks.py`` runs the block benches at the corner and writes
    the parameters file, and ``build/model/pll_model step`` runs the model from the band,
    code 2, N = 16 and the locked vctrl of the transistor run with the same 500 ps step.
@@ -56,7 +54,7 @@ Both runs place one more reference edge a period before the first compared one, 
 divider is still in reset. It sets the up flop of the pfd, or clears a down flop set at
 time zero, so the first divided edge is paired with the first compared reference edge
 whatever state the pfd starts in. The pump is enabled 5 ns before the second compared
-reference edge, so that its enable transient lies outside the first judged cycle.
+reference edge.
 
 The reference is a 50 Ohm source with 100 ps edges through a kit buffer. ring_hold is
 asserted until 2.1 ns through a kit buffer, so the ring starts as it does after the
@@ -135,11 +133,11 @@ can be judged for the correction sign, and when the model or the block benches f
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/pll.toml loop`` on the schematic
-netlists with the final ring, one thread. The settling figures come from the settling run
-(behavioural oscillator and divider), the trim figures from the 45 ns check and the trim
-run, and every row figure from the transistor run, except step_error_pct, which compares
-the transistor run with the model.
+Every figure below comes from ``signoff sim signoff/pll.toml loop`` at the corner on the
+schematic netlists, one thread. The settling figures come from the settling run
+(behavioural oscillator and divider), ring_offset_pct from the 45 ns check, and every row
+figure from the transistor run, except step_error_pct, which compares the transistor run
+with the model.
 
 .. list-table:: Loop bench, two-run form, schematic netlists
    :header-rows: 1
@@ -151,209 +149,164 @@ the transistor run with the model.
      - fast
    * - preset band, vctrl
      - oscillator search
-     - 1, 0.6483 V (800.14 MHz, -662 MHz/V)
-     - 0, 0.5120 V (800.42 MHz, -560 MHz/V)
-     - not run
-   * - settle_ns
-     - settling
-     - 1180
-     - not settled in 2.5 us
-     -
+     - 1, 0.6476 V
+     - 0, 0.5150 V
+     - 5, 0.5788 V
    * - settled_phase_error_ps
      - settling
-     - -2.1
-     -
-     -
+     - -6.1
+     - 7.9
+     - -9.4
    * - ring_offset_pct
      - 45 ns check, pump off
-     - 0.156
-     -
-     -
-   * - trim offset, pump off then on (%)
-     - trim run
-     - -0.015, +0.018
-     -
-     -
+     - 0.780
+     - 1.054
+     - 0.229
    * - phase_error_ps
      - transistor
-     - 131.9
-     -
-     -
+     - 46.5
+     - 88.1
+     - 24.5
    * - static_offset_ps
      - transistor
-     - -43.3
-     -
-     -
+     - -45.6
+     - -84.9
+     - -23.8
    * - frequency_error_ppm
      - transistor
-     - 669
-     -
-     -
+     - 9.2
+     - 34.4
+     - 4.0
    * - spur_dbc
      - transistor
-     - -45.3
-     -
-     -
+     - -77.0
+     - -76.3
+     - -79.9
    * - power_mw
      - transistor
-     - 4.72
-     -
-     -
+     - 4.67
+     - 4.33
+     - 5.93
    * - count_errors
      - transistor
      - 0
-     -
-     -
+     - 0
+     - 0
    * - correction_sign_errors
      - transistor
-     - 0 of 7 judged
-     -
-     -
+     - 0 of 6 judged
+     - 0 of 12 judged
+     - 0 of 6 judged
    * - step_error_pct
      - transistor and model
-     - 35.4
-     -
-     -
+     - 16.3
+     - 24.9
+     - 8.1
    * - loop_cpu_minutes
      - all
-     - 19.9
-     -
-     -
+     - 29.7
+     - 26.9
+     - 33.2
 
-At tt the run now starts 2.7 ps from the settled phase, and count, correction sign, static
-offset, spur and power are met. The phase error and frequency error of the ten locked cycles
-still miss (131.9 ps against 100 ps, 669 ppm against 100 ppm), and so does step_error_pct,
-because the locked cycles hold the pump's enable transient.
+The lock rows, the spur and power are met at every corner. At tt the phase error is flat
+at -44 to -47 ps over the ten locked cycles, and after the step it returns toward the same
+value, so -45.6 ps is the loop's own static offset there. The pump bench (width skew under
+3 ps) and the pfd bench (up and down widths within 1 ps) account for less than 10 ps of
+it, and the rest is not yet traced. At slow the phase error falls from -16 ps to -92 ps
+over the first 19 cycles and then recovers by under 1 ps a cycle, so the locked cycles
+still hold part of the start, and static_offset_ps (-84.9 ps) and step_error_pct (24.9%)
+miss there.
 
-.. list-table:: Transistor run at tt, phase error at the pfd by reference edge
+The same bench was run four times while the pump and the ring's start were mended. Each
+run below changed what the line says and kept the rest.
+
+.. list-table:: Runs of the loop bench, lock and step figures at tt / slow / fast
    :header-rows: 1
 
-   * - Edge
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 8
-     - 10
-     - 11
-   * - phase error (ps)
-     - -2.7
-     - 0.9
-     - 29.6
-     - 40.8
-     - 22.6
-     - -4.9
-     - -68.2
-     - -110.6
-     - -131.9
-   * - vctrl (mV)
-     - 651.2
-     - 654.8
-     - 652.2
-     - 650.9
-     - 650.2
-     - 650.1
-     - 650.4
-     - 651.0
-     - 651.5
+   * - Run
+     - phase_error_ps
+     - frequency_error_ppm
+     - static_offset_ps
+     - step_error_pct
+   * - pump output paths parked on the replica while disabled, locked cycles from edge 1
+     - 86.6 / 172.0 / 46.2
+     - 436 / 964 / 200
+     - -34.0 / -52.7 / -18.5
+     - 27.4 / 55.7 / 10.6
+   * - bank plates under the held-high nodes started at their running level
+     - 53.7 / 59.4 / 35.2
+     - 230 / 307 / 147
+     - -22.9 / -19.5 / -11.6
+     - 17.6 / 23.8 / 9.0
+   * - every plate preset, the pfd's own flops, the pump's transmission gates and
+       currents, the split phase buffer
+     - 55.9 / 64.4 / 40.0
+     - 237 / 338 / 112
+     - -26.1 / -23.5 / -18.9
+     - 20.1 / 25.2 / 12.0
+   * - 24 settling cycles before the locked cycles, and no trim run
+     - 46.5 / 88.1 / 24.5
+     - 9.2 / 34.4 / 4.0
+     - -45.6 / -84.9 / -23.8
+     - 16.3 / 24.9 / 8.1
 
-At the slow corner the settling run of 2.5 us failed the settle check, so no transistor
-run followed. From 402 ps at the first compared edge vctrl fell 9 mV in two cycles and then
-rose from 518 mV to 581 mV while the divided edge fell further behind (1.05 ns at the fourth
-edge, 9.9 ns at 350 ns). The pump therefore charged vctrl the wrong way for up pulses longer
-than about 0.6 ns, and the loop slipped cycles until about 1.2 us. At 2.45 us the phase error
-was still -122 ps and falling by about 30 ps in 100 ns. The settling run was put back to
-5 us, which settled at slow with the earlier 2 ns start, and has not been rerun. The fast
-corner was not run.
+The first three runs judged the cycles right after the pump's enable, so their frequency
+error holds the loop's response to the start. A trim run of five cycles then placed the
+start, and it is left out of the last run.
 
-After the step at tt the phase error settles near -27 ps and then drifts to -54 ps with vctrl at
-652.7 mV, so the run is still leaving its start state when the step comes.
+Pump enable and ring plates
+---------------------------
 
-Coupling of the pump enable to the ring
----------------------------------------
+Two effects carried the earlier transistor runs away from the settled phase over the locked
+cycles. Both are fixed, and the first is fixed in the product.
 
-The trim run at tt recorded the bias block's shared nodes, the ring's supply and source
-nodes and the pump's replica loop with the pump off (15 to 45 ns) and on (48 to 132 ns),
-as time-weighted means.
+With the pump disabled, its output paths were left open while the pfd pulsed, so the
+replica node sat 67 mV above vctrl and ngate 11.7 mV away from its enabled value. When the
+pump was enabled, vctrl stepped by 3.7 mV and the charge then spread into C1 while ngate
+settled. The pump now parks both output paths on the replica node while enable is low
+(``xsink_park`` and ``xsource_park``), so both currents flow into it through every pulse.
+The pump bench's row pump_disabled_offset holds the replica within 5 mV of vctrl with the
+pump disabled and the pfd pulsing (1.2 mV at tt). The enable still couples 0.33 fC into
+vctrl through the gates of the enable devices, which lifts vctrl by 1.2 mV for a few
+nanoseconds and moves the filter's charge by 0.06 mV, about 5 ps of phase.
 
-.. list-table:: Trim run at tt, mean node voltages with the pump off and on
-   :header-rows: 1
-
-   * - Node
-     - Pump off
-     - Pump on
-   * - ``vctrl``
-     - 650.73 mV
-     - 650.96 mV
-   * - ``vctrl`` ripple, rms
-     - 0.15 mV
-     - 1.49 mV
-   * - ``ibias_ring``
-     - 1106.39 mV
-     - 1106.39 mV
-   * - ``ibias_amp``, ``iref``
-     - 640.69, 1141.20 mV
-     - 640.67, 1141.18 mV
-   * - ring ``share_gate``
-     - 1106.80 mV
-     - 1106.80 mV
-   * - ring ``vring``
-     - 1359.41 mV
-     - 1359.22 mV
-   * - ring ``tune_sum``
-     - 1131.69 mV
-     - 1131.87 mV
-   * - pump ``replica``
-     - 718.0 mV
-     - 651.1 mV
-   * - pump ``ngate``
-     - 654.5 mV
-     - 642.7 mV
-
-The bias block and the ring's fixed share do not move (under 0.03 mV), so the coupling is
-not through ``ibias_ring`` or the bias block's shared nodes. With the pump disabled the
-replica node sits 67 mV above vctrl, so the replica amplifier holds ngate 11.7 mV away from
-its enabled value. When the pump is enabled, vctrl steps up by 3.7 mV in the first cycle
-(the enable's charge and the replica loop moving the sink current), the ring slows, and the
-charge then spreads from C2 into C1 while ngate settles. vctrl falls to 1 mV below its
-start by the fifth cycle and the ring runs fast for the rest of the locked window (801.2 MHz
-at 649.5 mV in the trim run against 799.9 MHz at 650.7 mV before the enable). The trim run
-is too short to average this transient, so its correction is small and of the wrong sign.
-The fix lies in the charge pump (``circuits/charge_pump.spice``, node ``replica``): with
-enable low the replica loop must stay at vctrl, for example by steering the output
-currents into the replica node while disabled, so that enabling the pump moves neither ngate
-nor vctrl.
+The second effect was the ring's off bank plates. They hang on the drain junctions of
+their switches, and those under the nodes that ring_hold leaves high start below their
+running level, so the ring speeds up by tenths of a percent over the first microseconds
+after a release (the ring's failure notes, frequency creep after hold release). A
+transistor run that starts from hold therefore sees a ring that keeps speeding up, which
+the loop follows with a growing phase error. In the chip the final band has run for
+several microseconds by the time the loop closes, so each transistor run starts with every
+off plate at its running level. That level is the lowest voltage of the plate of node1,
+which hold leaves low and which starts in its running state, plus its share of the node's
+swing, taken at the voltage of the plate's own node under hold. A 40 ns oscillator run at
+the preset band and vctrl gives both (0.970 V under the held-high nodes at slow). With the
+plates preset the ring runs 0.2% to 0.9% faster than on the oscillator bench, which the
+45 ns check takes up.
 
 Run time
 --------
 
-CPU time of the parts of the bench at tt, one thread, with other runs sharing the machine:
+CPU time of the parts of the bench at slow, one thread, with other runs sharing the machine:
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - CPU
-   * - oscillator search, 5 runs of 40 ns and the fit
-     - 0.8 min
-   * - settling run, 2.5 us, and its first-edge run (5 us is about 6 min)
-     - 3.2 min
-   * - 45 ns check and trim run of five cycles
-     - 2.4 min
-   * - transistor run, 778 ns at 25 ps
-     - 10.0 min
+   * - settling run, 5 us at 100 ps
+     - 7.1 min
+   * - 45 ns check
+     - 0.6 min
+   * - transistor run, 61 reference cycles at 25 ps
+     - 15.4 min
    * - block benches for the model
-     - 3.5 min
-   * - whole bench
-     - 19.9 min
+     - 2.7 min
+   * - whole bench, with the oscillator search and the plate run
+     - 26.9 min
 
-This is above the 12 minutes a corner that CI can afford, and the 5 us settling run now
-adds about 3 minutes to it. The transistor run alone takes 10 minutes for the 37 reference
-cycles that the rows need (4.9 Newton iterations a point), and the block benches take
-3.5 minutes. The fast corner is expected to take about twice as long as tt, so the bench keeps a
-60-minute limit.
+The transistor run takes about 15 s of CPU a reference cycle at 4.5 Newton iterations a
+point, and about 6 iterations a point at fast.
 
 Fast corner
 -----------
@@ -402,7 +355,8 @@ the output of the matching-load inverter of every phase buffer (``out_b``, drive
 has no load and no wire estimate, only the drain junctions of its own devices, which are
 smallest at ff, -40 °C and low capacitors. A 2 fF wire estimate on it halves the
 iterations and the transient time of the probe. The estimate is now part of
-``circuits/phase_buffer.spice``. The loop bench has not been run at the fast corner with it.
+``circuits/phase_buffer.spice``. With it the transistor run at fast takes about 6 Newton
+iterations a point, against 4.9 at tt.
 
 Single whole-transistor run
 ---------------------------

@@ -210,6 +210,7 @@ void Engine::reference_edge(bool rising) {
         ring_phase_at_falling_edges.push_back({now_, phase_});
     }
     evaluate();
+    if (rising && after_reference_rise) after_reference_rise(*this);
 }
 
 bool Engine::split_divided() const {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <deque>
+#include <functional>
 #include <memory>
 #include <random>
 #include <vector>
@@ -83,6 +84,7 @@ public:
     double logic_divided_delay = 0;
     double logic_divided_jitter = 0;  // rms, gaussian
     bool trace_ring_phase = false;
+    std::function<void(const Engine&)> after_reference_rise;  // called once the logic has seen the edge
 
     std::vector<double> reference_edges;
     std::vector<double> divided_edges;

@@ -18,6 +18,7 @@ int usage() {
                  "       pll_model step PARAMETERS --band B --code C --ratio N --vctrl V [--step-ps 500]\n"
                  "                 [--cycles 25] [--settle-cycles 400] [--ring-gain-scale 1]\n"
                  "       pll_model calibrate PARAMETERS [--ratio 16]\n"
+                 "       pll_model trace PARAMETERS [--ratio 16] [--hold-us 4]\n"
                  "       pll_model check PARAMETERS\n"
                  "       pll_model linear --icp A --kvco HZ_PER_V --r OHM --c1 F --c2 F --ratio N\n");
     return 2;
@@ -122,6 +123,44 @@ int calibrate(int argc, char** argv) {
     return 0;
 }
 
+const char* forced_tap(const LogicOutputs& out) {
+    if (!out.ladder_enable) return "off";
+    if (out.force_low) return "low";
+    if (out.force_mid) return "mid";
+    if (out.force_high) return "high";
+    return "off";
+}
+
+int trace(int argc, char** argv) {
+    Parameters p = read_parameters(argv[2]);
+    auto found = options(argc, argv, 3);
+    int ratio = static_cast<int>(option(found, "ratio", 16, false));
+    double hold = option(found, "hold-us", 4, false) * 1e-6;
+    no_more(found);
+    if (ratio < 12 || ratio > 31 || !(hold >= 0)) throw InputError("ratio or hold out of range");
+
+    EngineSetup setup;
+    setup.parameters = &p;
+    setup.reference = reference_hz;
+    Engine engine(setup);
+    engine.attach(make_logic(), {{0x1, ratio}, {0x0, 0x1}});
+    std::printf("time_us vctrl_v ring_mhz band code tap pump locked\n");
+    engine.after_reference_rise = [](const Engine& state) {
+        const LogicOutputs& out = state.outputs();
+        std::printf("%.4f %.5f %.3f %d %d %s %d %d\n", state.time() * 1e6, state.vctrl(),
+                    state.ring_frequency() / 1e6, out.band, out.code, forced_tap(out), out.pump_enable ? 1 : 0,
+                    out.locked ? 1 : 0);
+    };
+
+    // 60 us is the run limit of the lock time figure
+    while (engine.time() < 60e-6) {
+        engine.run_until(engine.time() + 1e-6);
+        if (engine.locked_at >= 0 && engine.time() > engine.locked_at + hold) break;
+    }
+    std::printf("enable_written_us %.4f\nend\n", engine.writes_done_at() * 1e6);
+    return 0;
+}
+
 int check(const char* path) {
     Parameters p = read_parameters(path);
     std::printf("corner %s\ntemperatures", p.corner.c_str());
@@ -161,6 +200,7 @@ int main(int argc, char** argv) {
         if (command == "figures" && argc >= 4) return figures(argc, argv);
         if (command == "step") return step(argc, argv);
         if (command == "calibrate") return calibrate(argc, argv);
+        if (command == "trace") return trace(argc, argv);
         if (command == "check" && argc == 3) return check(argv[2]);
         if (command == "linear") return linear(argc, argv);
     } catch (const std::exception& error) {

@@ -53,24 +53,7 @@ class BlockError(RuntimeError):
     pass
 
 
-def corner():
-    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
-            "SIGNOFF_TEMP", "SIGNOFF_PROCESS")
-    missing = [key for key in keys if not os.environ.get(key)]
-    if missing:
-        raise BlockError("not run by signoff: " + ", ".join(missing) + " unset")
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[key]).is_file():
-            raise BlockError(f"{key} names no file: {os.environ[key]}")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-        "temp": float(os.environ["SIGNOFF_TEMP"]),
-        "process": os.environ["SIGNOFF_PROCESS"],
-    }
+corner = measure.corner
 
 
 # ngspice

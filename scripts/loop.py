@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -30,23 +29,24 @@ RING_RELEASE = 2.1e-9
 PUMP_LEAD = 5e-9
 LOCK_LOW, LOCK_MID, LOCK_HIGH = 0.20, 0.325, 0.45
 RECORDED = ["v(ref)", "v(xpll.div_out)", "v(phase0)", "v(xpll.vctrl)", "v(xpll.cap_top)", "i(vdd)"]
-RING = "xpll.xoscillator.xring."
-PROBES = [f"v({RING}vring)", f"v({RING}tune_source)", f"v({RING}tune_sum)", f"v({RING}share_gate)",
-          "v(xpll.ibias_ring)", "v(xpll.ibias_amp)", "v(xpll.iref)", "v(xpll.replica)", "v(xpll.ngate)"]
 BEHAVIOURAL = ("pfd", "charge_pump", "oscillator", "divider")
 SETTLING = ("oscillator", "divider")
 SETTLING_PRESCALE = 8
 SETTLING_STEP = 100e-12
 
+# The transistor loop settles from the start for SETTLE_CYCLES with the pump on, because its
+# blocks sit a little off the bring-up models and the pump's enable kicks vctrl. Then come the
+# locked cycles and the step.
+SETTLE_CYCLES = 24
+LOCKED_START = 1 + SETTLE_CYCLES
 LOCKED_EDGES = 11
-STEP_EDGE = 12
+STEP_EDGE = LOCKED_START + LOCKED_EDGES
 STEP = 500e-12
 STEP_CYCLES = 25
 # 2.5 us settles at tt but not at slow, where the pump slews vctrl the wrong way at first
 SETTLE_STOP = 5e-6
 # the settling run starts near the settled phase, since a 2 ns start slips cycles on the way in
 SETTLING_EARLY = 0.5e-9
-TRIM_CYCLES = 4
 SETTLED_DRIFT = 10e-12
 SIGN_THRESHOLD = 100e-12
 C1_OVER_C2 = 20
@@ -56,23 +56,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def corner():
-    keys = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [key for key in keys if not os.environ.get(key)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[key]).is_file():
-            raise BenchError(f"{key} names no file: {os.environ[key]}")
-    return {
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "name": os.environ["SIGNOFF_CORNER"],
-        "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
-        "process": os.environ.get("SIGNOFF_PROCESS", ""),
-    }
+corner = measure.corner
 
 
 def cpu_seconds():
@@ -151,7 +135,8 @@ def sampler_loads():
 
 # oscillator search
 
-def oscillator_deck(setup, band, vctrl, behavioural, model_params, record, loads=True, step=20e-12, stop=40e-9):
+def oscillator_deck(setup, band, vctrl, behavioural, model_params, record, loads=True, step=20e-12, stop=40e-9,
+                    vectors=("v(phase0)",)):
     vdd = setup["vdd"]
     osc = "oscillator_behavioural " + model_params.get("oscillator", "") if "oscillator" in behavioural else "oscillator"
     bands = " ".join(level(bit) for bit in band_bits(band))
@@ -177,7 +162,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {record} v(phase0)
+wrdata {record} {" ".join(vectors)}
 .endc
 .end
 """
@@ -197,6 +182,49 @@ def oscillator_frequency(setup, band, vctrl, work, behavioural=(), model_params=
     if len(edges) < 10:
         raise BenchError(f"oscillator gave {len(edges)} edges after 10 ns in band {band} at vctrl {vctrl:.3f} V")
     return measure.frequency_hz(edges) * (SETTLING_PRESCALE if behavioural else 1)
+
+
+# each ring node and the bank plate that it carries on its side; ring_hold leaves node1 low
+NODE_PLATES = {"node1": "xstage0.c{unit}_p", "node2": "xstage1.c{unit}_p", "node3": "xstage2.c{unit}_p",
+               "node4": "xstage3.c{unit}_p", "node5": "xstage0.c{unit}_n", "node6": "xstage1.c{unit}_n",
+               "node7": "xstage2.c{unit}_n", "node0": "xstage3.c{unit}_n"}
+REFERENCE_NODE = "node1"
+
+
+def plate_start(setup, band, vctrl, work):
+    """Start voltages of the off bank plates, as in a ring that has run for microseconds.
+
+    An off plate hangs on its switch's drain junction, which clamps it only weakly below ground.
+    A plate that starts at ground under a node held high falls below ground when the ring starts,
+    and climbs back over microseconds, so the ring frequency creeps up by tenths of a percent.
+    The plate of node1, which hold leaves low, starts in its running state, so its swing sets
+    the start of every plate: its lowest voltage plus its share of the node's swing above the
+    node's lowest, taken at the node's voltage under hold."""
+    units = [unit for unit, bit in enumerate(band_bits(band)) if not bit]
+    if not units:
+        return {}
+    node = "v(xosc.{})"
+    ring = "v(xosc.xring.{})"
+    names = ([node.format(name) for name in NODE_PLATES]
+             + [ring.format(NODE_PLATES[REFERENCE_NODE].format(unit=unit)) for unit in units])
+    name = f"plates_b{band}_{vctrl:.4f}"
+    record = work / f"{name}.txt"
+    run_ngspice(oscillator_deck(setup, band, vctrl, (), {}, record.name, vectors=names), name, work, 10)
+    t, waves = measure.read_wrdata(record, names, t_stop=40e-9)
+    running = t >= 20e-9
+    swing = waves[node.format(REFERENCE_NODE)][running]
+    plates = {}
+    for unit in units:
+        plate = waves[ring.format(NODE_PLATES[REFERENCE_NODE].format(unit=unit))][running]
+        share = (plate.max() - plate.min()) / (swing.max() - swing.min())
+        if not 0.5 < share < 1:
+            raise BenchError(f"bank unit {unit} plate follows {share:.2f} of the node swing in band {band}")
+        for held, plate_name in NODE_PLATES.items():
+            plates[plate_name.format(unit=unit)] = float(plate.min() + share * (waves[node.format(held)][0] - swing.min()))
+        levels = [plates[NODE_PLATES[held].format(unit=unit)] for held in NODE_PLATES]
+        print(f"note: band {band} unit {unit} plate follows {share:.3f} of the swing, starts from {min(levels):.3f} "
+              f"to {max(levels):.3f} V", file=sys.stderr)
+    return plates
 
 
 def preset(setup, work):
@@ -279,7 +307,7 @@ def reference_source(vdd, edges, stop):
 
 
 def loop_deck(setup, band, state, reference, stop, behavioural, model_params, pump_on, record, loads=True, step=25e-12,
-              release=RESET_RELEASE, probes=()):
+              release=RESET_RELEASE):
     """pump_on is the time at which the pump is enabled; a time past stop leaves it off.
 
     state holds the initial vctrl and cap_top, reference the source's rising edge times.
@@ -312,7 +340,7 @@ xpll ref phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div phase_ok
 {sampler_loads() if loads else ""}
 xdiv_load div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2
 .ic v(xpll.vctrl)={state['vctrl']:.6g} v(xpll.cap_top)={state['cap_top']:.6g}
-.option method=trap
+{plate_lines(state, behavioural)}.option method=trap
 .tran {step:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set num_threads=1
@@ -320,10 +348,17 @@ run
 rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata {record} {" ".join(RECORDED + list(probes))}
+wrdata {record} {" ".join(RECORDED)}
 .endc
 .end
 """
+
+
+def plate_lines(state, behavioural):
+    if "oscillator" in behavioural:
+        return ""
+    return "".join(f".ic v(xpll.xoscillator.xring.{plate})={level:.4f}\n"
+                   for plate, level in state.get("plates", {}).items())
 
 
 def newton_load(text):
@@ -337,9 +372,9 @@ def newton_load(text):
     return value("Transient iterations") / points, value("Rejected timepoints") / (points + value("Rejected timepoints"))
 
 
-def edges_of(setup, record, stop, probes=()):
+def edges_of(setup, record, stop):
     vdd = setup["vdd"]
-    t, waves = measure.read_wrdata(record, RECORDED + list(probes), t_stop=stop)
+    t, waves = measure.read_wrdata(record, RECORDED, t_stop=stop)
     return t, waves, {
         "reference": measure.crossings(t, waves["v(ref)"], vdd / 2),
         "divided": measure.crossings(t, waves["v(xpll.div_out)"], vdd / 2),
@@ -481,64 +516,16 @@ def retuned(state, first, frequency, fit):
     return moved, RING_RELEASE + (first - RING_RELEASE) * frequency / F_TARGET
 
 
-def window_means(t, waves, names, t0, t1):
-    # time-weighted, because the pump pulses crowd the time points
-    inside = (t >= t0) & (t <= t1)
-    span = t[inside][-1] - t[inside][0]
-    return {name: float(np.trapezoid(waves[name][inside], t[inside]) / span) for name in names}
-
-
-def trim_run(setup, band, state, first, fit, work):
-    """A short run in the state of the transistor run, reference at the settled phase and the pump
-    enabled, whose ring frequency after the enable sets the start."""
-    reference_at_pfd = reference_edges(first - state["phase_error"], TRIM_CYCLES + 2)
-    reference = reference_at_pfd - state["buffer_delay"] - 50e-12
-    pump_on = reference_at_pfd[2] - PUMP_LEAD
-    stop = reference_at_pfd[-1] + 2e-9
-    record = work / "transistor_trim.txt"
-    run_ngspice(loop_deck(setup, band, state, reference, stop, (), {}, pump_on, record.name, probes=PROBES),
-                "transistor_trim", work, 20)
-    t, waves, edges = edges_of(setup, record, stop, PROBES)
-    divided = edges["divided"][edges["divided"] > RESET_RELEASE]
-    if len(divided) == 0:
-        raise BenchError("transistor_trim: the divider gave no edge")
-
-    # pump off before the enable, on after it
-    output = edges["output"]
-    windows = {"off": (15e-9, pump_on - 1e-9), "on": (pump_on + 2e-9, stop - 1e-9)}
-    frequencies = {}
-    names = ["v(xpll.vctrl)"] + PROBES
-    means = {}
-    for state_name, (t0, t1) in windows.items():
-        frequencies[state_name] = measure.frequency_hz(measure.edges_between(output, t0, t1), min_edges=10)
-        means[state_name] = window_means(t, waves, names, t0, t1)
-        inside = (t >= t0) & (t <= t1)
-        deviation = (waves["v(xpll.vctrl)"][inside] - means[state_name]["v(xpll.vctrl)"]) ** 2
-        ripple = float(np.sqrt(np.trapezoid(deviation, t[inside]) / (t[inside][-1] - t[inside][0])))
-        print(f"trim_pump_{state_name}_offset_pct = {(frequencies[state_name] / F_TARGET - 1) * 100:.4f}")
-        print(f"trim_pump_{state_name}_vctrl_v = {means[state_name]['v(xpll.vctrl)']:.5f}")
-        print(f"trim_pump_{state_name}_vctrl_ripple_mv = {ripple * 1e3:.3f}")
-    for name in PROBES:
-        label = name[2:-1].replace(RING, "ring.").replace("xpll.", "")
-        print(f"note: trim {label} moves {(means['on'][name] - means['off'][name]) * 1e3:+.3f} mV with the pump enabled",
-              file=sys.stderr)
-    errors = measure.phase_errors_s(edges["reference"][1:], divided)
-    print("note: trim phase errors " + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps", file=sys.stderr)
-
-    # the run keeps its own mean vctrl offset, so the start moves by the gap to F_TARGET alone
-    return retuned(state, float(divided[0]), frequencies["on"], fit)
-
-
-def transistor_run(setup, band, state, fit, work):
+def transistor_run(setup, band, state, fit, plates, work):
     """Every block on transistors, from the settled filter voltages, with the first divided edge
-    placed at the settled phase; ten locked cycles, then the phase step."""
-    # The ring in the pll runs a few tenths of a percent off the oscillator bench, and faster
-    # again once the pump is enabled, so the start is trimmed in two runs through the fit.
+    placed at the settled phase; settling cycles, ten locked cycles, then the phase step."""
+    # the ring in the pll runs a few tenths of a percent off the oscillator bench, so the start
+    # is moved through the fit from a short check
+    state = dict(state, plates=plates)
     first, output = first_divided_edge(setup, band, state, (), {}, work, "transistor_ring_check")
     frequency = measure.frequency_hz(output, min_edges=10)
     print(f"ring_offset_pct = {(frequency / F_TARGET - 1) * 100:.3f}")
     state, first = retuned(state, first, frequency, fit)
-    state, first = trim_run(setup, band, state, first, fit, work)
     count = STEP_EDGE + STEP_CYCLES + 1
     reference_at_pfd = reference_edges(first - state["phase_error"], count, STEP_EDGE)
     reference = reference_at_pfd - state["buffer_delay"] - 50e-12
@@ -562,7 +549,7 @@ def transistor_run(setup, band, state, fit, work):
     print(f"start_error_ps = {errors[0] * 1e12:.1f}")
 
     # locked cycles
-    locked = slice(1, 1 + LOCKED_EDGES)
+    locked = slice(LOCKED_START, LOCKED_START + LOCKED_EDGES)
     window = measured[locked]
     t0, t1 = float(window[0]), float(window[-1])
     lock_errors = errors[locked]
@@ -728,10 +715,11 @@ def main():
         single_run(setup, band, vctrl, points, behavioural, args, work)
     else:
         fit = calibrated_fit(setup, band, oscillator_fit(points, vctrl), work)
+        plates = plate_start(setup, band, vctrl, work)
         state = settling_run(setup, band, vctrl, fit, work)
         print("note: settle_ns and settled_* come from the settling run (behavioural oscillator and divider); "
               "every other figure below comes from the transistor run")
-        transistor = transistor_run(setup, band, state, fit, work)
+        transistor = transistor_run(setup, band, state, fit, plates, work)
         compare_with_model(setup, band, transistor, work)
     print(f"loop_cpu_minutes = {cpu_seconds() / 60:.2f}")
 

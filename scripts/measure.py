@@ -1,5 +1,7 @@
 import math
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -356,3 +358,37 @@ def settle_time_s(t_events, errors, bound, min_settled=1):
             f"settle_time_s: error does not settle under {bound:.6g} "
             f"({times.size - first} events under the bound at the end, {min_settled} needed)")
     return float(times[first])
+
+
+# corner of a command bench
+
+CORNER_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+               "SIGNOFF_TEMP", "SIGNOFF_PROCESS")
+
+
+def corner():
+    """The corner that signoff hands a command bench. Every variable must be set, none has a default."""
+    environ = os.environ
+    missing = [key for key in CORNER_KEYS if not environ.get(key)]
+    if missing:
+        raise MeasureError("not run by signoff: " + ", ".join(missing) + " unset")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(environ[key]).is_file():
+            raise MeasureError(f"{key} names no file: {environ[key]}")
+    values = {}
+    for name, key in (("vdd", "SIGNOFF_VDD"), ("temp", "SIGNOFF_TEMP")):
+        try:
+            values[name] = float(environ[key])
+        except ValueError:
+            raise MeasureError(f"{key} is not a number: {environ[key]}") from None
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{key} is not finite: {environ[key]}")
+    return {
+        "header": Path(environ["SIGNOFF_HEADER"]),
+        "netlist": Path(environ["SIGNOFF_NETLIST"]),
+        "dir": Path(environ["SIGNOFF_DIR"]),
+        "vdd": values["vdd"],
+        "name": environ["SIGNOFF_CORNER"],
+        "temp": values["temp"],
+        "process": environ["SIGNOFF_PROCESS"],
+    }

@@ -61,8 +61,8 @@ A reset delay of a 5 um res_high_po and a 3 x 3 um MIM gave 566 ps at tt. Withou
 any delay the kit flops and nand2 already give 261 ps at tt, 360 ps at slow and
 194 ps at fast. An rc does not narrow that spread, because the slow corner also
 raises the resistor and the capacitor, and the kit rc moves by 1.8x from fast to
-slow against 1.9x for the gates. The delay is now only a 0.42 x 0.5 um gate on
-reset_b. The pfd testbench then read 7 ps more width on down than on up, because
+slow against 1.9x for the gates. The reset was later rebuilt around the pfd's own
+flops (Phase detector failures). The pfd testbench then read 7 ps more width on down than on up, because
 the flop that stands for the logic's phase_ok sampler was clocked from the same
 ref net as the PFD and slowed its edge. That flop now has its own driver. The
 final widths are in the pfd testbench runs at tt, slow and fast.
@@ -170,13 +170,94 @@ slow at -40 C               -8.2                -7.4
 fast (ff, 1.89 V, -40 C)    +0.9                +1.2
 ==========================  ==================  =========================
 
-The slow and cold entry misses the 5 ps limit at code 0 with vctrl at 0.20 and
-0.325 vdd (-8.2 and -6.5 ps). Codes 1 to 3 stay within 3.5 ps there. The excess
-grows as Icp falls, which points to about 0.04 fC of switching charge on the
-source side. In direct ngspice runs of the testbench deck at that crossing,
-halving the source switches or doubling the enable devices did not move it.
-The figures come from signoff sim of the pump testbench,
-schematic, at each run named.
+The slow and cold entry, which missed at code 0, is taken up in the next
+section. The figures come from signoff sim of the pump testbench, schematic,
+at each run named.
+
+Source node charge at slow and cold
+-----------------------------------
+
+With the output parking devices in place, the pump testbench at ss, 1.71 V and
+-40 C gave -6.9 ps of width skew at code 0 with vctrl at 0.20 vdd (down 323.7 ps,
+up 316.8 ps), against +1.7 ps at code 3. The source steering was a pair of
+pfet_01v8_lvt w=2 l=0.35. Below about 0.3 vdd at that crossing a pfet switch
+with its gate at ground is saturated, so the source node sits at its threshold
+and overdrive (0.82 V) instead of near vctrl. Both switches conduct for about
+20 ps at each edge, and the node dipped by 11 to 20 mV and recovered over
+several hundred ps through the switch transconductance. The node carries the
+mirror drains, so the charge of that recovery is a fixed charge on a 300 ps
+pulse and weighs most at the lowest Icp. Direct ngspice runs of the testbench
+deck at that crossing separated the cause:
+
+=====================================================  =============  =============
+Change (code 0 and code 3, vctrl 0.20 vdd)              Code 0 (ps)    Code 3 (ps)
+=====================================================  =============  =============
+none                                                    -6.9           +1.7
+10 fF more on the source node                           -17.4          -2.6
+mirror drain junctions removed                          +4.0           +4.5
+source switches w=4                                     -4.7           +3.5
+source switches w=1                                     -8.8           -0.5
+switch bodies tied to the source node                   -16.2          -4.5
+=====================================================  =============  =============
+
+Switches of nfet_01v8 w=1 alone keep the node near vctrl at the low end, but at
+0.45 vdd and -40 C they cannot carry the current (-127 ps), and nfet_01v8_lvt
+w=1 alone gave -25.6 ps at code 3 there. Each path is now a transmission gate of
+pfet_01v8_lvt w=1 l=0.35 and nfet_01v8_lvt w=1 l=0.15, and each of the two
+inverters drives the pfet of one path and the nfet of the other, so the pfd
+outputs carry the same load as before.
+
+The pump testbench (signoff sim, schematic) then reads:
+
+==========================  ==================  ==================
+Run                         Width skew before   Width skew after
+==========================  ==================  ==================
+tt                          2.93 ps             2.96 ps
+tt at -40 C                 2.14 ps             1.97 ps
+slow (ss, 1.71 V, 125 C)    5.36 ps             6.10 ps
+slow at -40 C               6.90 ps             2.88 ps
+fast (ff, 1.89 V, -40 C)    1.69 ps             2.53 ps
+ss, 1.71 V, 125 C, low rc   6.30 ps             6.22 ps
+==========================  ==================  ==================
+
+The "before" entry at the low passives crossing is a direct ngspice run of the
+same deck, the "after" entry is signoff sim of benches/crossings.toml. Mismatch,
+amplifier offset and disabled offset stay within 0.5 %, 1.6 mV and 1.3 mV at
+every run. The slow corner still misses the 5 ps limit, and the transmission
+gates spread it over vctrl. Up is the wider path by 6.0 ps at code 0 and
+0.45 vdd, and down by 5.4 ps at code 3 and 0.20 vdd (direct runs). Up stays
+within 310 +- 1.5 ps while down falls from 314 to 304 ps across vctrl, because
+the threshold of either gate device moves with vctrl along the slow gate
+edges. The other gate sizes tried (pfet w=0.5 to 2, nfet w=0.6 to 1.5) gave
+5.3 to 9.6 ps at the slow points that were run.
+
+Pump current for the drift bandwidth
+------------------------------------
+
+With band and code held from one temperature end to the other, the loop model
+gave 3.16 MHz at tt and 3.24 MHz at fast against the 3.0 MHz limit of
+drift_bandwidth_high. The source mirror segments are now 0.91 of their former
+widths, which with the transmission gates gives about 0.92 of the former code
+currents. The model bench gives:
+
+==========================  =========  =========  =========
+Figure                      tt         slow       fast
+==========================  =========  =========  =========
+bandwidth_low (MHz)         1.83       1.37       1.56
+bandwidth_high (MHz)        1.94       1.93       2.16
+phase_margin (deg)          62.7       62.7       60.7
+lock_time (us)              15.9       17.2       15.2
+jitter (ps)                 8.00       9.75       7.47
+drift_bandwidth_low (MHz)   1.213      1.243      1.238
+drift_bandwidth_high (MHz)  2.926      2.492      2.991
+drift_phase_margin (deg)    61.8       64.4       57.2
+drift_vctrl_margin (V)      0.111      -0.0075    0.041
+==========================  =========  =========  =========
+
+Every row that was met stays met, but with little margin at both ends of the
+drift pair (1% on drift_bandwidth_low at tt and 0.3% on drift_bandwidth_high at
+fast). drift_vctrl_margin at slow moved from -6.6 mV to -7.5 mV and is still
+the band tuning miss of the ring. A finer step of the codes was not tried.
 
 Shared enable device moved the current source nodes
 ---------------------------------------------------

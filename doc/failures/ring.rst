@@ -296,3 +296,43 @@ Fix
 
 Run
    vco_ends bench at slow with 125 °C and with -40 °C, schematic.
+
+Second ring: frequency creep after hold release
+-----------------------------------------------
+
+What failed
+   In the loop bench's transistor runs the phase error kept moving away from the settled
+   phase for every locked cycle, to -172 ps at slow, although vctrl hardly moved. On the
+   oscillator alone (band 0, vctrl 0.512 V, ss, 1.71 V, 125 °C, direct ngspice run of the
+   loop bench's oscillator deck for 600 ns) the ring ran at 801.0 MHz at 20 ns and at
+   803.9 MHz at 580 ns, and was still rising.
+
+Cause
+   An off bank unit hangs between its node and the drain junction of its switch, so its
+   plate has no DC path but the switch's leakage and the junction's weak forward clamp.
+   ring_hold leaves node4, node5 and node6 high and the others low. The plates under the
+   held-high nodes sit at ground during hold, so they fall to -587 mV when their node
+   first falls, and then climb back over microseconds (-344 mV at 20 ns, -203 mV at
+   580 ns for ``xstage0.c0_n``). Their junction capacitance shrinks on the way, and the
+   ring speeds up. The plates under node1, node2 and node3 start in their running state
+   (-10 to 1182 mV). Hold pulls node0 and node7 low against a pmos, so their plates start
+   about 80 mV low and creep a little too. A slower part comes from the share filter. When
+   hold falls, its bypass pair leaves share_gate 0.60 mV above ibias_ring (loop bench trim
+   run at slow, 10 ns after release), and the 507 kOhm filter lets that decay by only
+   0.012 mV in 100 ns, about a 5 us time constant.
+
+Fix
+   Not made in the ring yet. The loop bench starts its transistor runs with every off
+   plate at its running level, taken from the plate of node1 in a 40 ns oscillator run at
+   the same band and vctrl. With that start (0.970 V under the held-high nodes) the ring
+   ran at 807.15 MHz at 10 ns and 807.29 MHz at 150 ns, a creep of 0.02% against 0.2%
+   over the same span from plates at ground. It also runs 0.8% faster than the early ring
+   of the oscillator bench, which the loop bench's trim of the start takes up. The product
+   still creeps after every band change, which the band search and trim counts see. A
+   precharge of the plates under hold, or a plate bias that settles within the 0.5 us
+   before a count, would remove the fast part, and a bypass that injects no charge into
+   share_gate the slow part. lvt band switches were tried in a direct run at slow, band 0:
+   the ring ran 1.6% faster and crept just as much (814.3 to 817.6 MHz in 400 ns).
+
+Run
+   Direct ngspice runs of the loop bench's oscillator deck at slow, schematic.
