@@ -217,9 +217,13 @@ of signoff/pll.toml run the pfd bench there.
 Charge pump width skew
 ----------------------
 
-At slow_cold the skew is -8.2 ps at code 0 with vctrl at 0.20 vdd and -5.8 ps at 0.325 vdd,
-and within 3.6 ps at codes 1 to 3. It grows as Icp falls, as in the slow and cold run of
-the sign-off's pump_width_skew_cold row. At slow_passives_low, up is wider than down by 1.4
+With the pump's first source steering, the skew at slow_cold was -8.2 ps at code 0 with
+vctrl at 0.20 vdd and -5.8 ps at 0.325 vdd, and within 3.6 ps at codes 1 to 3. It grew as
+Icp fell, because the source node dipped at every edge (the pump's failure notes). With
+transmission gates the sign-off's pump_width_skew_cold row reads 2.9 ps there, and the
+pump bench of make crossings at slow_passives_low reads 6.2 ps. The slow_cold line of the
+results table is from the first steering and was not run again. At slow_passives_low,
+with the first steering,, up is wider than down by 1.4
 to 5.5 ps at every code and vctrl, worst at code 0 and 0.325 vdd (5.7 ps for the pulse
 pair). Because it hardly changes with the code, this part is a timing skew of the up
 path and not switching charge. The two crossings pull in opposite directions by 13.7 ps in

@@ -224,10 +224,11 @@ short run at one corner or by a whole run of the CI script.
      - high
      - One inv_4 from each pfd output drives each of the four switch gates, and enable acts
        on series devices outside the pulse path.
-     - Row pump_width_skew: 2.3 ps at tt, 4.3 ps at slow, 0.9 ps at fast. Row
-       pump_width_skew_cold misses at ss, 1.71 V, -40 °C (8.2 ps at code 0, pending), and
-       the crossings run gives 5.5 ps at ss, 1.71 V, 125 °C with low passives. The loop
-       bench's static offset is -41.2 ps at tt and -12.6 ps at fast.
+     - Row pump_width_skew: 3.0 ps at tt, 6.1 ps at slow (pending), 2.5 ps at fast, after
+       the source steering became transmission gates. Row pump_width_skew_cold is met
+       (2.9 ps at ss, 1.71 V, -40 °C), and the crossings run gives 6.2 ps at ss, 1.71 V,
+       125 °C with low passives. The loop bench's static offset is -45.6 ps at tt, -84.9 ps
+       at slow (pending) and -23.8 ps at fast.
    * - L5
      - MIM plates are outside the kit's 2 to 30 um (C1 49.85 um, the pump's zero capacitor
        50.8 um, the replica capacitor 31.5 um, bank units 1.8 um).
@@ -252,9 +253,8 @@ short run at one corner or by a whole run of the CI script.
        SIGNOFF OPEN.
      - high
      - The two-run form at every corner.
-     - The loop bench at tt, slow and fast in CI: lock_phase is met at fast (50.7 ps), and
-       tt (132.3 ps, from the pump's enable transient) and slow (the transistor run loses
-       lock) are pending.
+     - The loop bench at tt, slow and fast in CI: lock_phase (46.5, 88.1 and 24.5 ps) and
+       lock_frequency (9.2, 34.4 and 4.0 ppm) are met at every corner.
    * - L9
      - The phase spacing figure was computed in the deck, and its vctrl search left the
        lock range.

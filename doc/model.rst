@@ -77,6 +77,11 @@ Commands
        first. ``--ring-gain-scale`` scales the table's slope about V, for tests only
    * - ``pll_model calibrate PARAMETERS --ratio N``
      - band, code and lock vctrl chosen by a cold start
+   * - ``pll_model trace PARAMETERS [--ratio N] [--hold-us T]``
+     - time, vctrl, ring frequency, band, code, ladder tap, pump enable and lock flag at
+       every rising reference edge of a cold start through the Verilated logic, until T us
+       after the lock flag rises (4 us unless given) or 60 us, then the time of the
+       enable write and ``end``
    * - ``pll_model check PARAMETERS``
      - the mid-range frequency and gain of every band
    * - ``pll_model linear --icp --kvco --r --c1 --c2 --ratio``

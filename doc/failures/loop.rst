@@ -226,12 +226,18 @@ Fix
    2.7 ps from the settled phase, 0 of 7 wrong correction signs and a
    static offset of -43 ps, but the enable transient still carries the
    phase error to 131.9 ps (669 ppm, step_error_pct 35.4), so lock_phase,
-   lock_frequency and model_agreement still miss. The remaining fix is in
-   the charge pump: the replica loop must stay at vctrl while the pump is
-   disabled, so that the enable moves neither ``ngate`` nor vctrl.
+   lock_frequency and model_agreement still miss. The charge pump now parks
+   its output paths on the replica node while disabled, so the replica sits
+   within 1.2 mV of vctrl (row pump_disabled_offset). Most of the remaining
+   drift then came from the ring's bank plates, which creep after the
+   release of hold (the ring's failure notes). The loop bench starts them at
+   their running level and lets the transistor loop settle for 24 cycles
+   before the locked cycles, and the trim run is gone. The runs are listed in
+   the loop bench notes.
 
 Run
-   ``signoff sim`` of the loop bench at tt, before and after the trim run.
+   ``signoff sim`` of the loop bench at tt, before and after the trim run,
+   and at tt, slow and fast after each later change.
 
 Settling run at slow slewing the wrong way
 ------------------------------------------

@@ -25,35 +25,37 @@ Figures are from the schematic (no block is drawn yet) and from the loop model f
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency of the slowest band (MHz) | at most 600 | 406 | 310 | 551 (583 at 125 °C) | met | vco and vco_ends benches, schematic |
-| range_high, highest frequency of the fastest band (MHz) | at least 800 | 1138 | 900 (880 at -40 °C) | 1472 | met | vco and vco_ends benches, schematic |
-| band_overlap, least overlap of adjacent bands (%) | at least 5 | 24.5 | 16.4 | 31.9 | met | vco bench, schematic |
-| ring_start, worst start after the release of hold (ns) | at most 500 | 2.6 | 4.2 | 1.8 | met | vco bench, schematic |
+| range_low, lowest frequency of the slowest band (MHz) | at most 600 | 406 | 309 | 550 (582 at 125 °C) | met | vco and vco_ends benches, schematic |
+| range_high, highest frequency of the fastest band (MHz) | at least 800 | 1138 | 902 (880 at -40 °C) | 1473 | met | vco and vco_ends benches, schematic |
+| band_overlap, least overlap of adjacent bands (%) | at least 5 | 24.5 | 16.4 | 32.2 | met | vco bench, schematic |
+| ring_start, worst start after the release of hold (ns) | at most 500 | 2.6 | 4.1 | 1.9 | met | vco bench, schematic |
 | prescaler_high and prescaler_low, 4/5 core (MHz) | 1000 and 200 | 1000, 200 | 1000, 200 | 1000, 200 | met (ends of the 200 to 1000 MHz sweep) | prescaler bench, schematic |
 | divider_ratios and divider_runaway, wrong periods | 0 | 0, 0 | 0, 0 | 0, 0 | met | divider bench, schematic |
-| phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 3.60 | 4.24 | 3.01 | missed at slow (one sample), pending | phases bench, schematic |
-| bandwidth_low and bandwidth_high, N = 12 to 16 after trim (MHz) | 1.2 to 3 | 1.98 to 2.10 | 1.68 to 2.45 | 1.69 to 2.35 | met | model bench (model) |
-| phase_margin (deg) | at least 55 | 62.0 | 61.8 | 61.6 | met | model bench (model) |
+| phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 2.63 | 2.84 | 2.19 | met | phases bench, schematic |
+| bandwidth_low and bandwidth_high, N = 12 to 16 after trim (MHz) | 1.2 to 3 | 1.83 to 1.94 | 1.37 to 1.93 | 1.56 to 2.17 | met | model bench (model) |
+| phase_margin (deg) | at least 55 | 62.7 | 62.7 | 60.7 | met | model bench (model) |
 | lock_time, cold start with search and trim (us) | at most 20 | 15.9 | 17.2 | 15.2 | met | model bench (model) |
-| jitter, 10 kHz to 25 MHz, estimate (ps) | at most 14 (10 stretch) | 7.70 | 9.38 | 7.10 | met, stretch met | model bench (model, from .noise and the ring's ISF) |
-| lock_typical_phase and lock_phase, phase error over ten locked cycles (ps) | at most 100 | 132.3 | 2442 | 50.7 | met at fast, pending | loop bench, transistor run (schematic) |
-| lock_typical_frequency and lock_frequency (ppm) | at most 100 | 680 | 12850 | 219 | pending | loop bench, transistor run (schematic) |
-| reference_spur (dBc) | at most -32 | -44.8 | -32.0 | -44.6 | met | loop bench, transistor run (schematic) |
-| power, 800 MHz, all buffers loaded (mW) | at most 14 (8 stretch) | 4.72 | | | met, stretch met | loop bench, transistor run (schematic) |
-| model_agreement, step response, model against transistors (%) | at most 20 | 35.6 | 2035 | 10.1 | met at fast, pending | loop bench, transistor run and model |
+| jitter, 10 kHz to 25 MHz, estimate (ps) | at most 14 (10 stretch) | 8.00 | 9.75 | 7.51 | met, stretch met | model bench (model, from .noise and the ring's ISF) |
+| lock_typical_phase and lock_phase, phase error over ten locked cycles (ps) | at most 100 | 46.5 | 88.1 | 24.5 | met | loop bench, transistor run (schematic) |
+| lock_typical_frequency and lock_frequency (ppm) | at most 100 | 9.2 | 34.4 | 4.0 | met | loop bench, transistor run (schematic) |
+| reference_spur (dBc) | at most -32 | -77.0 | -76.3 | -79.9 | met | loop bench, transistor run (schematic) |
+| power, 800 MHz, all buffers loaded (mW) | at most 14 (8 stretch) | 4.67 | | | met, stretch met | loop bench, transistor run (schematic) |
+| model_agreement, step response, model against transistors (%) | at most 20 | 16.3 | 24.9 | 8.1 | missed at slow, pending | loop bench, transistor run and model |
 | logic_bench, failures of the self-checking bench | 0 | 0 | | | met | logic bench (model with the Verilated logic) |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | met | logic bench (Icarus) |
 | flow_routing, flow_setup, flow_hold | | | | | pending, the OpenROAD flow is not built | |
 
-The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state for ten locked cycles and a 0.5 ns reference step. At tt the pump's enable transient carries the transistor run 132 ps off over the locked cycles, and at slow the transistor run loses lock, so the lock rows stay pending (the loop bench notes). The jitter estimate adds the ring (5.5 to 7.4 ps), the pump (2.6 to 4.0 ps), the filter resistor (2.6 to 3.3 ps), the bias through the fixed share's mirror (2.4 to 2.6 ps), and the divider, the phase detector and the buffers (under 0.4 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter.
+The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state, with the ring's bank plates at their running level, for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur and power are met at every corner. The static offset (-45.6, -84.9 and -23.8 ps) misses its own 50 ps row at slow, where the locked cycles still hold part of the start, and so does model_agreement (the loop bench notes). The jitter estimate adds the ring (5.8 to 7.8 ps), the pump (2.6 to 3.9 ps), the filter resistor (2.7 to 3.5 ps), the bias through the fixed share's mirror (2.6 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter.
 
-The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold), the bias (ring current), the phase detector (reset pulse, phase_ok), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway) and the loop (count, correction sign, static offset within 50 ps).
+The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold), the bias (ring current), the phase detector (reset pulse, phase_ok), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway) and the loop (count, correction sign, static offset within 50 ps).
 
 ![Oscillator tuning](doc/plots/tuning.png)
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
-The tuning plot is generated by `scripts/plots.py` from the oscillator bench logs of that CI run. The phase noise plot is generated by `scripts/phase_noise_plot.py` from the model bench at the slow corner, the worst for jitter.
+![Lock transient](doc/plots/lock.png)
+
+The tuning plot is generated by `scripts/plots.py` from the oscillator bench logs of an earlier CI run, before the phase buffer's input pair was split, and is drawn again with `make plots PLOTS="lock tuning"` after a whole run. The phase noise plot is generated by `scripts/phase_noise_plot.py` from the model bench at the slow corner, the worst for jitter. The lock transient is drawn by `scripts/plots.py` from the loop model's cold start at tt, N = 16, on `tests/cases/loop_parameters_tt.txt`.
 
 ## Use
 
