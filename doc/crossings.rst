@@ -126,9 +126,9 @@ Results
      -
    * - pump
      - slow_cold
-     - mismatch 0.27%, offset 1.1 mV, width skew 8.2 ps
-     - missed
-     - listed, see below
+     - mismatch 0.27%, offset 1.1 mV, width skew 8.2 ps, with the first source steering
+     - missed, not rerun
+     - see below
    * - pump
      - fast_hot_low
      - mismatch 0.46%, offset 3.4 mV, width skew 2.2 ps
@@ -141,7 +141,8 @@ Results
      -
    * - pump
      - slow_passives_low
-     - mismatch 0.36%, offset 1.7 mV, width skew 5.5 ps
+     - width skew 6.2 ps with transmission-gate steering (5.5 ps with the first
+       steering)
      - missed
      - listed, see below
    * - bias
@@ -221,8 +222,9 @@ With the pump's first source steering, the skew at slow_cold was -8.2 ps at code
 vctrl at 0.20 vdd and -5.8 ps at 0.325 vdd, and within 3.6 ps at codes 1 to 3. It grew as
 Icp fell, because the source node dipped at every edge (the pump's failure notes). With
 transmission gates the sign-off's pump_width_skew_cold row reads 2.9 ps there, and the
-pump bench of make crossings at slow_passives_low reads 6.2 ps. The slow_cold line of the
-results table is from the first steering and was not run again. At slow_passives_low,
+pump bench of benches/crossings.toml at slow_passives_low, run alone with signoff sim,
+reads 6.2 ps. The other pump lines of the results table are from the first steering and
+were not run again. At slow_passives_low,
 with the first steering,, up is wider than down by 1.4
 to 5.5 ps at every code and vctrl, worst at code 0 and 0.325 vdd (5.7 ps for the pulse
 pair). Because it hardly changes with the code, this part is a timing skew of the up

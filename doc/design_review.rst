@@ -417,4 +417,4 @@ The two-run loop bench at tt, slow and fast showed two more faults in the locked
      - low
      - None. In lock the inputs are within 100 ps of each other.
      - Not run. The model takes the pulse width at up from the pfd bench but not this
-       dead time, so acquisition with it is not judged.
+       dead time, so acquisition with it is not judged. Listed as pending.
