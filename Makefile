@@ -1,21 +1,21 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test loop loop-single vco prescaler divider signoff plots clean model model-test tables
+.PHONY: test loop loop-single vco vco_ends prescaler divider divider_clear signoff plots clean model model-test tables
 
-test:
+test: build/model/pll_model build/model/known_answers
 	$(PYTHON) -m pytest -q tests
 
-loop:
+loop: build/model/pll_model
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
 loop-single:
 	signoff sim signoff/pll.toml loop_single --corner $(CORNER)
 
-vco prescaler divider:
+vco vco_ends prescaler divider divider_clear:
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
-signoff:
+signoff: build/model/pll_model build/model/logic_bench
 	signoff run -j $$(nproc) signoff/pll.toml
 
 # one simulation at a time, about 40 CPU minutes; the results are kept in doc/crossings.rst

@@ -48,14 +48,31 @@ let vs = vsupply
 let vmid = vs / 2
 let periods_out = 5
 
-* The sweep ends at 1000 MHz, so fmax_mhz is 1000 whenever the top point divides.
-let frequencies = vector(9)
-compose frequencies values 200 300 400 500 600 700 800 900 1000
+* 200 to 1000 MHz by 100 MHz covers the specification's range, then the sweep goes up by
+* 250 MHz and down by 50 MHz from it, each side stopping at its first failure
+let frequencies = vector(28)
+compose frequencies values 200 300 400 500 600 700 800 900 1000 1250 1500 1750 2000 2250 2500 2750 3000 3250 3500 3750 4000 4250 4500 4750 5000 150 100 50
 let count = length(frequencies)
-let passed = vector(9) * 0
+let top = 24
+let passed = vector(28) * 0
+let failed_above = 0
+let failed_below = 0
 
 let index = 0
 while index < count
+  let fnow = frequencies[index]
+  let skip = 0
+  if index > 8 & index <= top & failed_above = 1
+    let skip = 1
+  end
+  if index > top & failed_below = 1
+    let skip = 1
+  end
+  if skip = 1
+    echo "frequency $&fnow MHz, not run, past the first failure on its side"
+    let index = index + 1
+    continue
+  end
   let tin = 1e-6 / frequencies[index]
   alterparam period = $&tin
   reset
@@ -107,35 +124,54 @@ while index < count
 
   if errors = 0
     let passed[index] = 1
+  else
+    if index > 8 & index <= top
+      let failed_above = 1
+    end
+    if index > top
+      let failed_below = 1
+    end
   end
-  let fnow = frequencies[index]
   echo "frequency $&fnow MHz, errors $&errors"
   let index = index + 1
 end
 
-* band of correct division, starting from the lowest frequency that divides
-let first = -1
-let last = -1
-let index = 0
-while index < count
-  if first < 0
-    if passed[index] = 1
-      let first = index
-      let last = index
-    end
-  else
-    if last = index - 1
-      if passed[index] = 1
-        let last = index
-      end
-    end
-  end
-  let index = index + 1
-end
-if first < 0
+* band of correct division around 200 MHz, so a failure anywhere from 200 to 1000 MHz ends it
+* below 1000 MHz
+if passed[0] = 0
   echo "fmin_mhz = 1e6"
   echo "fmax_mhz = 0"
 else
+  let last = 0
+  let going = 1
+  let index = 1
+  while index <= top
+    if passed[index] = 0
+      let going = 0
+    end
+    if going = 1
+      let last = index
+    end
+    let index = index + 1
+  end
+  let first = 0
+  let going = 1
+  let index = top + 1
+  while index < count
+    if passed[index] = 0
+      let going = 0
+    end
+    if going = 1
+      let first = index
+    end
+    let index = index + 1
+  end
+  if last = top
+    echo "note: the core divides up to the top of the sweep, so fmax_mhz is a lower bound"
+  end
+  if first = count - 1
+    echo "note: the core divides down to the bottom of the sweep, so fmin_mhz is an upper bound"
+  end
   let fmin = frequencies[first]
   let fmax = frequencies[last]
   echo "fmin_mhz = $&fmin"

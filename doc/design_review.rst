@@ -72,8 +72,9 @@ Plan review
        counter sits at 100).
      - high
      - Counter flops take a clear that acts without a clock edge in either phase.
-     - Row divider_ratios over N = 12 to 31, and the planted fault
-       counter_clear_first_stage, which gives 40 wrong periods at tt against none.
+     - Rows divider_ratios over N = 12 to 31 and divider_clear, and the planted fault
+       counter_clear_first_stage, which gives 40 wrong periods on divider_ratios at tt and
+       5 of 5 on divider_clear at every corner, against none.
    * - 7
      - A gain trim with a free-running divider is good to two counts, not one.
      - medium

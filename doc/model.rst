@@ -212,8 +212,9 @@ Block benches
 
 Each deck includes the corner header and leaf netlist that signoff gives the command, and the
 levels above from ``circuits/``. Blocks are fed by the real bias and driven through kit
-buffers. Up to three decks run at once, one ngspice thread each, and the environment variable
-BLOCKS_PARALLEL can lower that number on a shared machine.
+buffers. The decks run one at a time with one ngspice thread each, because signoff counts a
+command bench as one job of its -j. The environment variable BLOCKS_PARALLEL can raise that
+number when a bench is run alone.
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,8 @@ echo "y_high = $&real_high $&imag_high"
 .endc
 .end
 """
-PARALLEL = int(os.environ.get("BLOCKS_PARALLEL", "3"))
+# signoff counts a command bench as one job of its -j, so the decks run one at a time by default
+PARALLEL = int(os.environ.get("BLOCKS_PARALLEL", "1"))
 ERROR_PATTERNS = ("timestep too small", "simulation aborted", "error:", "singular matrix",
                   "could not find a valid modelname", "unknown subckt", "no such vector",
                   "unable to find definition")

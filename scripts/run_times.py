@@ -2,8 +2,9 @@
 """Minutes of simulation by bench, read from the run folders of a signoff run.
 
 A deck's run is one ngspice thread, so its wall time from the command file to
-the last line of its log stands for its CPU time. A command bench or a fault
-may run several decks at once, so its wall time is less than its CPU time.
+the last line of its log stands for its CPU time. A command bench runs its decks
+one after another unless BLOCKS_PARALLEL is raised, which makes its wall time
+less than its CPU time.
 """
 
 import sys

@@ -29,7 +29,7 @@ Figures are from the schematic (no block is drawn yet) and from the loop model f
 | range_high, highest frequency of the fastest band (MHz) | at least 800 | 1138 | 902 (880 at -40 °C) | 1473 | met | vco and vco_ends benches, schematic |
 | band_overlap, least overlap of adjacent bands (%) | at least 5 | 24.5 | 16.4 | 32.2 | met | vco bench, schematic |
 | ring_start, worst start after the release of hold (ns) | at most 500 | 2.6 | 4.1 | 1.9 | met | vco bench, schematic |
-| prescaler_high and prescaler_low, 4/5 core (MHz) | 1000 and 200 | 1000, 200 | 1000, 200 | 1000, 200 | met (ends of the 200 to 1000 MHz sweep) | prescaler bench, schematic |
+| prescaler_high and prescaler_low, edges of the 4/5 core's band around 200 to 1000 MHz (MHz) | 1000 and 200 | 2000, 50 | 1500, 50 | 2750, 50 | met (50 MHz is the bottom of the sweep) | prescaler bench, schematic, run alone at each corner |
 | divider_ratios and divider_runaway, wrong periods | 0 | 0, 0 | 0, 0 | 0, 0 | met | divider bench, schematic |
 | phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 2.63 | 2.84 | 2.19 | met | phases bench, schematic |
 | bandwidth_low and bandwidth_high, N = 12 to 16 after trim (MHz) | 1.2 to 3 | 1.83 to 1.94 | 1.37 to 1.93 | 1.56 to 2.17 | met | model bench (model) |
@@ -47,7 +47,7 @@ Figures are from the schematic (no block is drawn yet) and from the loop model f
 
 The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state, with the ring's bank plates at their running level, for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur and power are met at every corner. The static offset (-45.6, -84.9 and -23.8 ps) misses its own 50 ps row at slow, where the locked cycles still hold part of the start, and so does model_agreement (the loop bench notes). The jitter estimate adds the ring (5.8 to 7.8 ps), the pump (2.6 to 3.9 ps), the filter resistor (2.7 to 3.5 ps), the bias through the fixed share's mirror (2.6 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter.
 
-The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold), the bias (ring current), the phase detector (reset pulse, phase_ok), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway) and the loop (count, correction sign, static offset within 50 ps).
+The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold), the bias (ring current), the phase detector (reset pulse, phase_ok), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents), the trim ladder (Thevenin resistance), the divider (counter clear), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway) and the loop (count, correction sign, static offset within 50 ps). The counter clear row runs the divider, fed and loaded as in the divider bench, at 1 GHz and judges one output period after each change of P from 3 to 7 with S = 0, each period starting with a clear from the new terminal count. A counter that clears only on a clock edge stalls there, and the planted fault of that kind fails the row at every corner in about 40 s of CPU a corner.
 
 ![Oscillator tuning](doc/plots/tuning.png)
 
@@ -63,7 +63,7 @@ The sign-off tool `signoff` is needed, with ngspice 45 and the SKY130 PDK under 
 
 The tests, as CI runs them after `make model`:
 
-    make test            # python3 -m pytest -q tests
+    make test            # builds the loop model and its known-answer tests, then python3 -m pytest -q tests
 
 The whole sign-off, as CI runs it, is `signoff run -j "$(nproc)" signoff/pll.toml`. `.ci/run` installs what is missing, builds the model, runs the tests and the sign-off, and prints the minutes of simulation by bench and the pending list.
 
@@ -73,7 +73,7 @@ The whole sign-off, as CI runs it, is `signoff run -j "$(nproc)" signoff/pll.tom
 | `make model-test` | the model's known-answer tests |
 | `make logic-bench`, `make logic-reset`, `make rtl-lint` | the self-checking logic bench, the Icarus reset test, Verilator and Yosys lint |
 | `make tables` | regenerates tests/cases/loop_parameters_CORNER.txt from the block benches, for the logic bench |
-| `make vco CORNER=slow` (also prescaler, divider, vco_ends) | one bench at one corner |
+| `make vco CORNER=slow` (also vco_ends, prescaler, divider, divider_clear) | one bench at one corner |
 | `make loop CORNER=tt` | the two-run loop bench at one corner |
 | `make loop-single CORNER=tt` | the single whole-transistor loop run, outside CI (results in the loop bench notes) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in the crossings notes) |
