@@ -106,7 +106,7 @@ follows vdd and the resistor corner (-15% at slow, +21% at fast) and falls by ab
 -40 to 125 °C. That fall offsets part of the ring's own speed-up when hot.
 
 The mirror gate is filtered by 507 kOhm (ten res_high_po_0p35 strips, l=50) with one
-30 x 30 um plate and about 8 pF of ``xshare_out`` gate, a pole near 30 kHz. A transmission
+30 x 30 um plate and about 8 pF of ``xshare_out`` gate, a pole near 33 kHz. A transmission
 gate driven by hold shorts the resistor. The share gate must slew from vdd to its operating
 point on the reference current alone, so the ring must stay in hold until the bias has
 settled. The start-up sequence asserts hold from reset and releases it after 1 us.

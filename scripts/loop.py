@@ -184,49 +184,6 @@ def oscillator_frequency(setup, band, vctrl, work, behavioural=(), model_params=
     return measure.frequency_hz(edges) * (SETTLING_PRESCALE if behavioural else 1)
 
 
-# each ring node and the bank plate that it carries on its side; ring_hold leaves node1 low
-NODE_PLATES = {"node1": "xstage0.c{unit}_p", "node2": "xstage1.c{unit}_p", "node3": "xstage2.c{unit}_p",
-               "node4": "xstage3.c{unit}_p", "node5": "xstage0.c{unit}_n", "node6": "xstage1.c{unit}_n",
-               "node7": "xstage2.c{unit}_n", "node0": "xstage3.c{unit}_n"}
-REFERENCE_NODE = "node1"
-
-
-def plate_start(setup, band, vctrl, work):
-    """Start voltages of the off bank plates, as in a ring that has run for microseconds.
-
-    An off plate hangs on its switch's drain junction, which clamps it only weakly below ground.
-    A plate that starts at ground under a node held high falls below ground when the ring starts,
-    and climbs back over microseconds, so the ring frequency creeps up by tenths of a percent.
-    The plate of node1, which hold leaves low, starts in its running state, so its swing sets
-    the start of every plate: its lowest voltage plus its share of the node's swing above the
-    node's lowest, taken at the node's voltage under hold."""
-    units = [unit for unit, bit in enumerate(band_bits(band)) if not bit]
-    if not units:
-        return {}
-    node = "v(xosc.{})"
-    ring = "v(xosc.xring.{})"
-    names = ([node.format(name) for name in NODE_PLATES]
-             + [ring.format(NODE_PLATES[REFERENCE_NODE].format(unit=unit)) for unit in units])
-    name = f"plates_b{band}_{vctrl:.4f}"
-    record = work / f"{name}.txt"
-    run_ngspice(oscillator_deck(setup, band, vctrl, (), {}, record.name, vectors=names), name, work, 10)
-    t, waves = measure.read_wrdata(record, names, t_stop=40e-9)
-    running = t >= 20e-9
-    swing = waves[node.format(REFERENCE_NODE)][running]
-    plates = {}
-    for unit in units:
-        plate = waves[ring.format(NODE_PLATES[REFERENCE_NODE].format(unit=unit))][running]
-        share = (plate.max() - plate.min()) / (swing.max() - swing.min())
-        if not 0.5 < share < 1:
-            raise BenchError(f"bank unit {unit} plate follows {share:.2f} of the node swing in band {band}")
-        for held, plate_name in NODE_PLATES.items():
-            plates[plate_name.format(unit=unit)] = float(plate.min() + share * (waves[node.format(held)][0] - swing.min()))
-        levels = [plates[NODE_PLATES[held].format(unit=unit)] for held in NODE_PLATES]
-        print(f"note: band {band} unit {unit} plate follows {share:.3f} of the swing, starts from {min(levels):.3f} "
-              f"to {max(levels):.3f} V", file=sys.stderr)
-    return plates
-
-
 def preset(setup, work):
     """Band nearest 800 MHz at mid-range by successive approximation, then vctrl by secant steps.
 
@@ -340,8 +297,8 @@ xpll ref phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div phase_ok
 {sampler_loads() if loads else ""}
 xdiv_load div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2
 .ic v(xpll.vctrl)={state['vctrl']:.6g} v(xpll.cap_top)={state['cap_top']:.6g}
-{plate_lines(state, behavioural)}.option method=trap
-.tran {step:.3g} {stop:.6g} 0 {step:.3g}
+.option method=trap
+.tran {step:.3g} {stop:.9g} 0 {step:.3g}
 .control
 set num_threads=1
 run
@@ -352,13 +309,6 @@ wrdata {record} {" ".join(RECORDED)}
 .endc
 .end
 """
-
-
-def plate_lines(state, behavioural):
-    if "oscillator" in behavioural:
-        return ""
-    return "".join(f".ic v(xpll.xoscillator.xring.{plate})={level:.4f}\n"
-                   for plate, level in state.get("plates", {}).items())
 
 
 def newton_load(text):
@@ -516,12 +466,11 @@ def retuned(state, first, frequency, fit):
     return moved, RING_RELEASE + (first - RING_RELEASE) * frequency / F_TARGET
 
 
-def transistor_run(setup, band, state, fit, plates, work):
+def transistor_run(setup, band, state, fit, work):
     """Every block on transistors, from the settled filter voltages, with the first divided edge
     placed at the settled phase; settling cycles, ten locked cycles, then the phase step."""
     # the ring in the pll runs a few tenths of a percent off the oscillator bench, so the start
     # is moved through the fit from a short check
-    state = dict(state, plates=plates)
     first, output = first_divided_edge(setup, band, state, (), {}, work, "transistor_ring_check")
     frequency = measure.frequency_hz(output, min_edges=10)
     print(f"ring_offset_pct = {(frequency / F_TARGET - 1) * 100:.3f}")
@@ -715,11 +664,10 @@ def main():
         single_run(setup, band, vctrl, points, behavioural, args, work)
     else:
         fit = calibrated_fit(setup, band, oscillator_fit(points, vctrl), work)
-        plates = plate_start(setup, band, vctrl, work)
         state = settling_run(setup, band, vctrl, fit, work)
         print("note: settle_ns and settled_* come from the settling run (behavioural oscillator and divider); "
               "every other figure below comes from the transistor run")
-        transistor = transistor_run(setup, band, state, fit, plates, work)
+        transistor = transistor_run(setup, band, state, fit, work)
         compare_with_model(setup, band, transistor, work)
     print(f"loop_cpu_minutes = {cpu_seconds() / 60:.2f}")
 

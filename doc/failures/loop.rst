@@ -263,3 +263,21 @@ Fix
 
 Run
    ``signoff sim`` of the loop bench at slow, 2.5 us settling run.
+
+Transistor run read as cut short at fast
+----------------------------------------
+
+What failed
+   At fast the loop bench stopped with "waveform ends at 1.25075e-06 s, before
+   the expected 1.25075e-06 s" after a whole transistor run.
+
+Cause
+   The deck wrote the stop time with six significant digits, a few ps short of the
+   time that the reader expects, and the run's last step happened to be 0.6 ps, less
+   than that difference.
+
+Fix
+   The deck writes the stop time with nine significant digits.
+
+Run
+   ``signoff sim`` of the loop bench at fast, schematic.

@@ -294,8 +294,129 @@ Fix
    A larger tuning ratio raises the local gain, already 0.6 to 1.0 /V, and a
    share with a stronger fall when hot moves the ff drift the other way.
 
+   The third attempt is recorded in the next two notes, and it met the row.
+
 Run
    vco_ends bench at slow with 125 °C and with -40 °C, schematic.
+
+Second ring: replica resistor not a replica
+-------------------------------------------
+
+What failed
+   ``xreplica_deg`` was drawn at l=16 (about 4 kOhm) beside a comment that it
+   matched ``xtune_deg`` (l=2, 540 Ohm). The replica then carried 7.2 uA at ss,
+   1.71 V, -40 °C and 22.6 uA at 125 °C, so it cancelled only half of the rise
+   of the tuning device's current when hot.
+
+Cause
+   A slip in the netlist. The comment described the intended device.
+
+Fix
+   ``xreplica_deg`` at l=2. The vco_ends bench at slow then gave band_tuning
+   1.152 at -40 °C and 0.945 at 125 °C (0.996 and 0.763 before), with a drift
+   of 5.9 to 9.4% at mid-range.
+
+Run
+   vco_ends bench at slow with -40 °C and 125 °C, schematic.
+
+Second ring: drift at ss, third attempt
+---------------------------------------
+
+What failed
+   With the replica mended, band_tuning was still 0.945 at ss, 1.71 V, 125 °C.
+   Band 1 tuned ln f by 0.330 against its step of 0.153 to band 0, twice its
+   drift of 6.8% and 0.061 for the count.
+
+Cause
+   At mid-range and ss the ring current rose by about 3% from -40 to 125 °C,
+   and the ring itself ran about 4% faster when hot at equal current. The
+   replica current, which sits near threshold, rose from 9.3 to 33.2 uA over
+   the same span (scratch operating points of the source section with vring
+   held, ss). At ff the ring runs slower when hot (drift -4.2% in band 0 at
+   mid-range), so no fixed fall of the share could centre both corners, but
+   the ff margin was 1.4 and had room.
+
+Fix
+   A 1/37 copy of the replica current is sourced into the share's reference
+   node (``xcomp_sink``, ``xcomp_diode``, ``xcomp_out``), so the share falls by
+   about 0.9 uA of reference (about 38 uA of ring current) from -40 to
+   125 °C more than before, at every corner. The output mirror of the tuning
+   branch went to l=1.5 (the mirror margin note below) and the plate shorts
+   were added (the creep note below) in the same step. Scratch sweeps of bands
+   0, 1, 2, 6 and 7 at 0.20, 0.325 and 0.45 vdd, both temperature ends, at ss,
+   tt and ff, gave:
+
+   - plate shorts alone: margin 0.97 at ss, 125 °C, band 0 top at ss,
+     -40 °C 832 MHz;
+   - plate shorts and the l=1 mirror: drift 7.5 to 10.9% at ss, because the
+     short mirror loses more current at the low drain voltage of cold;
+   - plate shorts, l=1.5 mirror and a 1/28 copy: margin 1.41 at ss, 125 °C
+     and 1.32 at ff, 125 °C, band 0 top 810 MHz at ss, 125 °C;
+   - as drawn, a 1/37 copy and switches of two fingers on one drain: margin
+     1.22 at ss, 125 °C, 1.32 at ff, 125 °C, band 0 top 848 to 854 MHz at ss.
+
+   The vco_ends bench then gave band_tuning 1.391 and 1.231 at slow (-40 and
+   125 °C), 1.964 and 1.713 at tt, and 1.559 and 1.330 at fast. The drift at
+   mid-range is 3.5 to 6.9% at ss and -6.8 to -3.9% at ff. The local gain
+   spread is 1.34 at ff, 125 °C against 1.38, because the share is smallest
+   there.
+
+Run
+   Scratch sweeps as above, then the vco_ends bench at every corner and both
+   temperature ends, schematic.
+
+Second ring: tuning mirror at the edge of triode
+------------------------------------------------
+
+What failed
+   At ff, 1.71 V, 125 °C and 0.20 vdd in band 0, ``xtune_out`` had vds less
+   vdsat of -3 mV, and only 41 to 46 mV at ss, 1.71 V (scratch operating
+   points with vring held at its running level).
+
+Cause
+   ``xtune_out`` (w=416 l=2) carries about 320 uA at the bottom of the lock
+   range with as little as 0.23 V across it, and its vdsat is 0.19 V at ss,
+   -40 °C and 0.27 V at 125 °C.
+
+Fix
+   ``xtune_load`` and ``xtune_out`` at l=1.5 and w=184 and 478, 1.53 times the
+   w/l at about 0.86 of the gate area. The margin at ss rose to about 77 and
+   91 mV at -40 and 125 °C in the same scratch points. A w=624 l=2 device gave
+   the same margin with 1.5 times the gate area, and its tune_sum pole cost
+   9 to 10° at 1 MHz at the top of the lock range against 8° before; at l=1.5
+   it costs 7°, and at l=1 5.5° (scratch AC runs of the source section from
+   vctrl to the ring current, ss). An l=1 mirror added 1.5% of drift at ss.
+
+Run
+   Scratch operating point and AC runs of the source section, ss and ff.
+
+Second ring: frequency creep after a band change, fixed
+-------------------------------------------------------
+
+What failed
+   See the note on the frequency creep after hold release above.
+
+Cause
+   The off bank plates hung on their switches' drain junctions.
+
+Fix
+   While its bit is off, each bank group's bottom plate is shorted to its own
+   ring node by a minimum nfet_01v8 (``xt0`` to ``xt2`` on each side of each
+   stage, gates on the band complements made in the ring), so the plate holds
+   no charge. The switch junctions that an off plate used to put in series with
+   it now sit on the node, which cut band 0 at ss, 1.71 V, -40 °C from 876 to
+   832 MHz. Laying the w=4 and w=8 switches out as two fingers on one drain
+   halves their drain junction and gave back 20 MHz of it. Half-size dummies
+   driven against the bypass pair take back its channel charge from
+   ``share_gate``. In a direct run at slow, band 7 changed to band 0 inside a
+   100 ns hold from plates at 0 V, the ring ran 714.906 MHz from 0.6 us and
+   714.988 MHz from 1.1 us (0.011%), where the ring before the change ran
+   753.851 and 754.575 MHz (0.096%) in the same windows. The loop bench no
+   longer starts the plates at their running level.
+
+Run
+   Direct ngspice runs of the oscillator fixture at slow, 30 ps fixed step,
+   schematic.
 
 Second ring: frequency creep after hold release
 -----------------------------------------------
