@@ -18,7 +18,7 @@ vco prescaler divider:
 signoff:
 	signoff run -j $$(nproc) signoff/pll.toml
 
-# one simulation at a time, about 40 CPU minutes; the results are kept in doc/crossings.rst
+# one simulation at a time, about 90 CPU minutes; the results are kept in doc/crossings.rst
 .PHONY: crossings
 crossings:
 	signoff run -j 1 benches/crossings.toml

@@ -165,4 +165,5 @@ end
 echo "start_ns = $&start_worst"
 .endc
 
+.include benches/vco_creep.spice
 .end

@@ -5,7 +5,7 @@
 .option method=trap klu
 .csparam vsupply={vdd}
 
-.param supply_start=1 hold_level=1 hold_release=1n node_even=0 node_odd=0
+.param supply_start=1 hold_level=1 hold_release=1n node_even=0 node_odd=0 band_change=1 band_step=0
 
 * supply, flat or ramped from zero
 vsupply vdd 0 pwl(0 {vdd*supply_start} 20n {vdd})
@@ -21,10 +21,11 @@ vctrl_source vctrl_in 0 0.6
 rctrl vctrl_in vctrl 1k
 cfilter vctrl 0 1p
 
-* band bits and hold from logic buffers
-vband0 band0_in 0 0
-vband1 band1_in 0 0
-vband2 band2_in 0 0
+* band bits and hold from logic buffers, with a step on every band bit at band_change
+vband_step band_step 0 pwl(0 0 {band_change} 0 {band_change+50p} {vdd*band_step})
+vband0 band0_in band_step 0
+vband1 band1_in band_step 0
+vband2 band2_in band_step 0
 xbuffer0 band0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
 xbuffer1 band1_in 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xbuffer2 band2_in 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2

@@ -45,8 +45,9 @@ named in its row in that configuration, at the crossing named in its row.
 Benches
 -------
 
-The oscillator is run by vco_ends, the sweep and temperature drift deck, and not by the
-vco bench with its cold starts. The phases bench runs on nominal devices, without the 16
+The oscillator is run by the vco bench, which sweeps the ring at the crossing's temperature
+and at the other temperature end, and runs the cold starts and the creep case at the
+crossing's temperature. The phases bench runs on nominal devices, without the 16
 mismatch samples of the sign-off. The divider's two decks run as separate benches. The
 runaway deck runs at every crossing, and the ratio deck runs at fast_hot_low alone, where
 the counters' dynamic nodes leak most. The loop, model and logic benches are not run at
@@ -77,9 +78,11 @@ one temperature end and the chip at the other.
    * - prescaler
      - 122
      - prescaler_high, prescaler_low
-   * - vco_ends
-     - 922
-     - range_low, range_high, band_overlap, ring_gain_flatness, band_tuning, ring_hold
+   * - vco
+     - not run yet
+     - range_low, range_high, range_high_cold, range_low_hot, ring_start, band_overlap,
+       band_overlap_ends, ring_gain_flatness, ring_gain_flatness_ends, band_tuning,
+       ring_hold, ring_hold_ends, ring_tuning_mirror, ring_creep
    * - divider_runaway
      - 231
      - divider_runaway
@@ -90,7 +93,11 @@ one temperature end and the chip at the other.
      - 33
      - phase_spacing, phases_frequency
 
-CPU times are for all the crossings that a bench runs, one thread.
+CPU times are for all the crossings that a bench runs, one thread. The earlier sweep deck
+of the oscillator (vco_ends, the sweep at the crossing's temperature and the mid-range
+points at the other end) took 922 s at the four crossings. The vco bench took 10 to 21 CPU
+minutes a run at the sign-off corners, most of it in the creep case, so ``make crossings``
+now takes about 90 CPU minutes.
 
 Results
 -------
@@ -242,7 +249,7 @@ the band, where the ring current is largest. With low resistors the bias referen
 (10.7 uA against 8.5 uA at slow_cold), and the ring's fixed share carries 420 uA at 0.20 vdd
 against 343 uA from the tuning branch, with vdd - vring at 251 mV (304 mV at the slow
 corner). The low resistors also weaken the degeneration of the tuning source. The run does
-not show which of these sets the spread. A run of the vco_ends deck with the resistors low
+not show which of these sets the spread. A run of the vco bench with the resistors low
 and the capacitors high would separate the resistor corner from the capacitor corner.
 
 The band tuning margin of 0.85 comes with the same loss of gain and a drift of 4.6 to 7.6%
@@ -253,7 +260,9 @@ Not run
 
 The following were not run at the crossings:
 
-* the vco bench with its cold starts (ring_start), which takes about 380 CPU seconds a run,
+* the vco bench, whose oscillator rows above were taken with the earlier sweep deck and
+  whose cold starts, other temperature end, tuning mirror and creep case have not been run
+  there,
 * the divider ratio deck at slow_cold, fast_passives_high and slow_passives_low,
 * the phases bench under mismatch,
 * the loop, model and logic benches.

@@ -49,7 +49,7 @@ Plan review
        band tunes the largest step plus twice the temperature drift (see R3).
      - The model bench sweeps the ring's table in 1% steps across every band pair at N = 12
        to 16 and folds the worst lock vctrl, f-3dB and PM into its figures. The band tuning
-       row on the vco_ends bench misses at slow, 125 °C (pending).
+       row on the vco bench misses at slow, 125 °C (pending).
    * - 4
      - The lock flag stays set when the reference or the divided clock stops.
      - high
@@ -65,8 +65,8 @@ Plan review
        transistor cold start.
      - Row ring_start: every band from a supply ramp and from the latched pattern, at every
        corner, measured from the release of hold, which the start-up sequence keeps for 1
-       us (1.8 to 4.2 ns). The crossings run did not include the vco bench's cold starts
-       (the crossings notes).
+       us (1.8 to 4.2 ns). make crossings now runs the vco bench with its cold starts, but
+       it has not been run at the crossings since (the crossings notes).
    * - 6
      - A clear merged into the first stage stalls the ripple counters (at P = 4 the program
        counter sits at 100).
@@ -154,7 +154,7 @@ Second review of the plan
        step plus twice the drift.
      - Model rows drift_bandwidth_low, drift_bandwidth_high, drift_phase_margin and
        drift_vctrl_margin on oscillator tables at -40 and 125 °C of the same process and
-       supply, and the band_tuning row of the vco_ends bench.
+       supply, and the band_tuning row of the vco bench.
    * - S3
      - In lock the Gray counter is sampled just as it changes, so a window reads 31 or 33.
      - high
@@ -310,8 +310,9 @@ kit devices and arithmetic.
      - high
      - Mirrors at l = 2 and a low current density, giving 2.4 to 2.6 of the nominal 2.6
        with 0.23 V of headroom.
-     - The vco benches print the share, the tuning mirror and vring at both ends of bands 0
-       and 7, and range_high_cold gives 880 MHz at slow, -40 °C.
+     - The vco bench prints the share, the tuning mirror and vring at both ends of bands 0
+       and 7, and range_high_cold gives 880 MHz at slow, -40 °C. Row ring_tuning_mirror
+       holds the tuning output mirror 50 mV above its vdsat at 0.20 vdd, and misses (pending).
    * - R2
      - The tuning device leaves saturation at 125 °C, because its diode sits at 0.77 V, so
        the gain ratio across a band reaches 2.8 at ff, 125 °C.
@@ -324,8 +325,8 @@ kit devices and arithmetic.
        of either sign needs the step plus twice the drift.
      - medium
      - Every band must tune its largest step plus twice the drift plus 6%.
-     - Row band_tuning on the vco_ends bench at both temperature ends. It misses at slow,
-       125 °C (0.77, pending).
+     - Row band_tuning on the vco bench at both temperature ends. It misses at slow,
+       125 °C (0.76, pending).
    * - R4
      - The ring's current sources add 6.9 to 7.6 ps of jitter, against 3 ps in the plan.
      - medium
@@ -376,7 +377,7 @@ notes).
        vring falls to 251 mV.
      - medium
      - None yet.
-     - The vco_ends bench of make crossings. Listed as pending.
+     - The oscillator rows of make crossings. Listed as pending.
 
 Transistor loop at three corners
 --------------------------------

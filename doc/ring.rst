@@ -9,8 +9,8 @@ vctrl, less a replica of the same branch held at 0.5 vdd. The ring slows as vctr
 (Kvco < 0). A 3-bit MIM bank on every node sets the band, and band 0 is the fastest.
 
 Every figure in this section comes from the schematic (``ring``, ``ring_stage``,
-``oscillator`` and ``bias`` as drawn in circuits/), simulated by the vco and vco_ends
-benches unless a scratch run is named.
+``oscillator`` and ``bias`` as drawn in circuits/), simulated by the vco bench unless a
+scratch run is named.
 
 Ports
 -----
@@ -160,12 +160,15 @@ supply ramp to 95% of the ring reference as 1.07 to 1.52 us, with the share gate
 Measured figures
 ----------------
 
-Runs are the vco bench at the three corners and the vco_ends bench at both temperature
-ends of each corner, all on the schematic. Frequencies are in MHz. The band 0 top is at
-0.20 vdd and the band 7 bottom at 0.45 vdd. The gain spread is the largest over the
-smallest local d ln f / dV over four segments of the lock range, worst band. The tuning
-margin is the worst band's ln f tuning across the lock range over its largest adjacent
-step, twice its drift from -40 to 125 °C at 0.325 vdd and ln(1 + 2/32) for the count.
+The vco bench sweeps every corner at its own temperature and, through ``option temp``, at
+each temperature end that differs from it, so tt runs at 25, -40 and 125 °C, slow at 125
+and -40 °C and fast at -40 and 125 °C. The cold starts and the creep case run at the
+corner's own temperature. Frequencies are in MHz. The band 0 top is at 0.20 vdd and the
+band 7 bottom at 0.45 vdd. The gain spread is the largest over the smallest local
+d ln f / dV over four segments of the lock range, worst band. The tuning margin is the
+worst band's ln f tuning across the lock range over its largest adjacent step, twice its
+drift from -40 to 125 °C at 0.325 vdd and ln(1 + 2/32) for the count. The drift is taken
+from the mid-range points of the two end sweeps.
 
 .. list-table::
    :header-rows: 1
@@ -182,62 +185,62 @@ step, twice its drift from -40 to 125 °C at 0.325 vdd and ln(1 + 2/32) for the 
    * - ss, 1.71 V, -40 °C
      - 880
      - 263
-     - 27.6
-     - 1.15
-     - 1.00
-     - 8.2 to 11.9
+     - 27.7
+     - 1.17
+     - 0.99
+     - 8.4 to 11.9
      - 228
    * - ss, 1.71 V, 125 °C
-     - 900
-     - 310
-     - 16.4
-     - 1.27
-     - 0.77
-     - 8.2 to 11.9
+     - 902
+     - 309
+     - 16.3
+     - 1.28
+     - 0.76
+     - 8.4 to 11.9
      - 304
    * - tt, 1.8 V, -40 °C
      - 1150
-     - 382
+     - 381
      - 31.5
      - 1.20
-     - 1.62
-     - 2.0 to 5.6
+     - 1.57
+     - 2.5 to 5.7
      - 282
    * - tt, 1.8 V, 25 °C
-     - 1138
+     - 1139
      - 406
-     - 24.5
+     - 24.6
      - 1.21
-     - not run
-     - not run
+     - ends only
+     - ends only
      - 317
    * - tt, 1.8 V, 125 °C
-     - 1114
-     - 427
+     - 1116
+     - 426
      - 18.9
-     - 1.29
-     - 1.20
-     - 2.3 to 5.7
+     - 1.28
+     - 1.19
+     - 2.5 to 5.7
      - 365
    * - ff, 1.89 V, -40 °C
-     - 1472
-     - 551
-     - 31.9
-     - 1.24
-     - 1.73
-     - 0.1 to 2.6
+     - 1473
+     - 550
+     - 32.1
+     - 1.25
+     - 1.76
+     - 0.0 to 2.5
      - 336
    * - ff, 1.89 V, 125 °C
-     - 1364
-     - 583
+     - 1365
+     - 582
      - 19.8
      - 1.30
-     - 1.31
-     - 0.1 to 2.6
-     - 421
+     - 1.33
+     - 0.0 to 2.5
+     - 422
 
-The tuning margin misses 1 at ss, 125 °C (see the failure notes). The drift at ss is 8 to
-12%, because a ring with little overdrive at 1.71 V runs faster when hot, and the band
+The tuning margin misses 1 at ss at both ends (see the failure notes). The drift at ss is 8
+to 12%, because a ring with little overdrive at 1.71 V runs faster when hot, and the band
 tunes 1.36 there against the 1.55 that two drifts and a step need.
 
 Local gain, d ln f / dV in 1/V at the bottom, middle and top of the lock range, band 0:
@@ -253,34 +256,128 @@ Local gain, d ln f / dV in 1/V at the bottom, middle and top of the lock range, 
    * - ss, 1.71 V, -40 °C
      - -0.88
      - -1.00
-     - -0.91
+     - -0.92
    * - ss, 1.71 V, 125 °C
      - -0.61
-     - -0.74
+     - -0.73
      - -0.77
    * - tt, 1.8 V, 125 °C
-     - -0.57
+     - -0.58
      - -0.68
      - -0.73
    * - ff, 1.89 V, 125 °C
      - -0.52
-     - -0.61
-     - -0.66
+     - -0.62
+     - -0.67
 
 Band 7 is within 2% of band 0 in every case. The gain is 0.5 to 1.0 /V, above the 0.55 /V
 of the loop plan, so the gain trim will pick lower pump codes. The lowest code (6.7 uA)
 with 1.0 /V at ss and -40 °C still gives the plan's nominal product of 6.6 uA/V, but the
 model bench must judge the bandwidth rows from the measured gains.
 
-Hold, from the vco_ends runs with band 0 at 0.20 vdd (the largest ring current): node 4
-stays within 0.1% of vring at every corner and temperature end, and node 0 and node 7 sit
-at 41 to 84 mV and 69 to 140 mV.
+Hold, with band 0 at 0.20 vdd (the largest ring current): node 4 stays within 0.1% of
+vring at every corner and temperature end, and node 0 and node 7 sit at 41 to 84 mV and 69
+to 140 mV.
 
 Start: hold is released at 1 us after a 20 ns supply ramp, and 2 ns after the latched
 pattern. Measured from the release, the worst band runs in order at its final period
-within 2.8 ns at tt, 4.2 ns at slow and 1.8 ns at fast (vco bench, start_ns). The ramp
+within 2.9 ns at tt, 4.1 ns at slow and 1.9 ns at fast (vco bench, start_ns). The ramp
 case measures from the release because the start-up sequence holds the ring for its first
 microsecond, and the ring would otherwise start on a share gate that is still slewing.
+
+Tuning mirror headroom
+----------------------
+
+The vco bench takes the margin of ``xtune_out`` to saturation, |vds| less |vdsat|, from the
+device's own vds and vdsat in the transient, averaged over the measured window at 0.20 vdd,
+where the tuning current is largest. Row ring_tuning_mirror holds the worst band above
+50 mV at the corner's temperature and at both ends. The present ring misses it at every
+corner. Band 7, where vring sits highest, is the worst band everywhere.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16
+
+   * - Corner
+     - -40 °C (mV)
+     - corner (mV)
+     - 125 °C (mV)
+   * - tt
+     - 47
+     - 43
+     - 35
+   * - slow
+     - 38
+     - 21
+     - 21
+   * - fast
+     - 51
+     - 51
+     - 40
+
+Creep after a band change
+-------------------------
+
+The vco bench repeats the band change of the start-up sequence at the corner's temperature.
+The ring is held in band 7 from time zero, so every bottom plate sits at 0 V in the operating
+point, the band goes to 0 at 20 ns while hold is still asserted, and hold is released at
+100 ns. Band 0 at 0.325 vdd is then counted over 200 cycles from 0.5 us and from 3 us after
+the release, both at a fixed step of a thirtieth of the cycle, so the frequency error of
+trap cancels in the ratio. Row ring_creep holds the change within 0.1%. The present ring
+misses it at every corner, for the reason given in the failure notes (frequency creep after
+hold release).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 16
+
+   * - Corner
+     - from 0.5 us (MHz)
+     - from 3 us (MHz)
+     - creep (%)
+   * - tt
+     - 956.50
+     - 958.36
+     - 0.195
+   * - slow
+     - 776.50
+     - 778.68
+     - 0.280
+   * - fast
+     - 1219.36
+     - 1221.22
+     - 0.153
+
+Scratch runs of the same case at slow with a 25th, a 30th and a 50th of the cycle gave
+0.277, 0.270 and 0.277%, so the figure resolves about 0.01%. A step of a 25th is already
+cut by the truncation error in a third of the window's steps, and a coarser step held by a
+looser truncation tolerance moved the figure to 0.34%.
+
+Oscillator table and vco bench
+------------------------------
+
+The loop model's oscillator table (the block benches of the model bench) read the ring up
+to 1.5% slower than the vco bench at ss, 1.71 V, 125 °C, most in band 0 and not at all in
+band 7. Direct runs of both decks in bands 0 and 7 at 0.325 vdd, over 150 ns and over 3 us,
+showed where it came from. The table's operating point left the bank plates under the
+held-high nodes (node4 to node6) at 0 V, so in every band with a switch off they swung to
+about -0.39 V after the release and crept back over microseconds, and band 0 was still 0.4%
+slow after 3 us. The vco fixture puts every ring node at 0 V in the operating point, so its
+plates rise with their nodes under hold and start at their running level (-7 to 1164 mV).
+The table's window also sat on the second cycle after the release, while vring was still
+settling, and band 0 ran about 1.2% slow in that cycle. Its 100 kOhm loads on the bias block's
+other outputs, in place of the pump and amplifier diodes, ran the ring 0.17% slow, and its
+finer step moved it by under 0.1%. The vco bench was the nearer to the settled ring, 0.3%
+low in band 0 because its window opened 2 ns after the release.
+
+Both decks now start from an operating point with every ring node at 0 V and hold asserted,
+release hold at 1 ns, open the window 4 ns after the release, run 50 to 54 steps of each
+run's own cycle, drive vctrl through 1 kOhm with 1 pF and load the bias block's other
+outputs with the same diodes. The vco bench counts at least four whole cycles of phase0 and
+the table 1.15 periods of the eight phases. At slow the table now reads 0.03 to 0.25% below
+the bench (against 1.47% below to 0.12% above before), which is left from a further
+settling of about 0.1% with a time constant near 5 ns that the bench's longer window
+averages. The table at 125 °C took 86 s of CPU at slow against 95 s before.
 
 Source noise
 ------------
@@ -365,29 +462,37 @@ Verification
      - max 1.38
      - every corner
    * - ring_gain_flatness_ends
-     - vco_ends.gain_ratio
+     - vco.gain_ratio_ends
      - max 1.38
-     - every corner, both temperature ends
+     - every corner, worse temperature end
    * - range_high_cold
-     - vco_ends.fmax_mhz
+     - vco.fmax_cold_mhz
      - min 800 MHz
-     - slow, -40 °C
+     - every corner, -40 °C
    * - range_low_hot
-     - vco_ends.fmin_mhz
+     - vco.fmin_hot_mhz
      - max 600 MHz
-     - fast, 125 °C
+     - every corner, 125 °C
    * - band_overlap_ends
-     - vco_ends.overlap_pct
+     - vco.overlap_ends_pct
      - min 5%
-     - every corner, both temperature ends
+     - every corner, worse temperature end
    * - band_tuning
-     - vco_ends.tune_margin
+     - vco.tune_margin
      - min 1
-     - every corner, both temperature ends
+     - every corner, worse temperature end
    * - ring_hold, ring_hold_ends
-     - vco.hold_node4_ratio, vco_ends.hold_node4_ratio
+     - vco.hold_node4_ratio, vco.hold_node4_ratio_ends
      - min 0.8
-     - every corner, and both temperature ends
+     - every corner, and the worse temperature end
+   * - ring_tuning_mirror
+     - vco.mirror_margin_v
+     - min 50 mV
+     - every corner, its own temperature and both ends
+   * - ring_creep
+     - vco.creep_pct
+     - max 0.1%
+     - every corner
    * - bias_ring_current
      - bias.ibias_ring_ua
      - 7.8 to 13.1 uA

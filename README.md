@@ -25,8 +25,8 @@ Figures are from the schematic (no block is drawn yet) and from the loop model f
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency of the slowest band (MHz) | at most 600 | 406 | 309 | 550 (582 at 125 °C) | met | vco and vco_ends benches, schematic |
-| range_high, highest frequency of the fastest band (MHz) | at least 800 | 1138 | 902 (880 at -40 °C) | 1473 | met | vco and vco_ends benches, schematic |
+| range_low, lowest frequency of the slowest band (MHz) | at most 600 | 406 | 309 | 550 (582 at 125 °C) | met | vco bench, schematic |
+| range_high, highest frequency of the fastest band (MHz) | at least 800 | 1138 | 902 (880 at -40 °C) | 1473 | met | vco bench, schematic |
 | band_overlap, least overlap of adjacent bands (%) | at least 5 | 24.5 | 16.4 | 32.2 | met | vco bench, schematic |
 | ring_start, worst start after the release of hold (ns) | at most 500 | 2.6 | 4.1 | 1.9 | met | vco bench, schematic |
 | prescaler_high and prescaler_low, 4/5 core (MHz) | 1000 and 200 | 1000, 200 | 1000, 200 | 1000, 200 | met (ends of the 200 to 1000 MHz sweep) | prescaler bench, schematic |
@@ -47,7 +47,7 @@ Figures are from the schematic (no block is drawn yet) and from the loop model f
 
 The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state, with the ring's bank plates at their running level, for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur and power are met at every corner. The static offset (-45.6, -84.9 and -23.8 ps) misses its own 50 ps row at slow, where the locked cycles still hold part of the start, and so does model_agreement (the loop bench notes). The jitter estimate adds the ring (5.8 to 7.8 ps), the pump (2.6 to 3.9 ps), the filter resistor (2.7 to 3.5 ps), the bias through the fixed share's mirror (2.6 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter.
 
-The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold), the bias (ring current), the phase detector (reset pulse, phase_ok), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway) and the loop (count, correction sign, static offset within 50 ps).
+The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold, the tuning mirror's margin to saturation, the frequency creep after a band change), the bias (ring current), the phase detector (reset pulse, phase_ok), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway) and the loop (count, correction sign, static offset within 50 ps).
 
 ![Oscillator tuning](doc/plots/tuning.png)
 
@@ -73,7 +73,7 @@ The whole sign-off, as CI runs it, is `signoff run -j "$(nproc)" signoff/pll.tom
 | `make model-test` | the model's known-answer tests |
 | `make logic-bench`, `make logic-reset`, `make rtl-lint` | the self-checking logic bench, the Icarus reset test, Verilator and Yosys lint |
 | `make tables` | regenerates tests/cases/loop_parameters_CORNER.txt from the block benches, for the logic bench |
-| `make vco CORNER=slow` (also prescaler, divider, vco_ends) | one bench at one corner |
+| `make vco CORNER=slow` (also prescaler, divider) | one bench at one corner |
 | `make loop CORNER=tt` | the two-run loop bench at one corner |
 | `make loop-single CORNER=tt` | the single whole-transistor loop run, outside CI (results in the loop bench notes) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in the crossings notes) |
