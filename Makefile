@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test loop loop-single vco vco_ends prescaler divider divider_clear signoff plots clean model model-test tables
+.PHONY: test loop loop-single vco prescaler divider divider_clear signoff plots clean model model-test tables
 
 test: build/model/pll_model build/model/known_answers
 	$(PYTHON) -m pytest -q tests
@@ -12,13 +12,13 @@ loop: build/model/pll_model
 loop-single:
 	signoff sim signoff/pll.toml loop_single --corner $(CORNER)
 
-vco vco_ends prescaler divider divider_clear:
+vco prescaler divider divider_clear:
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
 signoff: build/model/pll_model build/model/logic_bench
 	signoff run -j $$(nproc) signoff/pll.toml
 
-# one simulation at a time, about 40 CPU minutes; the results are kept in doc/crossings.rst
+# one simulation at a time, about 90 CPU minutes; the results are kept in doc/crossings.rst
 .PHONY: crossings
 crossings:
 	signoff run -j 1 benches/crossings.toml
