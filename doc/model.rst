@@ -221,15 +221,17 @@ BLOCKS_PARALLEL can lower that number on a shared machine.
    * - Bench
      - Content
    * - oscillator table
-     - bias, oscillator, eight sampler loads and the divider input (clock_dummy and its wire),
-       vctrl driven through 100 Ohm. Every vctrl level is a transient of its own, started from
-       the operating point with the ring held, because vring settles over tens of ns after a
-       step of vctrl. The hold is released at 0.5 ns, the next 0.3 ns and 1.3 periods are
-       skipped, and the following 1.15 periods, in which at least one phase shows a whole
-       period, are measured. At the corner's temperature vctrl runs from 0.15 to 0.50 vdd in
-       steps of 0.05 vdd, with 0 V added in band 0 for the runaway case. At the other
-       temperature ends it has four points over the same span. The temperature is set by a
-       ``.temp`` card after the header
+     - bias (its other outputs into copies of the pump and amplifier diodes), oscillator,
+       eight sampler loads and the divider input (clock_dummy and its wire), vctrl driven
+       through 1 kOhm and 1 pF, as in the vco bench. Every vctrl level is a transient of its
+       own, started from the operating point with the ring held and every ring node at 0 V,
+       because vring settles over tens of ns after a step of vctrl. The hold is released at
+       0.5 ns, and the 1.15 periods from 4 ns after the release, in which at least one phase
+       shows a whole period, are measured at 50 to 54 steps a cycle. A level outside that
+       range is run again with the step of its measured period. At the corner's temperature
+       vctrl runs from 0.15 to 0.50 vdd in steps of 0.05 vdd, with 0 V added in band 0 for
+       the runaway case. At the other temperature ends it has four points over the same span.
+       The temperature is set by a ``.temp`` card after the header
    * - pump
      - pump, replica amplifier and bias, 2 ns and 6 ns pulses of down and of up alone into
        vctrl held by 100 Ohm and 10 pF. Each current is the charge difference of the long and
@@ -257,10 +259,10 @@ Results
 -------
 
 Every figure below is from the model, fed by schematic block benches at the same corner
-(model bench at tt, slow and fast, run through ``make tables`` on the rebuilt ring). The slow run
-was repeated after the divider delay deck moved to a 400 MHz input, and the tt and fast runs
-took their divider delay at 800 MHz, which is unambiguous there (875 and 604 ps against a
-1.25 ns period). Rows of the specification are judged by signoff on the same figures.
+(model bench at tt, slow and fast, run through ``make tables`` after the oscillator table
+moved to the window of the vco bench). The divider delay was taken at a 400 MHz input at
+every corner (863, 1321 and 595 ps). Rows of the specification are judged by signoff on the
+same figures.
 
 .. list-table::
    :header-rows: 1
@@ -270,29 +272,29 @@ took their divider delay at 800 MHz, which is unambiguous there (875 and 604 ps 
      - slow
      - fast
    * - bandwidth_min_mhz
-     - 1.975
-     - 1.676
-     - 1.685
+     - 1.399
+     - 1.540
+     - 1.564
    * - bandwidth_max_mhz
-     - 2.104
-     - 2.450
-     - 2.350
+     - 1.959
+     - 2.078
+     - 2.178
    * - phase_margin_deg
-     - 62.0
-     - 61.8
-     - 61.6
+     - 62.7
+     - 62.7
+     - 60.7
    * - lock_vctrl_margin_v
-     - 0.124
-     - 0.091
-     - 0.096
+     - 0.121
+     - 0.094
+     - 0.097
    * - sweep scales, points
-     - 0.88 to 1.20, 165
+     - 0.87 to 1.20, 170
      - 1.00 to 1.60, 305
-     - 0.68 to 1.00, 165
+     - 0.67 to 1.00, 170
    * - sweep_phase_margin_deg
-     - 65.0
-     - 64.6
-     - 61.6 (scale 0.70, N = 13, band 3, code 0)
+     - 63.3
+     - 65.4
+     - 60.7 (scale 0.80, N = 15, band 3, code 0)
    * - lock_time_us
      - 15.9
      - 17.2
@@ -302,53 +304,53 @@ took their divider delay at 800 MHz, which is unambiguous there (875 and 604 ps 
      - 1
      - 1
    * - drift_bandwidth_min_mhz
-     - 1.310
-     - 1.338
-     - 1.334
+     - 1.224
+     - 1.225
+     - 1.244
    * - drift_bandwidth_max_mhz
-     - 3.158
-     - 2.649
-     - 3.242
+     - 2.804
+     - 2.262
+     - 2.239
    * - drift_phase_margin_deg
-     - 62.7
-     - 64.0
-     - 58.5
+     - 61.9
+     - 65.0
+     - 57.3
    * - drift_vctrl_margin_v
-     - 0.110
-     - -0.007
-     - 0.041
+     - 0.101
+     - 0.067
+     - 0.044
    * - jitter_ps (estimate)
-     - 7.70
-     - 9.38
-     - 7.10
+     - 8.48
+     - 10.62
+     - 7.51
    * - jitter_ring_ps, jitter_pump_ps
-     - 5.98, 3.19
-     - 7.36, 4.02
-     - 5.49, 2.55
+     - 6.83, 3.17
+     - 8.80, 3.90
+     - 5.82, 2.60
    * - jitter_resistor_ps, jitter_bias_ps
-     - 2.73, 2.42
-     - 3.30, 2.55
-     - 2.61, 2.61
+     - 2.87, 2.63
+     - 3.47, 2.83
+     - 2.74, 2.86
    * - jitter_divider_ps, jitter_pfd_ps, jitter_buffer_ps
      - 0.20, 0.06, 0.09
-     - 0.33, 0.07, 0.14
+     - 0.33, 0.07, 0.13
      - 0.12, 0.05, 0.06
    * - R, C1, C2
      - 25.0 kOhm, 20.0 pF, 1.03 pF
      - 29.7 kOhm, 22.5 pF, 1.07 pF
      - 21.1 kOhm, 17.7 pF, 0.98 pF
    * - CPU (blocks, noise, whole bench)
-     - 176, 65, 243 s
-     - 183, 88, 275 s
-     - 152, 101, 256 s
+     - 239, 70, 311 s
+     - 153, 71, 229 s
+     - 309, 81, 392 s
 
-The cold starts pick code 1 at tt, code 1 or 2 at slow (2 at N = 14) and code 0 at fast. The
-worst phase margin is that of code 3 at a cold-start lock point at tt and slow (N = 14), and a
-sweep point at fast. The drift rows miss in two ways. With band and code chosen at -40 °C and
-held at 125 °C (or the reverse), the bandwidth reaches 3.16 MHz at tt and 3.24 MHz at fast, and
-at slow the lock vctrl ends 7 mV outside the lock range. Every jitter figure is an estimate
-from .noise and the ring's impulse sensitivity (see the noise sources), and slow is the worst
-corner.
+The cold starts pick code 1 at tt and slow and code 0 at fast. The worst phase margin is that
+of code 3 at a cold-start lock point at tt (N = 16) and slow (N = 15), and a sweep point at
+fast. Every drift row is met, with band and code chosen at -40 °C and held at 125 °C or the
+reverse. Every jitter figure is an estimate from .noise and the ring's impulse sensitivity
+(see the noise sources), and slow is the worst corner, above the 10 ps stretch goal. At slow
+the lock point moved from 0.507 to 0.525 V in band 0 when the table moved to the settled
+ring, and the ring's share of the jitter rose from 7.75 to 8.80 ps there.
 ``doc/plots/phase_noise.png`` shows the output phase noise by source of the model bench at
 slow, drawn by ``scripts/phase_noise_plot.py`` from ``build/model_slow_phase_noise.txt``.
 

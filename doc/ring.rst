@@ -371,13 +371,18 @@ finer step moved it by under 0.1%. The vco bench was the nearer to the settled r
 low in band 0 because its window opened 2 ns after the release.
 
 Both decks now start from an operating point with every ring node at 0 V and hold asserted,
-release hold at 1 ns, open the window 4 ns after the release, run 50 to 54 steps of each
-run's own cycle, drive vctrl through 1 kOhm with 1 pF and load the bias block's other
-outputs with the same diodes. The vco bench counts at least four whole cycles of phase0 and
-the table 1.15 periods of the eight phases. At slow the table now reads 0.03 to 0.25% below
-the bench (against 1.47% below to 0.12% above before), which is left from a further
-settling of about 0.1% with a time constant near 5 ns that the bench's longer window
-averages. The table at 125 °C took 86 s of CPU at slow against 95 s before.
+open the window 4 ns after the release, run 50 to 54 steps of each run's own cycle, drive
+vctrl through 1 kOhm with 1 pF and load the bias block's other outputs with the same
+diodes. The vco bench counts at least four whole cycles of phase0 and the table 1.15 periods
+of the eight phases. The table now reads 0.02 to 0.25% below the bench at slow and within
+0.08% of it at fast (-40 °C), against 1.47% below to 0.12% above and 0.97% below to 0.01%
+above before. The rest at slow is a slower settling at the bottom of the lock range, where the
+tuning current is smallest, which the bench's longer window averages further. The window
+cannot open earlier, because at 3 ns the table read 0.7 to 1.2% slow at 0.45 vdd at slow.
+At slow the table takes about the same CPU as before (89 against 95 s at 125 °C, and 58
+against 59 s at -40 °C), but at fast it takes 190 against 100 to 108 s at -40 °C, because
+the 4 ns are a larger share of its short periods. The vco bench's sweep took 12% more CPU
+at slow and 25% less at fast than with its earlier window.
 
 Source noise
 ------------

@@ -24,6 +24,11 @@ PUMP_POINTS = [LOCK_LOW, LOCK_MID, LOCK_HIGH]
 TEMPERATURE_ENDS = (-40.0, 125.0)
 NOMINAL_CODE = 2
 HOLD_RELEASE = 0.5e-9
+# The window opens this long after the release of hold, as in the vco bench. vring has settled
+# by then and the ring runs within 0.1% of its frequency 20 ns after the release (direct runs at
+# slow, bands 0 and 7, at -40 and 125 C).
+SETTLED_AFTER_RELEASE = 4e-9
+STEPS_PER_CYCLE = (50, 54)
 # The delay is taken to the last div_clock edge before each divided edge, so the input period
 # must exceed the delay. At 800 MHz the slow corner's 1.34 ns read as 91 ps.
 DIVIDER_INPUT_HZ = 400e6
@@ -159,44 +164,50 @@ def band_pins(band, enable=True):
     return pins
 
 
-def oscillator_deck(setup, temperature, band, levels, holds, step, stem):
+def oscillator_deck(setup, temperature, band, levels, stops, steps, stem):
     """One transient a vctrl level, each from its own operating point with the ring held."""
     vdd = setup["vdd"]
     loads = "".join(f"xload{k} phase{k} vdd 0 sampler_load\n" for k in range(8))
     phases = " ".join(f"v(phase{k})" for k in range(8))
+    nodes = " ".join(f"v(xosc.node{k})=0" for k in range(8))
     runs = "".join(f"""alter vctrl_source dc = {level:.6g}
-tran {step:.3g} {hold:.6g} 0 {step:.3g}
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
 wrdata {stem}_{k}.txt {phases} v(vctrl) v(xosc.xring.vring)
 destroy all
-""" for k, (level, hold) in enumerate(zip(levels, holds)))
+""" for k, (level, stop, step) in enumerate(zip(levels, stops, steps)))
     return f"""{head(setup, f"oscillator table, band {band}, {temperature:g} C", temperature)}
 vdd vdd 0 {vdd}
 {driven(vdd, band_pins(band))}
 vhold_source hold_source 0 pwl(0 {vdd} {HOLD_RELEASE:.3g} {vdd} {HOLD_RELEASE + 50e-12:.3g} 0)
 xhold_drive hold_source 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 xbias enable ibias_ring ibias_amp iref vdd 0 bias
-rbias_amp ibias_amp vdd 100k
-rbias_iref iref vdd 100k
+xpump_diode iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xamp_diode ibias_amp ibias_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vctrl_source vctrl_drive 0 dc {levels[0]:.6g}
-rvctrl vctrl_drive vctrl 100
+rvctrl vctrl_drive vctrl 1k
 cvctrl vctrl 0 1p
 xosc vctrl band0 band1 band2 hold ibias_ring phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div_clock vdd 0 oscillator
 {loads}xdivider_load div_clock vdd 0 clock_dummy
-cw_div_clock div_clock 0 5f
+cw_div_clock div_clock 0 10f
+* With every ring node at 0 V in the operating point, the bank plates rise with their nodes under
+* hold and start at their running level. Without it the plates under the held-high nodes start
+* at 0 V and the ring creeps for microseconds after the release.
+.ic {nodes}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save {phases} v(vctrl) v(xosc.xring.vring)
 {runs}.endc
 .end
 """
 
 
-def read_oscillator(setup, paths, holds, settles):
+def read_oscillator(setup, paths, stops, settles):
     names = [f"v(phase{k})" for k in range(8)] + ["v(vctrl)", "v(xosc.xring.vring)"]
     half = setup["vdd"] / 2
     results = []
-    for path, t0, t1 in zip(paths, settles, holds):
+    for path, t0, t1 in zip(paths, settles, stops):
         t, waves = measure.read_wrdata(path, names, t_stop=t1)
         # every phase runs at the same period, so any phase with a whole period in the window serves
         spans, count = 0.0, 0
@@ -216,34 +227,48 @@ def read_oscillator(setup, paths, holds, settles):
 
 
 def oscillator_band(setup, runner, temperature, band, fractions, period_guess):
-    """One band at one temperature; the hold grows until every phase shows a whole period."""
+    """One band at one temperature; a level is run again until its window holds a whole period
+    of a phase at 50 to 54 steps of its own cycle."""
     vdd = setup["vdd"]
     levels = [fraction * vdd for fraction in fractions]
     guesses = list(period_guess)
+    results = [None] * len(levels)
+    pending = list(range(len(levels)))
     for attempt in range(3):
         # Every level starts from its own operating point, because vring settles over tens of ns
-        # after a vctrl step. The first cycle after the hold is slow, so one period is skipped, and
+        # after a vctrl step. The window opens when the ring has settled after the release, and
         # with eight phases an eighth of a period apart a window of 1.15 periods holds a whole
         # period of at least one phase.
-        settles = [HOLD_RELEASE + 0.3e-9 + 1.3 * period for period in guesses]
-        holds = [settle + 1.15 * period for settle, period in zip(settles, guesses)]
-        step = float(np.clip(min(guesses) / 1.12 / 50, 15e-12, 40e-12))
-        name = f"oscillator_{temperature:g}c_band{band}"
-        text = oscillator_deck(setup, temperature, band, levels, holds, step, name)
+        steps = [guesses[k] / 52 for k in pending]
+        settles = [HOLD_RELEASE + SETTLED_AFTER_RELEASE] * len(pending)
+        stops = [settle + 1.15 * guesses[k] for settle, k in zip(settles, pending)]
+        name = f"oscillator_{temperature:g}c_band{band}" + (f"_again{attempt}" if attempt else "")
+        text = oscillator_deck(setup, temperature, band, [levels[k] for k in pending], stops, steps, name)
         runner.run(name, text)
-        paths = [runner.work / f"{name}_{k}.txt" for k in range(len(levels))]
-        results = read_oscillator(setup, paths, holds, settles)
-        if all(results):
+        paths = [runner.work / f"{name}_{k}.txt" for k in range(len(pending))]
+        again = []
+        for k, step, point in zip(pending, steps, read_oscillator(setup, paths, stops, settles)):
+            if point is None:
+                guesses[k] *= 1.5
+                again.append(k)
+                continue
+            results[k] = point
+            low, high = STEPS_PER_CYCLE
+            if not low <= 1 / point["frequency"] / step <= high:
+                guesses[k] = 1 / point["frequency"]
+                again.append(k)
+        if not again:
             return results
-        guesses = [1.03 / point["frequency"] if point else 1.5 * guess for point, guess in zip(results, guesses)]
-    raise BlockError(f"band {band} at {temperature:g} C shows no whole period at some vctrl")
+        pending = again
+    raise BlockError(f"band {band} at {temperature:g} C shows no whole period at 50 to 54 steps a cycle at some vctrl")
 
 
 def oscillator_table(setup, runner, temperature, corner_temperature):
-    """All bands at one temperature, fastest first, each band's period guess from the last."""
+    """All bands at one temperature, fastest first, each band's period guess from the last two."""
     grid = GRID if corner_temperature else END_GRID
     table = {}
-    guess = [1.6e-9] * len(grid)
+    guess = [2e-9] * len(grid)
+    previous = None
     for band in range(8):
         fractions, band_guess = grid, guess
         if band == 0 and corner_temperature:
@@ -251,8 +276,13 @@ def oscillator_table(setup, runner, temperature, corner_temperature):
             band_guess = [1.1e-9] * len(RUNAWAY_GRID) + guess
         results = oscillator_band(setup, runner, temperature, band, fractions, band_guess)
         table[band] = results
-        # the next band is slower by the bank step, so its periods are longer
-        guess = [1.12 / point["frequency"] for point in results[-len(grid):]]
+        # the next band is slower by the bank step, which shrinks from band to band
+        periods = [1 / point["frequency"] for point in results[-len(grid):]]
+        if previous is None:
+            guess = [1.15 * period for period in periods]
+        else:
+            guess = [period * period / before for period, before in zip(periods, previous)]
+        previous = periods
     return table
 
 
