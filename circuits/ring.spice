@@ -38,7 +38,7 @@ xtune_out vring tune_sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=478 l=1.5 ad=138.
 
 * fixed share
 xshare_diode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes the 10 ua of bias port ibias_ring
-* The share gate is filtered near 33 khz because the reference noise would otherwise reach
+* The share gate is filtered near 21 khz because the reference noise would otherwise reach
 * the ring through a mirror gain of 43. Hold shorts the filter for start-up.
 xshare_r1 ibias share_filter1 vss sky130_fd_pr__res_high_po_0p35 l=50 $ ten strips, 507 kohm at tt
 xshare_r2 share_filter1 share_filter2 vss sky130_fd_pr__res_high_po_0p35 l=50
@@ -50,7 +50,14 @@ xshare_r7 share_filter6 share_filter7 vss sky130_fd_pr__res_high_po_0p35 l=50
 xshare_r8 share_filter7 share_filter8 vss sky130_fd_pr__res_high_po_0p35 l=50
 xshare_r9 share_filter8 share_filter9 vss sky130_fd_pr__res_high_po_0p35 l=50
 xshare_r10 share_filter9 share_gate vss sky130_fd_pr__res_high_po_0p35 l=50
-xshare_cap share_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf beside about 8 pf of gate, pole near 33 khz with the 507 kohm
+* Four plates, because vring steps by about 0.18 V when hold is released and couples charge
+* into share_gate through the drain overlap of xshare_out. With one plate share_gate kept
+* 0.35 mV of it, which decays through the filter over microseconds and moved the ring by
+* 0.1% during the counts after a band change.
+xshare_cap1 share_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four plates, 7.2 pf beside about 8 pf of gate
+xshare_cap2 share_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xshare_cap1
+xshare_cap3 share_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xshare_cap1
+xshare_cap4 share_gate vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ as xshare_cap1
 xshare_bypass_n ibias hold share_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts the filter resistor while hold is high
 xshare_bypass_p ibias hold_b share_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ conducts where ibias sits too high for the nmos
 * half-size dummies driven the other way take back the channel charge that the bypass leaves

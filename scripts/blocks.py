@@ -577,14 +577,18 @@ def set_operating_point(path, band, vctrl, code, frequency):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_parameters(setup, work):
+def write_parameters(setup, work, ends=True):
+    """ends=False leaves out the oscillator tables at the temperature ends, which only the
+    model's drift figures read."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     runner = Runner(work)
     vdd = setup["vdd"]
     wall = time.time()
 
-    temperatures = [setup["temp"]] + [t for t in TEMPERATURE_ENDS if abs(t - setup["temp"]) > 0.5]
+    temperatures = [setup["temp"]]
+    if ends:
+        temperatures += [t for t in TEMPERATURE_ENDS if abs(t - setup["temp"]) > 0.5]
     jobs = {("oscillator", t): (lambda t=t: oscillator_table(setup, runner, t, t == setup["temp"]))
             for t in temperatures}
     jobs[("pump",)] = lambda: pump_currents(setup, runner)

@@ -297,7 +297,7 @@ xpll ref phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div phase_ok
 {sampler_loads() if loads else ""}
 xdiv_load div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2
 .ic v(xpll.vctrl)={state['vctrl']:.6g} v(xpll.cap_top)={state['cap_top']:.6g}
-.option method=trap
+.option method=trap klu
 .tran {step:.3g} {stop:.9g} 0 {step:.3g}
 .control
 set num_threads=1
@@ -577,7 +577,8 @@ def compare_with_model(setup, band, transistor, work):
     import blocks
     start = cpu_seconds()
     try:
-        parameters = blocks.write_parameters(setup, work / "blocks")
+        # the step runs at the corner's own temperature, so the end tables are left out
+        parameters = blocks.write_parameters(setup, work / "blocks", ends=False)
     except blocks.BlockError as error:
         raise BenchError(f"block benches for the model failed: {error}")
     print(f"blocks_cpu_minutes = {(cpu_seconds() - start) / 60:.2f}")
