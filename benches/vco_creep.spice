@@ -19,13 +19,14 @@ let vc = vs * 0.325
 alter vctrl_source dc = vc
 
 * two windows of 200 cycles, 0.5 us and 3 us after the release
-* Both windows run at the same fixed step, so the frequency error of trap cancels in the ratio.
-* A step of a thirtieth of the cycle stays below the one that the truncation error would pick.
+* Both windows run at the same step limit, so the frequency error of trap cancels in the ratio.
+* At a 25th of the cycle the truncation error shortens about a third of the steps in the windows,
+* which moved the creep by under 0.01% against a 30th and a 50th at slow.
 let creep_cycle = 2n
 if cycles[2] > 0
   let creep_cycle = cycles[2]
 end
-let creep_step = creep_cycle / 30
+let creep_step = creep_cycle / 25
 let early_start = 600n
 let late_start = 3.1u
 let creep_stop = late_start + 210 * creep_cycle

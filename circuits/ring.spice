@@ -13,9 +13,11 @@ xreference_cap_vss1 reference vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xreference_cap_vss2 reference vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * tuning branch
-xtune_deg vdd tune_source vss sky130_fd_pr__res_high_po_1p41 l=2 $ 540 ohm at tt, light so that xtune keeps its square law
+* The degeneration takes more off the tuning current where it is largest, in ff, so the band
+* tunes no more than the 2-bit trim can take there, while xtune keeps most of its square law.
+xtune_deg vdd tune_source vss sky130_fd_pr__res_high_po_1p41 l=4 $ about 1.2 kohm at tt
 xtune tune_drain vctrl tune_source tune_source sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt for overdrive at 0.45 vdd in slow and cold, l=4 for a square law
-xreplica_deg vdd replica_source vss sky130_fd_pr__res_high_po_1p41 l=2 $ matches xtune_deg
+xreplica_deg vdd replica_source vss sky130_fd_pr__res_high_po_1p41 l=4 $ matches xtune_deg
 * The replica is narrower than xtune so that the tuning branch still carries more than the
 * replica at 0.45 vdd in fast and hot, where a dead zone would open at the top of the range.
 xreplica replica_drain reference replica_source replica_source sky130_fd_pr__pfet_01v8_lvt w=34 l=4 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ 0.85x xtune, cancels its threshold drift with temperature
@@ -69,9 +71,9 @@ xshare_out vring share_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=688 l=2 ad=199
 * share less a copy of the replica
 * The replica sits near threshold, so its current rises about threefold from -40 to 125 C.
 * A copy of it sourced into ibias takes that rise out of the share, which then falls when
-* hot and cancels most of the ring's own speed-up there (drift at mid-range 3 to 7% at ss
+* hot and cancels most of the ring's own speed-up there (drift at mid-range 2 to 6% at ss
 * against 6 to 9% without it).
-xcomp_sink comp_drain replica_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 1/37 of xreplica_diode
+xcomp_sink comp_drain replica_drain vss vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18 $ 1/30 of xreplica_diode
 xcomp_diode comp_drain comp_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=2 for matching
 xcomp_out ibias comp_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xcomp_diode
 

@@ -25,9 +25,9 @@ xc2a_p out_p c2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ra
 xc2b_p out_p c2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
 xc2c_p out_p c2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
 xc2d_p out_p c2_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
-xs0_p c0_p band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 ps with one unit at slow and hot
-xs1_p c1_p band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x the unit switch, two fingers on one drain
-xs2_p c2_p band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4x the unit switch, two fingers on one drain
+xs0_p c0_p band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 9 ps with one unit at slow and hot, narrow for the off junction
+xs1_p c1_p band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 2x the unit switch, two fingers on one drain
+xs2_p c2_p band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 4x the unit switch, two fingers on one drain
 xt0_p c0_p band0_b out_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum plate short
 xt1_p c1_p band1_b out_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum plate short
 xt2_p c2_p band2_b out_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum plate short
@@ -40,9 +40,9 @@ xc2a_n out_n c2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ra
 xc2b_n out_n c2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
 xc2c_n out_n c2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
 xc2d_n out_n c2_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ one unit, repeated for ratio
-xs0_n c0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 7 ps with one unit at slow and hot
-xs1_n c1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2x the unit switch, two fingers on one drain
-xs2_n c2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4x the unit switch, two fingers on one drain
+xs0_n c0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 9 ps with one unit at slow and hot, narrow for the off junction
+xs1_n c1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.58 ps=7.16 $ 2x the unit switch, two fingers on one drain
+xs2_n c2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ 4x the unit switch, two fingers on one drain
 xt0_n c0_n band0_b out_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum plate short
 xt1_n c1_n band1_b out_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum plate short
 xt2_n c2_n band2_b out_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum plate short

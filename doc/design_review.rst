@@ -377,8 +377,10 @@ notes).
        1.48 and its band tuning margin 0.85, because the bias reference rises and vdd -
        vring falls to 251 mV.
      - medium
-     - None yet.
-     - The oscillator rows of make crossings. Listed as pending.
+     - The ring changes of C1, C3 and C4.
+     - The oscillator rows of make crossings, run on the ring before the share filter's
+       three added plates: gain spread 1.29 and band tuning 1.33 there, and 1.12 to 1.34
+       and 1.33 to 1.69 at the other three crossings.
 
 Transistor loop at three corners
 --------------------------------
@@ -407,11 +409,9 @@ The two-run loop bench at tt, slow and fast showed two more faults in the locked
        in 600 ns at slow in band 0 after each release of hold. The share filter's bypass
        also leaves 0.6 mV on share_gate, which decays in about 5 us.
      - medium
-     - None in the ring yet. The loop bench starts its transistor runs with the plates at
-       their running level, as after the microseconds that the final band runs before
-       the loop closes. A plate precharge under hold is the candidate fix.
-     - Direct ngspice runs of the loop bench's oscillator deck at slow (the ring's failure
-       notes). Listed as pending.
+     - Off bottom plates shorted to their own nodes, and four plates on the share filter
+       (C4). The loop bench no longer starts the plates at their running level.
+     - Row ring_creep on the vco bench (C4).
    * - T3
      - The pfd's own flops keep reset_b low for 0.7 to 1.4 ns, so an input edge inside
        that time is lost and the detector's linear range falls by up to 7% of the
@@ -420,3 +420,106 @@ The two-run loop bench at tt, slow and fast showed two more faults in the locked
      - None. In lock the inputs are within 100 ps of each other.
      - Not run. The model takes the pulse width at up from the pfd bench but not this
        dead time, so acquisition with it is not judged. Listed as pending.
+
+Review of the calibrated loop
+-----------------------------
+
+The loop with its logic and model was read block by block, with each finding shown by a
+short run of the landed netlists at one corner or at the crossing named. The ring and CI
+findings (C1 to C4, C17 to C19) are mended here. The others are the next pieces of work,
+and each is listed in the pending list of the sign-off with the reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The replica's resistor was drawn at l=16 (about 4 kOhm) beside a comment that it
+       matched the tuning device's (l=2), so at ss, 1.71 V it cancelled only half of the
+       tuning current's rise when hot, and band_tuning was 0.76 at slow, 125 °C.
+     - high
+     - The replica's resistor at l=2, then a 1/37 copy of the replica current taken out of
+       the share, so the share falls when hot (the ring failure notes, third attempt).
+     - Row band_tuning on the vco bench, worse temperature end: BAND_TUNING_FIGURES.
+   * - C2
+     - One calibration at slow and -40 °C, then heating to 125 °C, left the lock at 0.452 to
+       0.460 vdd for targets of 655 to 662 MHz, past the range where pump, trim, bandwidth and
+       margin hold. The model's oscillator table ran 1.3 to 2.2% slower than the bench.
+     - high
+     - C1's margin, and the model's oscillator table measured on the settled ring by the vco
+       bench's rule (the ring notes, Oscillator table and vco bench).
+     - Model row drift_vctrl_margin: DRIFT_FIGURES. The table and the vco bench agree within
+       0.25% at slow and 0.08% at fast.
+   * - C3
+     - At ff, 1.71 V, 125 °C the tuning output mirror had vds less vdsat of -3 mV at the
+       bottom of the lock range.
+     - medium
+     - ``xtune_load`` and ``xtune_out`` at l=1.5 with 1.53 times the w/l of l=2, at a
+       smaller gate area, so the tune_sum pole rises (lag at 1 MHz from vctrl to the ring
+       current 1.5 to 7.1° over the lock range at the three corners, against 1.9 to 8.5°
+       before, scratch AC runs of the source section).
+     - Row ring_tuning_mirror (at least 50 mV) on the vco bench at every corner and both
+       temperature ends: MIRROR_FIGURES. MIRROR_CROSSING
+   * - C4
+     - After a band change under hold the ring crept up by 0.2 to 0.3% over microseconds,
+       because off bank plates under the held-high nodes started at ground.
+     - medium
+     - Every off bottom plate is shorted to its own node by a minimum nmos, and the share
+       filter has four plates and bypass dummies (the charge that vring couples into
+       share_gate through the share mirror's drain overlap was the rest of the creep). The
+       loop bench no longer starts the plates at their running level.
+     - Row ring_creep (at most 0.1% from 0.5 to 3 us after the release, band 7 to band 0
+       under hold, plates at 0 V) on the vco bench: CREEP_FIGURES.
+   * - C5, C6
+     - The pump's correction depends on its history, and the pump bench's stiff vctrl
+       cannot show it.
+     - high
+     - Not yet made.
+     - Not yet run. Listed as pending (pump_memory).
+   * - C7
+     - The divider's slow edge into the pfd sets part of the static offset.
+     - medium
+     - Not yet made.
+     - Not yet run. Listed as pending (pfd_edges), and the static_offset row misses at slow.
+   * - C8 to C10
+     - The step comparison counts the static offset, the slow transistor run is judged
+       before it settles, and the loop decks run at default tolerances.
+     - medium
+     - Not yet made.
+     - Not yet run. Listed as pending (step_comparison), and model_agreement misses at slow.
+   * - C11 to C15
+     - The logic bench passes a loop that never relocks, a failed calibration still reports
+       lock, a lost reference runs vctrl to the rail, the model can't take a bad reference,
+       and the lock detector's tolerance follows the corner.
+     - high to medium
+     - Not yet made.
+     - Not yet run. Listed as pending (logic_relock, calibration_status, holdover,
+       model_references, lock_detector_corners).
+   * - C16
+     - No circuit fault moves a row of the model.
+     - medium
+     - Not yet made.
+     - Not yet run. Listed as pending (model_fault).
+   * - C17
+     - ``make test`` failed in a fresh clone, because no target built the model first.
+     - medium
+     - ``make test`` and ``make loop`` depend on the model and its known-answer test binary.
+     - ``make test`` in a fresh clone with an empty HOME: FRESH_FIGURES.
+   * - C18
+     - The prescaler bench reported the ends of its 200 to 1000 MHz sweep, so its margin was
+       hidden.
+     - low
+     - The sweep goes down by 50 MHz to 50 MHz and up by 250 MHz to 5 GHz from the 200 to
+       1000 MHz range, each side stopping at its first failure.
+     - Prescaler bench: PRESCALER_FIGURES.
+   * - C19
+     - Notes that did not match the netlists or the runs.
+     - low
+     - Corrected: the loop failure note on the pump's slewing, the model and logic results
+       tables, the loop notes' pump skew, and the ring's share filter pole.
+     - Reading against the netlists and the runs named in each note.

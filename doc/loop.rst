@@ -210,8 +210,8 @@ with the model.
 
 The lock rows, the spur and power are met at every corner. At tt the phase error is flat
 at -44 to -47 ps over the ten locked cycles, and after the step it returns toward the same
-value, so -45.6 ps is the loop's own static offset there. The pump bench (width skew under
-3 ps) and the pfd bench (up and down widths within 1 ps) account for less than 10 ps of
+value, so -45.6 ps is the loop's own static offset there. The pump bench (width skew 3.0 ps
+at tt, 6.1 ps at slow and 2.5 ps at fast) and the pfd bench (up and down widths within 1 ps) account for less than 10 ps of
 it, and the rest is not yet traced. At slow the phase error falls from -16 ps to -92 ps
 over the first 19 cycles and then recovers by under 1 ps a cycle, so the locked cycles
 still hold part of the start, and static_offset_ps (-84.9 ps) and step_error_pct (24.9%)

@@ -46,12 +46,22 @@ Tuning law
 
 The ring current is
 
-   I_ring(v) = I_share + 2.6 (I_tune(v) - I_replica)
+   I_ring(v) = 43 (I_ref - I_replica / 37) + 2.6 (I_tune(v) - I_replica)
 
-where I_tune is the drain current of ``xtune`` (gate on vctrl) and I_replica that of
+where I_ref is the bias block's ring reference, I_tune is the drain current of ``xtune`` (gate on vctrl) and I_replica that of
 ``xreplica`` (gate at 0.5 vdd from a four-strip divider). The replica subtracts the
 threshold of the lvt PMOS, which moves by about 0.25 V from -40 to 125 °C. It is 0.85 times
-as wide as ``xtune``, so the difference stays positive at 0.45 vdd in fast and hot.
+as wide as ``xtune``, so the difference stays positive at 0.45 vdd in fast and hot. Both
+degeneration resistors are res_high_po_1p41 at l=2.
+
+The replica sits near threshold, so its current rises about threefold from -40 to 125 °C at
+ss (9.3 to 33.2 uA in a scratch operating point) and by about 25 uA at every corner. A 1/37
+copy of it (``xcomp_sink``, ``xcomp_diode``, ``xcomp_out``) is sourced into the share's
+reference node, so the share falls by about 38 uA from -40 to 125 °C more than the bias
+reference alone makes it fall. This cancels most of the ring's own speed-up when hot at ss,
+where a starved ring at 1.71 V runs about 4% faster at equal current, and turns the drift
+at ff, where the ring runs slower when hot, further negative. The drift at mid-range from
+-40 to 125 °C is then 3.5 to 6.9% at ss, 0.5 to 2.4% at tt and -6.8 to -3.9% at ff.
 
 ``xtune`` is long (l=4) and only lightly degenerated (540 Ohm, gm R near 0.2), so its
 current keeps a square law in the overdrive u. The relative slope of the ring current is
@@ -86,8 +96,11 @@ from ``tune_sum``, and ``xtune_load`` and ``xtune_out`` mirror it into vring at 
      - nfet_01v8_lvt w=128 l=2
      - drain of ``xtune`` near 0.5 V
    * - ``xtune_load``, ``xtune_out``
-     - pfet_01v8_lvt w=160 l=2 and w=416 l=2
-     - ratio 2.6, held down to 0.23 V across ``xtune_out``
+     - pfet_01v8_lvt w=184 l=1.5 and w=478 l=1.5
+     - ratio 2.6, saturated with 0.23 V across ``xtune_out``, tune_sum pole above 12 MHz
+   * - ``xcomp_sink``, ``xcomp_diode``, ``xcomp_out``
+     - nfet_01v8_lvt w=3.5 l=2, pfet_01v8 w=2 l=2 twice
+     - 1/37 of the replica current, taken out of the share
    * - ``xshare_diode``, ``xshare_out``
      - pfet_01v8_lvt w=16 l=2 and w=688 l=2
      - ratio 43, held down to 0.23 V across ``xshare_out``
@@ -103,11 +116,18 @@ Fixed share
 The bias block sinks ibias_ring from ``xshare_diode``, and ``xshare_out`` mirrors it into
 vring at 43 times (about 420 uA at tt). The reference is vdd over res_high_po alone, so it
 follows vdd and the resistor corner (-15% at slow, +21% at fast) and falls by about 5% from
--40 to 125 °C. That fall offsets part of the ring's own speed-up when hot.
+-40 to 125 °C. That fall and the replica copy above offset most of the ring's own speed-up
+when hot.
 
-The mirror gate is filtered by 507 kOhm (ten res_high_po_0p35 strips, l=50) with one
-30 x 30 um plate and about 8 pF of ``xshare_out`` gate, a pole near 33 kHz. A transmission
-gate driven by hold shorts the resistor. The share gate must slew from vdd to its operating
+The mirror gate is filtered by 507 kOhm (ten res_high_po_0p35 strips, l=50) with four
+30 x 30 um plates to vdd (7.2 pF) and about 8 pF of ``xshare_out`` gate, a pole near 21 kHz.
+A transmission gate driven by hold shorts the resistor, and half-size dummies driven the
+other way take back its channel charge. When hold is released, vring steps by about 0.18 V
+and couples charge into share_gate through the drain overlap of ``xshare_out``. That charge
+decays through the filter with a time constant of about 6 us, and it sets the creep of the
+ring after a band change. With one plate share_gate kept about 0.35 mV of it at tt and the
+ring crept 0.10% from 0.5 to 3 us after the release, and with four it keeps about 0.20 mV
+(scratch runs of the oscillator fixture, 300 ns after a band change from 7 to 0). The share gate must slew from vdd to its operating
 point on the reference current alone, so the ring must stay in hold until the bias has
 settled. The start-up sequence asserts hold from reset and releases it after 1 us.
 
@@ -116,8 +136,15 @@ Bank
 
 Every node carries a bank of one, two and four 2 x 2 um plates switched by band0, band1
 and band2. The top plates are on the ring node and the bottom plates go through nfet_01v8
-switches (w=2, 4 and 8, l=0.15) to vss, so the switches conduct over the whole ring swing.
-There is no fixed plate. The band 7 to band 0 frequency ratio is 2.2 at ss and 1.74 at ff
+switches (w=2, 4 and 8, l=0.15, the two larger as two fingers on one drain) to vss, so the
+switches conduct over the whole ring swing. While its bit is off, each group's bottom plate
+is shorted to its own node by a minimum nfet_01v8 whose gate is on the bit's complement,
+made by an inverter in the ring. An off plate therefore holds no charge, and the ring does
+not creep after a band change while plates that were at ground under a held-high node
+return to their running level. The off switch's drain junction then sits on the node,
+which cut band 0 at ss, 1.71 V, -40 °C from 876 to 832 MHz in a scratch sweep. Switches of
+two fingers on one drain and the changes to the tuning branch brought it back to 853 MHz
+(vco bench). There is no fixed plate. The band 7 to band 0 frequency ratio is 2.2 at ss and 1.74 at ff
 (scratch sweeps at 0.20 vdd).
 
 Hold

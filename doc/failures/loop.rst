@@ -250,11 +250,15 @@ What failed
    At 2.45 us the phase error was still -122 ps.
 
 Cause
-   Once the up pulse passes about 0.6 ns the pump's net charge moves vctrl
-   up, the wrong way. The same slewing was seen at tt with the 2 ns start.
-   The replica loop of the charge pump holds its node with 2 pF for a 6 ns
-   single-sided pulse, and the transient of the pump enable above points to
-   the same loop. The cause inside the pump has not been found.
+   Not found at the time. The note first said that the pump's net charge
+   moves vctrl the wrong way once an up pulse passes about 0.6 ns, but no
+   single pulse or train of pulses on the pump bench reproduces that: single
+   pulses are linear within 1.5% up to 2 ns and of the right sign. A later
+   review found that the pump's correction depends on its history instead.
+   After a train of long pulses one way, the replica node, which takes the
+   idle side's current, has moved, so short pulses the other way deliver a
+   quarter to a third of their charge (design review, C5). That effect is
+   not mended yet.
 
 Fix
    None in the pump yet. The settling run was put back to 5 us, which
