@@ -443,8 +443,9 @@ and each is listed in the pending list of the sign-off with the reason.
        matched the tuning device's (l=2), so at ss, 1.71 V it cancelled only half of the
        tuning current's rise when hot, and band_tuning was 0.76 at slow, 125 °C.
      - high
-     - The replica's resistor at l=2, then a 1/37 copy of the replica current taken out of
-       the share, so the share falls when hot (the ring failure notes, third attempt).
+     - The replica's resistor at l=2, then a 1/30 copy of the replica current taken out of
+       the share, so the share falls when hot, and 1.2 kOhm of degeneration so that band 7
+       at ff stays inside the trim's code range (the ring failure notes, third attempt).
      - Row band_tuning on the vco bench, worse temperature end: BAND_TUNING_FIGURES.
    * - C2
      - One calibration at slow and -40 °C, then heating to 125 °C, left the lock at 0.452 to

@@ -531,9 +531,9 @@ write to the rise of locked.
      - each
      - reference chosen so that the window at 0.20 vdd holds about k + 0.95 divided cycles
        and the window at 0.45 vdd about m + 0.05, or the reverse
-     - each count no more than the divided cycles of its window and more than that less one
-       count and the divider delay, difference within one count of the exact one, code
-       within one step of the ideal
+     - each count within the two floors of its window: no more than its divided cycles less
+       the divider delay plus 1/N, and more than its divided cycles less the delay and one count, difference
+       within one count of the exact one, code within one step of the ideal
    * - ring_latch_CORNER
      - each
      - a ring that stops when its band changes while it runs and starts again only after
@@ -568,10 +568,8 @@ only if ring_hold is asserted around every band change.
 Results
 ~~~~~~~
 
-The committed tables are not generated yet. The results below come from the loop model on
-the parameters file of one model bench run at tt (schematic blocks), copied in place of all
-three tables, so the slow and fast cases repeat the tt ones. They must be run again once
-``make tables`` has written the tables.
+The results below come from ``signoff sim signoff/pll.toml logic`` on the three tables
+that ``make tables`` wrote from the schematic blocks of the final ring (loop model, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -580,54 +578,64 @@ three tables, so the slow and fast cases repeat the tt ones. They must be run ag
    * - Case
      - Result
      - Seen
-   * - cold start, N = 12 to 16
+   * - cold start at tt, N = 12 to 16
      - pass
-     - bands 5, 4, 3, 2 and 1, code 3 at N = 12 and 2 otherwise, lock 14.65 to 15.95 us
-   * - calibration beyond band 0
+     - bands 3, 2, 2, 1 and 0, codes 1, 0, 1, 1 and 0, lock 15.25 to 17.25 us (band 0
+       counted at N = 16)
+   * - cold start at slow, N = 12 to 16
      - pass
-     - target 1007.3 MHz, counts 124 and 96, flag set, code 2
-   * - calibration inside band 0
+     - bands 1, 0, 0, 0 and 0, code 1, lock 15.95 to 17.25 us
+   * - cold start at fast, N = 12 to 16
      - pass
-     - target 968.2 MHz, counts 129 and 100, no flag, code 2
-   * - calibration beyond band 7
+     - bands 6, 5, 4, 4 and 3, code 0, lock 15.25 us
+   * - calibration beyond and inside band 0
      - pass
-     - target 461.2 MHz, counts 160 and 131, flag set, code 2
-   * - calibration inside band 7
+     - targets 1069.1 and 1027.6 MHz at tt, 850.9 and 817.8 at slow, 1360.5 and 1307.7 at
+       fast; flag set beyond and clear inside
+   * - calibration beyond and inside band 7
      - pass
-     - target 479.8 MHz, counts 154 and 126, no flag, code 2
+     - targets 347.7 and 361.8 MHz at tt, 259.8 and 270.3 at slow, 469.2 and 488.1 at fast;
+       inside band 7 at fast the counts are 189 and 126, a difference of 63 against the 65
+       above which no code holds the gain
    * - reference_stopped
      - pass
-     - lock, loss_of_lock and reference_present change 180 ns after the stop, relock 4.6 us
-       after the return
+     - lock, loss_of_lock and reference_present change 180 ns after the stop; the loop does
+       not relock within 5 us after the return, which the case does not judge (design
+       review C11, pending)
    * - divided_stopped
      - pass
-     - lock and loss_of_lock change 100 ns after the stop, relock 4.2 us after the return
+     - lock and loss_of_lock change 100 ns after the stop; no relock within 5 us after the
+       return, not judged either
    * - host_polling
      - pass
-     - 225 polls, all present from 0.28 us
+     - 241 polls every 80 ns, all present from 0.28 us
    * - divided_skew
      - pass
-     - 25 skews, lock held, trim counts 142 and 111 against 142 and 111 edges
+     - 25 skews, lock held, trim counts 166 and 115 against 166 and 115 edges
    * - lead_lag
      - pass
      - 3 ns lead cleared lock in 65 ns and 3 ns lag in 85 ns, 0.5 ns held both ways
-   * - trim_phase
+   * - trim_phase at tt, slow and fast
      - pass
-     - reference 51.4863 MHz, windows 137.95 and 108.04 read 137 and 108, code 2 (ideal 2)
-   * - trim_phase_reversed
+     - windows 149.95 and 104.08, 135.95 and 97.07, 152.95 and 102.26 read as their floors,
+       codes 1, 1 and 0 (ideal)
+   * - trim_phase_reversed at tt, slow and fast
      - pass
-     - reference 51.0790 MHz, windows 139.05 and 108.91 read 139 and 108, code 2 (ideal 2)
-   * - ring_latch
+     - windows 163.05 and 112.95, 133.05 and 95.00, 154.05 and 102.99 read 163 and 112, 133
+       and 94, 154 and 103 (the last 1/N early, see the measurement failure notes), codes
+       0, 1 and 0 (ideal)
+   * - ring_latch at tt, slow and fast
      - pass
-     - 3 band changes, none with the ring running, band 1, lock 15.95 us
+     - 4, 4 and 3 band changes, none with the ring running, bands 0, 0 and 3
 
 The bench gives failures = 0, and the whole ``logic`` command (reset test and bench) takes
 about 3 s of CPU.
 
 The planted fault ``tests/faults/gray_count_rising_edge.patch`` moves the Gray samples of
 ``divided_count`` to the rising reference edge, the failing design of the second design review
-(S3). On the same tables it gives failures = 21. In divided_skew the jitter of the logic's
-copy puts divided edges on both sides of the sampling edge, and lock is lost 17.4 us after
-reset. lead_lag loses lock with a 0.5 ns lead, reference_stopped finds loss_of_lock set again
-after the clear. The search and trim counts of the cold starts read one low, which fails the
-count check at N = 12, 13, 15 and 16 and moves the band at N = 13 and 14.
+(S3). On the same tables it gives failures = 22 (the bench binary on a patched copy). The
+search and trim counts read one low, which fails the count check in nine of the fifteen cold
+starts and moves the band at tt, N = 14 and at fast, N = 15; at slow, N = 12 to 14 lock is
+lost within 3 us. In divided_skew the jitter of the logic's copy puts divided edges on both
+sides of the sampling edge, and lock is lost at 23.9 us. Four of the six trim_phase cases
+read a count below the window's floors.

@@ -149,44 +149,44 @@ with the model.
      - fast
    * - preset band, vctrl
      - oscillator search
-     - 1, 0.6476 V
-     - 0, 0.5150 V
-     - 5, 0.5788 V
+     - 1, 0.5378 V
+     - 0, 0.3933 V
+     - 3, 0.6328 V
    * - settled_phase_error_ps
      - settling
-     - -6.1
-     - 7.9
-     - -9.4
+     - -7.5
+     - 7.4
+     - -6.7
    * - ring_offset_pct
      - 45 ns check, pump off
-     - 0.780
-     - 1.054
-     - 0.229
+     - 0.148
+     - 0.084
+     - 0.172
    * - phase_error_ps
      - transistor
-     - 46.5
-     - 88.1
-     - 24.5
+     - 46.0
+     - 59.1
+     - 21.3
    * - static_offset_ps
      - transistor
-     - -45.6
-     - -84.9
-     - -23.8
+     - -45.7
+     - -56.4
+     - -20.5
    * - frequency_error_ppm
      - transistor
-     - 9.2
-     - 34.4
-     - 4.0
+     - 1.1
+     - 24.2
+     - 1.8
    * - spur_dbc
      - transistor
-     - -77.0
-     - -76.3
-     - -79.9
+     - -76.5
+     - -79.1
+     - -76.0
    * - power_mw
      - transistor
-     - 4.67
-     - 4.33
-     - 5.93
+     - 4.71
+     - 4.36
+     - 5.38
    * - count_errors
      - transistor
      - 0
@@ -195,29 +195,31 @@ with the model.
    * - correction_sign_errors
      - transistor
      - 0 of 6 judged
-     - 0 of 12 judged
-     - 0 of 6 judged
+     - 0 of 8 judged
+     - 0 of 5 judged
    * - step_error_pct
      - transistor and model
-     - 16.3
-     - 24.9
-     - 8.1
+     - 13.9
+     - 19.0
+     - 6.8
    * - loop_cpu_minutes
      - all
-     - 29.7
-     - 26.9
-     - 33.2
+     - 16.4
+     - 15.5
+     - 21.4
 
 The lock rows, the spur and power are met at every corner. At tt the phase error is flat
 at -44 to -47 ps over the ten locked cycles, and after the step it returns toward the same
-value, so -45.6 ps is the loop's own static offset there. The pump bench (width skew 3.0 ps
-at tt, 6.1 ps at slow and 2.5 ps at fast) and the pfd bench (up and down widths within 1 ps) account for less than 10 ps of
-it, and the rest is not yet traced. At slow the phase error falls from -16 ps to -92 ps
-over the first 19 cycles and then recovers by under 1 ps a cycle, so the locked cycles
-still hold part of the start, and static_offset_ps (-84.9 ps) and step_error_pct (24.9%)
-miss there.
+value, so -45.7 ps is the loop's own static offset there. The pump bench (width skew 3.0 ps
+at tt, 6.1 ps at slow and 2.5 ps at fast) and the pfd bench (up and down widths within 1 ps)
+account for less than 10 ps of it, and the rest is not yet traced (the design review, C5 to
+C7, names the pump's memory and the divider's slow edge). At slow static_offset_ps
+(-56.4 ps) misses its 50 ps row, and step_error_pct (19.0%) meets its 20% with little room.
+The deck runs on KLU, and the model's step is taken from block tables without the
+temperature ends, which the step does not use. The CPU minutes were taken with eight runs
+sharing the machine, one thread each.
 
-The same bench was run four times while the pump and the ring's start were mended. Each
+The same bench was run five times while the pump, the ring's start and the ring's plates were mended. Each
 run below changed what the line says and kept the rest.
 
 .. list-table:: Runs of the loop bench, lock and step figures at tt / slow / fast
@@ -249,6 +251,12 @@ run below changed what the line says and kept the rest.
      - 9.2 / 34.4 / 4.0
      - -45.6 / -84.9 / -23.8
      - 16.3 / 24.9 / 8.1
+   * - off bank plates shorted to their nodes, plates no longer preset, the four-plate share
+       filter, the degenerated tuning branch and the 1/30 replica copy
+     - 46.0 / 59.1 / 21.3
+     - 1.1 / 24.2 / 1.8
+     - -45.7 / -56.4 / -20.5
+     - 13.9 / 19.0 / 6.8
 
 The first three runs judged the cycles right after the pump's enable, so their frequency
 error holds the loop's response to the start. A trim run of five cycles then placed the

@@ -46,16 +46,16 @@ Tuning law
 
 The ring current is
 
-   I_ring(v) = 43 (I_ref - I_replica / 37) + 2.6 (I_tune(v) - I_replica)
+   I_ring(v) = 43 (I_ref - I_replica / 30) + 2.6 (I_tune(v) - I_replica)
 
 where I_ref is the bias block's ring reference, I_tune is the drain current of ``xtune`` (gate on vctrl) and I_replica that of
 ``xreplica`` (gate at 0.5 vdd from a four-strip divider). The replica subtracts the
 threshold of the lvt PMOS, which moves by about 0.25 V from -40 to 125 °C. It is 0.85 times
 as wide as ``xtune``, so the difference stays positive at 0.45 vdd in fast and hot. Both
-degeneration resistors are res_high_po_1p41 at l=2.
+degeneration resistors are res_high_po_1p41 at l=4.
 
 The replica sits near threshold, so its current rises about threefold from -40 to 125 °C at
-ss (9.3 to 33.2 uA in a scratch operating point) and by about 25 uA at every corner. A 1/37
+ss (9.3 to 33.2 uA in a scratch operating point) and by about 25 uA at every corner. A 1/30
 copy of it (``xcomp_sink``, ``xcomp_diode``, ``xcomp_out``) is sourced into the share's
 reference node, so the share falls by about 38 uA from -40 to 125 °C more than the bias
 reference alone makes it fall. This cancels most of the ring's own speed-up when hot at ss,
@@ -63,7 +63,7 @@ where a starved ring at 1.71 V runs about 4% faster at equal current, and turns 
 at ff, where the ring runs slower when hot, further negative. The drift at mid-range from
 -40 to 125 °C is then 3.5 to 6.9% at ss, 0.5 to 2.4% at tt and -6.8 to -3.9% at ff.
 
-``xtune`` is long (l=4) and only lightly degenerated (540 Ohm, gm R near 0.2), so its
+``xtune`` is long (l=4) and only lightly degenerated (about 1.2 kOhm at tt, res_high_po_1p41 at l=4), so its
 current keeps a square law in the overdrive u. The relative slope of the ring current is
 then
 
@@ -90,8 +90,9 @@ from ``tune_sum``, and ``xtune_load`` and ``xtune_out`` mirror it into vring at 
      - pfet_01v8_lvt w=40 l=4 and w=34 l=4, bulk at source
      - square law, overdrive at 0.45 vdd in slow and cold
    * - ``xtune_deg``, ``xreplica_deg``
-     - res_high_po_1p41 l=2 (540 Ohm)
-     - light degeneration that keeps the square law
+     - res_high_po_1p41 l=4 (about 1.2 kOhm)
+     - keeps most of the square law, and takes more off the tuning at ff, where the
+       current is largest, so band 7 stays inside the trim's range there
    * - NMOS diodes and mirrors
      - nfet_01v8_lvt w=128 l=2
      - drain of ``xtune`` near 0.5 V
@@ -99,8 +100,8 @@ from ``tune_sum``, and ``xtune_load`` and ``xtune_out`` mirror it into vring at 
      - pfet_01v8_lvt w=184 l=1.5 and w=478 l=1.5
      - ratio 2.6, saturated with 0.23 V across ``xtune_out``, tune_sum pole above 12 MHz
    * - ``xcomp_sink``, ``xcomp_diode``, ``xcomp_out``
-     - nfet_01v8_lvt w=3.5 l=2, pfet_01v8 w=2 l=2 twice
-     - 1/37 of the replica current, taken out of the share
+     - nfet_01v8_lvt w=4.3 l=2, pfet_01v8 w=2 l=2 twice
+     - 1/30 of the replica current, taken out of the share
    * - ``xshare_diode``, ``xshare_out``
      - pfet_01v8_lvt w=16 l=2 and w=688 l=2
      - ratio 43, held down to 0.23 V across ``xshare_out``
@@ -136,15 +137,15 @@ Bank
 
 Every node carries a bank of one, two and four 2 x 2 um plates switched by band0, band1
 and band2. The top plates are on the ring node and the bottom plates go through nfet_01v8
-switches (w=2, 4 and 8, l=0.15, the two larger as two fingers on one drain) to vss, so the
+switches (w=1.5, 3 and 6, l=0.15, the two larger as two fingers on one drain) to vss, so the
 switches conduct over the whole ring swing. While its bit is off, each group's bottom plate
 is shorted to its own node by a minimum nfet_01v8 whose gate is on the bit's complement,
 made by an inverter in the ring. An off plate therefore holds no charge, and the ring does
 not creep after a band change while plates that were at ground under a held-high node
 return to their running level. The off switch's drain junction then sits on the node,
-which cut band 0 at ss, 1.71 V, -40 °C from 876 to 832 MHz in a scratch sweep. Switches of
-two fingers on one drain and the changes to the tuning branch brought it back to 853 MHz
-(vco bench). There is no fixed plate. The band 7 to band 0 frequency ratio is 2.2 at ss and 1.74 at ff
+which cut band 0 at ss, 1.71 V, -40 °C from 876 to 832 MHz in a scratch sweep. Narrower
+switches laid out as two fingers on one drain, and the changes to the tuning branch,
+brought it back (BAND0_COLD MHz, vco bench). There is no fixed plate. The band 7 to band 0 frequency ratio is 2.2 at ss and 1.74 at ff
 (scratch sweeps at 0.20 vdd).
 
 Hold

@@ -521,8 +521,11 @@ void trim_phase(const Corner& corner, bool low_high) {
             double open = *(done - 2 + k);
             double close = open + trim_window / reference;
             x[k] = (phase_at(*engine, close) - phase_at(*engine, open)) / ratio;
+            // the count is the floor of the window less the divider delay, and the ring's phase at
+            // the release brings the first divided edge up to 1/N of a cycle early
             double delay_share = p.divider_delay * x[k] * reference / trim_window;
-            floors_ok = floors_ok && reported[k] <= x[k] && reported[k] > x[k] - 1 - delay_share - 1.0 / ratio;
+            floors_ok = floors_ok && reported[k] <= x[k] - delay_share + 1.0 / ratio &&
+                        reported[k] > x[k] - delay_share - 1;
         }
     } else {
         floors_ok = false;

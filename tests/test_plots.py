@@ -85,13 +85,14 @@ def test_model_cold_start_at_tt(binary):
     trace, enable = plots.read_trace(result.stdout)
     steps = dict((name, (begin, end)) for name, begin, end in plots.lock_steps(trace, enable))
 
-    # calibration takes 12.58 us from the bias step to the run state without the band 0 count
+    # at tt no trial band counts 32 edges at N = 16, so band 0 is counted too and calibration
+    # takes 13.94 us from the bias step to the run state (the logic notes, Calibration and lock sequence)
     bias = trace["time_us"][np.argmax(trace["tap"] == "mid")]
-    assert steps["run"][0] - bias == pytest.approx(12.58, abs=0.021)
+    assert steps["run"][0] - bias == pytest.approx(13.94, abs=0.021)
     assert steps["trim high"][0] - steps["trim low"][0] == pytest.approx(3.12, abs=0.021)
 
     last = {name: values[-1] for name, values in trace.items()}
-    assert (last["band"], last["code"], last["locked"]) == (1, 1, 1)
+    assert (last["band"], last["code"], last["locked"]) == (0, 0, 1)
     assert last["ring_mhz"] == pytest.approx(800, rel=1e-3)
     assert 0.36 < last["vctrl_v"] < 0.81
 

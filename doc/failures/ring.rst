@@ -337,7 +337,8 @@ Cause
    the ff margin was 1.4 and had room.
 
 Fix
-   A 1/37 copy of the replica current is sourced into the share's reference
+   A 1/37 copy of the replica current (1/30 as drawn, see the next notes) is
+   sourced into the share's reference
    node (``xcomp_sink``, ``xcomp_diode``, ``xcomp_out``), so the share falls by
    about 0.9 uA of reference (about 38 uA of ring current) from -40 to
    125 °C more than before, at every corner. The output mirror of the tuning
@@ -352,7 +353,7 @@ Fix
      short mirror loses more current at the low drain voltage of cold;
    - plate shorts, l=1.5 mirror and a 1/28 copy: margin 1.41 at ss, 125 °C
      and 1.32 at ff, 125 °C, band 0 top 810 MHz at ss, 125 °C;
-   - as drawn, a 1/37 copy and switches of two fingers on one drain: margin
+   - a 1/37 copy and switches of two fingers on one drain: margin
      1.22 at ss, 125 °C, 1.32 at ff, 125 °C, band 0 top 848 to 854 MHz at ss.
 
    The vco_ends bench then gave band_tuning 1.391 and 1.231 at slow (-40 and
@@ -457,3 +458,43 @@ Fix
 
 Run
    Direct ngspice runs of the loop bench's oscillator deck at slow, schematic.
+
+Second ring: band 7 at ff past the trim's range
+-----------------------------------------------
+
+What failed
+   After the share trim of the third attempt the logic bench case
+   calibration_inside_band7_fast set calibration_failed: at a target 1% inside
+   band 7's reach at 0.45 vdd (501 MHz) the trim counts were 198 and 126, a
+   difference of 72 against the 65 above which no pump code brings the loop
+   gain within half a code step of its target.
+
+Cause
+   The replica copy takes about 10% off the share at ff, -40 °C too, where the
+   lvt replica already carries 44 uA. The ring's current ratio across the lock
+   range rose, and band 7 at ff, -40 °C tuned 1.56 from 0.20 to 0.45 vdd against
+   1.48 before. The difference grows as the target falls inside a band, so the
+   bottom of band 7 at ff is the worst case, below the product's 600 MHz.
+
+Fix
+   ``xtune_deg`` and ``xreplica_deg`` at l=4 (about 1.2 kOhm at tt), which takes
+   more off the tuning current where it is largest, in ff. The copy went to 1/30
+   to keep the drift down at ss, and the bank switches to w=1.5, 3 and 6, whose
+   smaller off junctions gave back band 0's speed at ss and -40 °C. Scratch
+   sweeps of bands 0, 1, 2, 6 and 7 at ss and ff, both temperature ends, with
+   band 7's tuning at ff, -40 °C and the worst band tuning margin at ss:
+
+   - tuning mirror ratio 2.34: 1.53 and 1.27;
+   - ratio 2.34 and a 1/51 copy: 1.51 and 1.15;
+   - a 1/80 copy: 1.54 and 1.13;
+   - ratio 2.2 with w=0.75 switches: 1.51 and 1.10, band 0 at ss, -40 °C
+     839 MHz;
+   - l=3 degeneration with ratio 2.2: 1.47 and 1.04, band 0 817 MHz;
+   - l=3 degeneration with ratio 2.6: 1.52 and 1.14;
+   - l=4 degeneration with ratio 2.6: 1.48 and 1.08;
+   - as drawn, l=4, ratio 2.6, a 1/30 copy: 1.50 (a difference of about 63)
+     and 1.16, band 0 at ss 836 MHz at -40 °C and 829 MHz at 125 °C.
+
+Run
+   Scratch sweeps of the oscillator fixture at ss and ff, schematic, then the
+   vco bench, ``make tables`` and the logic bench.
