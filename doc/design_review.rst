@@ -446,7 +446,7 @@ and each is listed in the pending list of the sign-off with the reason.
      - The replica's resistor at l=2, then a 1/30 copy of the replica current taken out of
        the share, so the share falls when hot, and 1.2 kOhm of degeneration so that band 7
        at ff stays inside the trim's code range (the ring failure notes, third attempt).
-     - Row band_tuning on the vco bench, worse temperature end: BAND_TUNING_FIGURES.
+     - Row band_tuning on the vco bench, worse temperature end: 1.632 at -40 °C and 1.457 at 125 °C at tt, 1.313 and 1.180 at slow, 1.369 and 1.193 at fast (met at every corner and both ends, vco bench at each corner, schematic, circuits of commit c4943b6); 1.441 and 1.325 at the crossing ss, 1.71 V with low passives (crossings notes).
    * - C2
      - One calibration at slow and -40 °C, then heating to 125 °C, left the lock at 0.452 to
        0.460 vdd for targets of 655 to 662 MHz, past the range where pump, trim, bandwidth and
@@ -454,7 +454,7 @@ and each is listed in the pending list of the sign-off with the reason.
      - high
      - C1's margin, and the model's oscillator table measured on the settled ring by the vco
        bench's rule (the ring notes, Oscillator table and vco bench).
-     - Model row drift_vctrl_margin: DRIFT_FIGURES. The table and the vco bench agree within
+     - Model row drift_vctrl_margin: worst over N = 12 to 16 of 126.9 mV at tt, 47.6 mV at slow and 124.1 mV at fast (met, model bench at each corner on the circuits of commit c4943b6). The table and the vco bench agree within
        0.25% at slow and 0.08% at fast.
    * - C3
      - At ff, 1.71 V, 125 °C the tuning output mirror had vds less vdsat of -3 mV at the
@@ -465,7 +465,7 @@ and each is listed in the pending list of the sign-off with the reason.
        current 1.5 to 7.1° over the lock range at the three corners, against 1.9 to 8.5°
        before, scratch AC runs of the source section).
      - Row ring_tuning_mirror (at least 50 mV) on the vco bench at every corner and both
-       temperature ends: MIRROR_FIGURES. MIRROR_CROSSING
+       temperature ends: worst of the two ends 0.156 V at tt, 0.115 V at slow and 0.195 V at fast (met, vco bench at each corner, schematic). At the crossing ff, 1.71 V, 125 °C it is 0.154 V, and 51.4 mV at ss, 1.71 V, -40 °C with low passives, the least seen (crossings notes).
    * - C4
      - After a band change under hold the ring crept up by 0.2 to 0.3% over microseconds,
        because off bank plates under the held-high nodes started at ground.
@@ -475,7 +475,7 @@ and each is listed in the pending list of the sign-off with the reason.
        share_gate through the share mirror's drain overlap was the rest of the creep). The
        loop bench no longer starts the plates at their running level.
      - Row ring_creep (at most 0.1% from 0.5 to 3 us after the release, band 7 to band 0
-       under hold, plates at 0 V) on the vco bench: CREEP_FIGURES.
+       under hold, plates at 0 V) on the vco bench: 0.0441% at tt, 0.0391% at slow and 0.0481% at fast (met, vco bench at each corner, schematic); 0.045% and 0.036% at the two crossings run.
    * - C5, C6
      - The pump's correction depends on its history, and the pump bench's stiff vctrl
        cannot show it.
@@ -510,14 +510,14 @@ and each is listed in the pending list of the sign-off with the reason.
      - ``make test`` failed in a fresh clone, because no target built the model first.
      - medium
      - ``make test`` and ``make loop`` depend on the model and its known-answer test binary.
-     - ``make test`` in a fresh clone with an empty HOME: FRESH_FIGURES.
+     - ``make test`` in a fresh clone with an empty HOME: a clone of commit c3a6ba6 with HOME set to an empty folder and the packages of requirements.txt installed built the model and its known-answer tests and passed 126 tests with one listed miss (xfail) in 24 s of wall time, with no other step.
    * - C18
      - The prescaler bench reported the ends of its 200 to 1000 MHz sweep, so its margin was
        hidden.
      - low
      - The sweep goes down by 50 MHz to 50 MHz and up by 250 MHz to 5 GHz from the 200 to
        1000 MHz range, each side stopping at its first failure.
-     - Prescaler bench: PRESCALER_FIGURES.
+     - Prescaler bench: the 4/5 core divides by both moduli from the bottom of the sweep (50 MHz) to 2000 MHz at tt, 1500 MHz at slow and 2750 MHz at fast, and first fails at 2250, 1750 and 3000 MHz (prescaler bench at each corner, schematic).
    * - C19
      - Notes that did not match the netlists or the runs.
      - low

@@ -260,10 +260,10 @@ Results
 -------
 
 Every figure below is from the model, fed by schematic block benches at the same corner
-(model bench at tt, slow and fast, run through ``make tables`` after the oscillator table
-moved to the window of the vco bench). The divider delay was taken at a 400 MHz input at
-every corner (863, 1321 and 595 ps). Rows of the specification are judged by signoff on the
-same figures.
+(model bench at tt, slow and fast, ``signoff sim signoff/pll.toml model --corner CORNER -j 1``
+on the circuits of commit c4943b6, with other runs sharing the machine). The divider delay was
+taken at a 400 MHz input at every corner (861, 1321 and 596 ps). Rows of the specification are
+judged by signoff on the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -273,31 +273,31 @@ same figures.
      - slow
      - fast
    * - bandwidth_min_mhz
-     - 1.399
-     - 1.540
-     - 1.564
+     - 1.412
+     - 1.552
+     - 1.562
    * - bandwidth_max_mhz
-     - 1.959
-     - 2.078
-     - 2.178
+     - 1.969
+     - 1.817
+     - 1.649
    * - phase_margin_deg
-     - 62.7
-     - 62.7
-     - 60.7
+     - 63.9
+     - 63.2
+     - 61.5 (sweep, scale 0.77, N = 14, band 2, code 0)
    * - lock_vctrl_margin_v
-     - 0.121
-     - 0.094
-     - 0.097
+     - 0.122
+     - 0.048
+     - 0.151
    * - sweep scales, points
-     - 0.87 to 1.20, 170
-     - 1.00 to 1.60, 305
-     - 0.67 to 1.00, 170
+     - 0.96 to 1.35, 200
+     - 1.00 to 1.82, 415
+     - 0.75 to 1.00, 130
    * - sweep_phase_margin_deg
-     - 63.3
-     - 65.4
-     - 60.7 (scale 0.80, N = 15, band 3, code 0)
+     - 64.1
+     - 66.8
+     - 61.5
    * - lock_time_us
-     - 15.9
+     - 17.2
      - 17.2
      - 15.2
    * - runaway_recovered
@@ -305,55 +305,59 @@ same figures.
      - 1
      - 1
    * - drift_bandwidth_min_mhz
-     - 1.224
-     - 1.225
-     - 1.244
+     - 1.255
+     - 1.320
+     - 1.293
    * - drift_bandwidth_max_mhz
-     - 2.804
-     - 2.262
-     - 2.239
+     - 2.161
+     - 2.084
+     - 2.301
    * - drift_phase_margin_deg
-     - 61.9
-     - 65.0
-     - 57.3
+     - 62.9
+     - 66.3
+     - 58.6
    * - drift_vctrl_margin_v
-     - 0.101
-     - 0.067
-     - 0.044
+     - 0.127
+     - 0.048
+     - 0.124
    * - jitter_ps (estimate)
-     - 8.48
-     - 10.62
-     - 7.51
+     - 10.13
+     - 10.31
+     - 7.94
    * - jitter_ring_ps, jitter_pump_ps
-     - 6.83, 3.17
-     - 8.80, 3.90
-     - 5.82, 2.60
+     - 8.49, 3.19
+     - 8.75, 3.84
+     - 6.62, 2.59
    * - jitter_resistor_ps, jitter_bias_ps
-     - 2.87, 2.63
-     - 3.47, 2.83
-     - 2.74, 2.86
+     - 3.44, 2.93
+     - 3.41, 1.82
+     - 2.74, 2.23
    * - jitter_divider_ps, jitter_pfd_ps, jitter_buffer_ps
-     - 0.20, 0.06, 0.09
+     - 0.19, 0.06, 0.09
      - 0.33, 0.07, 0.13
      - 0.12, 0.05, 0.06
    * - R, C1, C2
-     - 25.0 kOhm, 20.0 pF, 1.03 pF
-     - 29.7 kOhm, 22.5 pF, 1.07 pF
-     - 21.1 kOhm, 17.7 pF, 0.98 pF
+     - 25.0 kOhm, 20.0 pF, 0.95 pF
+     - 29.7 kOhm, 22.5 pF, 0.98 pF
+     - 21.1 kOhm, 17.7 pF, 0.89 pF
    * - CPU (blocks, noise, whole bench)
-     - 239, 70, 311 s
-     - 153, 71, 229 s
-     - 309, 81, 392 s
+     - 230, 81, 315 s
+     - 155, 77, 237 s
+     - 288, 674, 964 s
 
-The cold starts pick code 1 at tt and slow and code 0 at fast. The worst phase margin is that
-of code 3 at a cold-start lock point at tt (N = 16) and slow (N = 15), and a sweep point at
-fast. Every drift row is met, with band and code chosen at -40 °C and held at 125 °C or the
-reverse. Every jitter figure is an estimate from .noise and the ring's impulse sensitivity
-(see the noise sources), and slow is the worst corner, above the 10 ps stretch goal. At slow
-the lock point moved from 0.507 to 0.525 V in band 0 when the table moved to the settled
-ring, and the ring's share of the jitter rose from 7.75 to 8.80 ps there.
-``doc/plots/phase_noise.png`` shows the output phase noise by source of the model bench at
-slow, drawn by ``scripts/phase_noise_plot.py`` from ``build/model_slow_phase_noise.txt``.
+The cold starts pick code 1 or 0 at tt, code 1 at slow and code 0 at fast. The worst phase
+margin at tt and slow is that of code 3 at a cold-start lock point (N = 16 at tt, N = 13 at
+slow), and at fast that of a sweep point. Every drift row is met, with band and code chosen
+at -40 °C and held at 125 °C or the reverse. The smallest vctrl margin is 48 mV at slow, in
+band 0 at N = 16, where the lock point (0.390 V) sits nearest the bottom of the lock range.
+Every jitter figure is an estimate from .noise and the ring's impulse sensitivity (see the
+noise sources). The 14 ps row is met at every corner. The 10 ps stretch goal is missed at
+slow, as it was before the ring's changes for band tuning and creep (10.62 ps), and now also
+at tt, where the ring's share rose from 6.83 to 8.49 ps with those changes. The noise CPU at
+fast includes about nine minutes of the divider's slope deck, run before its shunt
+resistors (the noise sources).
+``doc/plots/phase_noise.png`` shows the output phase noise by source of the model
+bench at slow, drawn by ``scripts/phase_noise_plot.py`` from ``build/model_slow_phase_noise.txt``.
 
 .. image:: plots/phase_noise.png
 

@@ -117,6 +117,13 @@ When the stage before the last is split into parallel inverters fed in phase (th
 path and its cross-coupled holder), every one of their inputs is driven by the same ramp for the
 slope. Driving the main input alone would leave the holder fighting the edge.
 
+The slope decks carry 1 TOhm from every node to ground (``rshunt``), because the counters'
+dynamic nodes float in the operating point. Without it the divider's deck at fast fell back
+from gmin and source stepping to a pseudo-transient that took about nine CPU minutes, and
+with it the deck takes about 20 s. The divider's slope moved by under 1e-5 at tt and by
+0.26% at fast (11.54 to 11.51 V/ns), and the pfd's by under 1e-7 at tt (scratch runs of the
+model bench's decks).
+
 .. list-table::
    :header-rows: 1
 

@@ -60,8 +60,9 @@ copy of it (``xcomp_sink``, ``xcomp_diode``, ``xcomp_out``) is sourced into the 
 reference node, so the share falls by about 38 uA from -40 to 125 °C more than the bias
 reference alone makes it fall. This cancels most of the ring's own speed-up when hot at ss,
 where a starved ring at 1.71 V runs about 4% faster at equal current, and turns the drift
-at ff, where the ring runs slower when hot, further negative. The drift at mid-range from
--40 to 125 °C is then 3.5 to 6.9% at ss, 0.5 to 2.4% at tt and -6.8 to -3.9% at ff.
+at ff, where the ring runs slower when hot, further negative. The frequency change at
+mid-range from -40 to 125 °C is then +2.3 to +6.0% at ss, -2.8 to +0.6% at tt and -6.6 to
+-3.7% at ff, from band 0 to band 7 (vco bench).
 
 ``xtune`` is long (l=4) and only lightly degenerated (about 1.2 kOhm at tt, res_high_po_1p41 at l=4), so its
 current keeps a square law in the overdrive u. The relative slope of the ring current is
@@ -143,9 +144,10 @@ is shorted to its own node by a minimum nfet_01v8 whose gate is on the bit's com
 made by an inverter in the ring. An off plate therefore holds no charge, and the ring does
 not creep after a band change while plates that were at ground under a held-high node
 return to their running level. The off switch's drain junction then sits on the node,
-which cut band 0 at ss, 1.71 V, -40 °C from 876 to 832 MHz in a scratch sweep. Narrower
-switches laid out as two fingers on one drain, and the changes to the tuning branch,
-brought it back (BAND0_COLD MHz, vco bench). There is no fixed plate. The band 7 to band 0 frequency ratio is 2.2 at ss and 1.74 at ff
+which cut band 0 at ss, 1.71 V, -40 °C from 876 to 832 MHz in a scratch sweep. With
+narrower switches laid out as two fingers on one drain, and the changes to the tuning
+branch, band 0 tops out at 836 MHz there (vco bench at slow, schematic), 36 MHz above the
+800 MHz of range_high at its cold end. There is no fixed plate. The band 7 to band 0 frequency ratio is 2.2 at ss and 1.74 at ff
 (scratch sweeps at 0.20 vdd).
 
 Hold
@@ -211,65 +213,68 @@ from the mid-range points of the two end sweeps.
      - drift (%)
      - vdd - vring (mV)
    * - ss, 1.71 V, -40 °C
-     - 880
-     - 263
-     - 27.7
-     - 1.17
-     - 0.99
-     - 8.4 to 11.9
-     - 228
+     - 836
+     - 251
+     - 24.5
+     - 1.10
+     - 1.31
+     - 2.3 to 6.0
+     - 257
    * - ss, 1.71 V, 125 °C
-     - 902
-     - 309
-     - 16.3
-     - 1.28
-     - 0.76
-     - 8.4 to 11.9
-     - 304
-   * - tt, 1.8 V, -40 °C
-     - 1150
-     - 381
-     - 31.5
-     - 1.20
-     - 1.57
-     - 2.5 to 5.7
-     - 282
-   * - tt, 1.8 V, 25 °C
-     - 1139
-     - 406
-     - 24.6
+     - 828
+     - 270
+     - 20.4
      - 1.21
+     - 1.18
+     - 2.3 to 6.0
+     - 367
+   * - tt, 1.8 V, -40 °C
+     - 1057
+     - 348
+     - 31.0
+     - 1.15
+     - 1.63
+     - 0.1 to 2.8
+     - 330
+   * - tt, 1.8 V, 25 °C
+     - 1038
+     - 359
+     - 26.7
+     - 1.18
      - ends only
      - ends only
-     - 317
+     - 378
    * - tt, 1.8 V, 125 °C
-     - 1116
-     - 426
-     - 18.9
-     - 1.28
-     - 1.19
-     - 2.5 to 5.7
-     - 365
+     - 995
+     - 358
+     - 24.6
+     - 1.26
+     - 1.46
+     - 0.1 to 2.8
+     - 450
    * - ff, 1.89 V, -40 °C
-     - 1473
-     - 550
-     - 32.1
-     - 1.25
-     - 1.76
-     - 0.0 to 2.5
-     - 336
+     - 1320
+     - 483
+     - 34.1
+     - 1.23
+     - 1.37
+     - 3.7 to 6.6
+     - 406
    * - ff, 1.89 V, 125 °C
-     - 1365
-     - 582
-     - 19.8
-     - 1.30
-     - 1.33
-     - 0.0 to 2.5
-     - 422
+     - 1197
+     - 481
+     - 26.8
+     - 1.31
+     - 1.19
+     - 3.7 to 6.6
+     - 527
 
-The tuning margin misses 1 at ss at both ends (see the failure notes). The drift at ss is 8
-to 12%, because a ring with little overdrive at 1.71 V runs faster when hot, and the band
-tunes 1.36 there against the 1.55 that two drifts and a step need.
+Figures are from the vco bench at tt, slow and fast (``signoff sim signoff/pll.toml vco
+--corner CORNER -j 1``, schematic, circuits of commit c4943b6). The drift column gives the
+size of the change, lowest and highest band. The tuning margin is met at every corner and
+both ends, least at ss and 125 °C (1.18, band 2), where the ring runs 2.3 to 6.0% faster
+when hot. Before the replica's resistor was shortened and its copy taken out of the share
+it was 0.76 there (the failure notes).
 
 Local gain, d ln f / dV in 1/V at the bottom, middle and top of the lock range, band 0:
 
@@ -282,34 +287,45 @@ Local gain, d ln f / dV in 1/V at the bottom, middle and top of the lock range, 
      - 0.2625 to 0.3875 vdd
      - 0.3875 to 0.45 vdd
    * - ss, 1.71 V, -40 °C
-     - -0.88
-     - -1.00
+     - -0.86
      - -0.92
+     - -0.85
    * - ss, 1.71 V, 125 °C
-     - -0.61
-     - -0.73
-     - -0.77
+     - -0.71
+     - -0.79
+     - -0.84
+   * - tt, 1.8 V, -40 °C
+     - -0.82
+     - -0.91
+     - -0.93
+   * - tt, 1.8 V, 25 °C
+     - -0.74
+     - -0.82
+     - -0.87
    * - tt, 1.8 V, 125 °C
-     - -0.58
      - -0.68
-     - -0.73
+     - -0.77
+     - -0.85
+   * - ff, 1.89 V, -40 °C
+     - -0.76
+     - -0.86
+     - -0.93
    * - ff, 1.89 V, 125 °C
-     - -0.52
-     - -0.62
-     - -0.67
+     - -0.63
+     - -0.73
+     - -0.82
 
-Band 7 is within 2% of band 0 in every case. The gain is 0.5 to 1.0 /V, above the 0.55 /V
-of the loop plan, so the gain trim will pick lower pump codes. The lowest code (6.7 uA)
-with 1.0 /V at ss and -40 °C still gives the plan's nominal product of 6.6 uA/V, but the
-model bench must judge the bandwidth rows from the measured gains.
+Band 7 is within 2% of band 0 in every case. The gain is 0.63 to 0.93 /V, above the
+0.55 /V of the loop plan, so the gain trim will pick lower pump codes. The model bench
+judges the bandwidth rows from the measured gains.
 
 Hold, with band 0 at 0.20 vdd (the largest ring current): node 4 stays within 0.1% of
-vring at every corner and temperature end, and node 0 and node 7 sit at 41 to 84 mV and 69
-to 140 mV.
+vring at every corner and temperature end, and node 0 and node 7 sit at 37 to 66 mV and 62
+to 109 mV.
 
 Start: hold is released at 1 us after a 20 ns supply ramp, and 2 ns after the latched
 pattern. Measured from the release, the worst band runs in order at its final period
-within 2.9 ns at tt, 4.1 ns at slow and 1.9 ns at fast (vco bench, start_ns). The ramp
+within 4.9 ns at tt, 8.1 ns at slow and 2.2 ns at fast (vco bench, start_ns). The ramp
 case measures from the release because the start-up sequence holds the ring for its first
 microsecond, and the ring would otherwise start on a share gate that is still slewing.
 
@@ -319,8 +335,10 @@ Tuning mirror headroom
 The vco bench takes the margin of ``xtune_out`` to saturation, |vds| less |vdsat|, from the
 device's own vds and vdsat in the transient, averaged over the measured window at 0.20 vdd,
 where the tuning current is largest. Row ring_tuning_mirror holds the worst band above
-50 mV at the corner's temperature and at both ends. The present ring misses it at every
-corner. Band 7, where vring sits highest, is the worst band everywhere.
+50 mV at the corner's temperature and at both ends. With ``xtune_load`` and ``xtune_out``
+at l=1.5 the row is met everywhere, least at -40 °C, and band 7, where vring sits highest,
+is the worst band (vco bench at each corner, schematic). Before, the margin was 21 to 51 mV
+and least at 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -331,17 +349,20 @@ corner. Band 7, where vring sits highest, is the worst band everywhere.
      - corner (mV)
      - 125 °C (mV)
    * - tt
-     - 47
-     - 43
-     - 35
+     - 156
+     - 173
+     - 203
    * - slow
-     - 38
-     - 21
-     - 21
+     - 115
+     - 153
+     - 153
    * - fast
-     - 51
-     - 51
-     - 40
+     - 195
+     - 195
+     - 241
+
+At the crossings the least margin is 51 mV, at ss, 1.71 V, -40 °C with low passives (the
+crossings notes).
 
 Creep after a band change
 -------------------------
@@ -350,10 +371,11 @@ The vco bench repeats the band change of the start-up sequence at the corner's t
 The ring is held in band 7 from time zero, so every bottom plate sits at 0 V in the operating
 point, the band goes to 0 at 20 ns while hold is still asserted, and hold is released at
 100 ns. Band 0 at 0.325 vdd is then counted over 200 cycles from 0.5 us and from 3 us after
-the release, both at a fixed step of a thirtieth of the cycle, so the frequency error of
-trap cancels in the ratio. Row ring_creep holds the change within 0.1%. The present ring
-misses it at every corner, for the reason given in the failure notes (frequency creep after
-hold release).
+the release, both at a step limit of a 25th of the cycle, so the frequency error of
+trap cancels in the ratio. Row ring_creep holds the change within 0.1%, and it is met at
+every corner (vco bench, schematic). Before every off plate was shorted to its node and the
+share filter had four plates, the ring crept by 0.15 to 0.28% (the failure notes, frequency
+creep after hold release).
 
 .. list-table::
    :header-rows: 1
@@ -364,17 +386,17 @@ hold release).
      - from 3 us (MHz)
      - creep (%)
    * - tt
-     - 956.50
-     - 958.36
-     - 0.195
+     - 871.97
+     - 872.36
+     - 0.044
    * - slow
-     - 776.50
-     - 778.68
-     - 0.280
+     - 704.54
+     - 704.82
+     - 0.039
    * - fast
-     - 1219.36
-     - 1221.22
-     - 0.153
+     - 1091.77
+     - 1092.30
+     - 0.048
 
 Scratch runs of the same case at slow with a 25th, a 30th and a 50th of the cycle gave
 0.277, 0.270 and 0.277%, so the figure resolves about 0.01%. A step of a 25th is already

@@ -802,7 +802,11 @@ def edge_slope(setup, work, name, fixture, output, before):
     text = f"""{name} edge slope at {setup['name']}
 {includes(setup)}vdd vdd 0 {vdd}
 {fixture}{edges}
-.option method=trap
+* 1 TOhm from every node to ground gives the counters' floating dynamic nodes a dc path, so the
+* operating point converges in seconds (at fast it took nine minutes without); the slope moved
+* by under 1e-5 at tt and by 0.26% at fast, where the point without it came from a long
+* pseudo-transient
+.option method=trap rshunt=1e12
 .tran 2p 1.8n 0 2p
 .control
 set num_threads=1

@@ -21,33 +21,37 @@ The ring slows as vctrl rises, so an up pulse (reference early) sinks current fr
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet) and from the loop model fed by schematic block benches. They come from one whole run of the CI script (`.ci/run`) on a clean clone of this commit, from the bench named in the last column. Every run of the CI script leaves its own table in `build/signoff/pll/spec/table.md`, and `signoff/pending` lists what is not met with its reason.
+Figures are from the schematic (no block is drawn yet) and from the loop model fed by schematic block benches. Each comes from `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, one run a bench and corner with the circuits of commit c4943b6, which this commit keeps. The last column names the bench. Every run of the CI script leaves its own table of every row in `build/signoff/pll/spec/table.md`, and `signoff/pending` lists what is not met with its reason.
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency of the slowest band (MHz) | at most 600 | 406 | 309 | 550 (582 at 125 °C) | met | vco bench, schematic |
-| range_high, highest frequency of the fastest band (MHz) | at least 800 | 1138 | 902 (880 at -40 °C) | 1473 | met | vco bench, schematic |
-| band_overlap, least overlap of adjacent bands (%) | at least 5 | 24.5 | 16.4 | 32.2 | met | vco bench, schematic |
-| ring_start, worst start after the release of hold (ns) | at most 500 | 2.6 | 4.1 | 1.9 | met | vco bench, schematic |
-| prescaler_high and prescaler_low, edges of the 4/5 core's band around 200 to 1000 MHz (MHz) | 1000 and 200 | 2000, 50 | 1500, 50 | 2750, 50 | met (50 MHz is the bottom of the sweep) | prescaler bench, schematic, run alone at each corner |
+| range_low, lowest frequency of the slowest band (MHz) | at most 600 | 359 | 270 | 483 (481 at 125 °C) | met | vco bench, schematic |
+| range_high, highest frequency of the fastest band (MHz) | at least 800 | 1038 (1057 at -40 °C) | 828 (836 at -40 °C) | 1320 (1197 at 125 °C) | met | vco bench, schematic |
+| band_overlap, least overlap of adjacent bands (%) | at least 5 | 26.7 | 20.4 | 34.1 (26.8 at 125 °C) | met | vco bench, schematic |
+| ring_start, worst start after the release of hold (ns) | at most 500 | 4.9 | 8.1 | 2.2 | met | vco bench, schematic |
+| band_tuning, worse temperature end (project row) | at least 1 | 1.46 (1.63 at -40 °C) | 1.18 (1.31 at -40 °C) | 1.19 (1.37 at -40 °C) | met | vco bench, schematic |
+| ring_tuning_mirror, vds less vdsat of the tuning mirror, worst end (mV, project row) | at least 50 | 156 | 115 | 195 | met | vco bench, schematic |
+| ring_creep, band 0 from 0.5 to 3 us after a band change (%, project row) | at most 0.1 | 0.044 | 0.039 | 0.048 | met | vco bench, schematic |
+| prescaler_high and prescaler_low, edges of the 4/5 core's band (MHz) | 1000 and 200 | 2000, 50 | 1500, 50 | 2750, 50 | met (50 MHz is the bottom of the sweep; first failures at 2250, 1750 and 3000 MHz) | prescaler bench, schematic |
 | divider_ratios and divider_runaway, wrong periods | 0 | 0, 0 | 0, 0 | 0, 0 | met | divider bench, schematic |
-| phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 2.63 | 2.84 | 2.19 | met | phases bench, schematic |
-| bandwidth_low and bandwidth_high, N = 12 to 16 after trim (MHz) | 1.2 to 3 | 1.83 to 1.94 | 1.37 to 1.93 | 1.56 to 2.17 | met | model bench (model) |
-| phase_margin (deg) | at least 55 | 62.7 | 62.7 | 60.7 | met | model bench (model) |
-| lock_time, cold start with search and trim (us) | at most 20 | 15.9 | 17.2 | 15.2 | met | model bench (model) |
-| jitter, 10 kHz to 25 MHz, estimate (ps) | at most 14 (10 stretch) | 8.00 | 9.75 | 7.51 | met, stretch met | model bench (model, from .noise and the ring's ISF) |
-| lock_typical_phase and lock_phase, phase error over ten locked cycles (ps) | at most 100 | 46.5 | 88.1 | 24.5 | met | loop bench, transistor run (schematic) |
-| lock_typical_frequency and lock_frequency (ppm) | at most 100 | 9.2 | 34.4 | 4.0 | met | loop bench, transistor run (schematic) |
-| reference_spur (dBc) | at most -32 | -77.0 | -76.3 | -79.9 | met | loop bench, transistor run (schematic) |
-| power, 800 MHz, all buffers loaded (mW) | at most 14 (8 stretch) | 4.67 | | | met, stretch met | loop bench, transistor run (schematic) |
-| model_agreement, step response, model against transistors (%) | at most 20 | 16.3 | 24.9 | 8.1 | missed at slow, pending | loop bench, transistor run and model |
+| phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 2.74 | 2.70 | 2.54 | met | phases bench, schematic |
+| bandwidth_low and bandwidth_high, N = 12 to 16 after trim (MHz) | 1.2 to 3 | 1.41 to 1.97 | 1.55 to 1.82 | 1.56 to 1.65 | met | model bench (model) |
+| phase_margin (deg) | at least 55 | 63.9 | 63.2 | 61.5 | met | model bench (model) |
+| lock_time, cold start with search and trim (us) | at most 20 | 17.2 | 17.2 | 15.2 | met | model bench (model) |
+| jitter, 10 kHz to 25 MHz, estimate (ps) | at most 14 (10 stretch) | 10.13 | 10.31 | 7.94 | met, stretch missed at tt and slow | model bench (model, from .noise and the ring's ISF) |
+| lock_typical_phase and lock_phase, phase error over ten locked cycles (ps) | at most 100 | 46.0 | 59.1 | 21.3 | met | loop bench, transistor run (schematic) |
+| lock_typical_frequency and lock_frequency (ppm) | at most 100 | 1.1 | 24.2 | 1.8 | met | loop bench, transistor run (schematic) |
+| reference_spur (dBc) | at most -32 | -76.5 | -79.1 | -76.0 | met | loop bench, transistor run (schematic) |
+| power, 800 MHz, all buffers loaded (mW) | at most 14 (8 stretch) | 4.71 | | | met, stretch met | loop bench, transistor run (schematic) |
+| model_agreement, step response, model against transistors (%) | at most 20 | 13.9 | 19.0 | 6.8 | met | loop bench, transistor run and model |
+| static_offset, phase error of the locked cycles (ps, project row) | within 50 | -45.7 | -56.4 | -20.5 | missed at slow, pending | loop bench, transistor run (schematic) |
 | logic_bench, failures of the self-checking bench | 0 | 0 | | | met | logic bench (model with the Verilated logic) |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | met | logic bench (Icarus) |
 | flow_routing, flow_setup, flow_hold | | | | | pending, the OpenROAD flow is not built | |
 
-The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state, with the ring's bank plates at their running level, for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur and power are met at every corner. The static offset (-45.6, -84.9 and -23.8 ps) misses its own 50 ps row at slow, where the locked cycles still hold part of the start, and so does model_agreement (the loop bench notes). The jitter estimate adds the ring (5.8 to 7.8 ps), the pump (2.6 to 3.9 ps), the filter resistor (2.7 to 3.5 ps), the bias through the fixed share's mirror (2.6 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter.
+The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur, power and model_agreement are met at every corner. The static offset misses its own 50 ps row at slow (the loop bench notes). The jitter estimate adds the ring (6.6 to 8.8 ps), the pump (2.6 to 3.8 ps), the filter resistor (2.7 to 3.4 ps), the bias through the fixed share's mirror (1.8 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter. At tt, N = 16, the model's cold start counts band 0 and reaches the run state 13.94 us after the bias step (lock_time 17.2 us at the same corner).
 
-The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold, the tuning mirror's margin to saturation, the frequency creep after a band change), the bias (ring current), the phase detector (reset pulse, phase_ok), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway), the divider (counter clear) and the loop (count, correction sign, static offset within 50 ps). The counter clear row runs the divider, fed and loaded as in the divider bench, at 1 GHz and judges one output period after each change of P from 3 to 7 with S = 0, each period starting with a clear from the new terminal count. A counter that clears only on a clock edge stalls there, and the planted fault of that kind fails the row at every corner in about 40 s of CPU a corner.
+The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold, the tuning mirror's margin to saturation, the frequency creep after a band change), the bias (ring current), the phase detector (reset pulse, phase_ok), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway), the divider (counter clear) and the loop (count, correction sign, static offset within 50 ps). The counter clear row runs the divider, fed and loaded as in the divider bench, at 1 GHz and judges one output period after each change of P from 3 to 7 with S = 0, each period starting with a clear from the new terminal count. A counter that clears only on a clock edge stalls there, and the planted fault of that kind fails the row at every corner.
 
 ![Oscillator tuning](doc/plots/tuning.png)
 
@@ -55,7 +59,7 @@ The project adds rows of its own on the ring (gain flatness within 1.38, range a
 
 ![Lock transient](doc/plots/lock.png)
 
-The tuning plot is generated by `scripts/plots.py` from the oscillator bench logs of an earlier CI run, before the phase buffer's input pair was split, and is drawn again with `make plots PLOTS="lock tuning"` after a whole run. The phase noise plot is generated by `scripts/phase_noise_plot.py` from the model bench at the slow corner, the worst for jitter. The lock transient is drawn by `scripts/plots.py` from the loop model's cold start at tt, N = 16, on `tests/cases/loop_parameters_tt.txt`.
+The tuning plot is generated by `scripts/plots.py` from the logs of the vco bench runs above (`--vco-log`), and is drawn from a whole run with `make plots PLOTS="lock tuning"`. The phase noise plot is generated by `scripts/phase_noise_plot.py` from the model bench at the slow corner, the worst for jitter. The lock transient is drawn by `scripts/plots.py` from the loop model's cold start at tt, N = 16, on `tests/cases/loop_parameters_tt.txt`.
 
 ## Use
 
