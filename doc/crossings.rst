@@ -79,7 +79,7 @@ one temperature end and the chip at the other.
      - 122
      - prescaler_high, prescaler_low
    * - vco
-     - not run yet
+     - not measured alone
      - range_low, range_high, range_high_cold, range_low_hot, ring_start, band_overlap,
        band_overlap_ends, ring_gain_flatness, ring_gain_flatness_ends, band_tuning,
        ring_hold, ring_hold_ends, ring_tuning_mirror, ring_creep
@@ -93,11 +93,8 @@ one temperature end and the chip at the other.
      - 33
      - phase_spacing, phases_frequency
 
-CPU times are for all the crossings that a bench runs, one thread. The earlier sweep deck
-of the oscillator (vco_ends, the sweep at the crossing's temperature and the mid-range
-points at the other end) took 922 s at the four crossings. The vco bench took 10 to 21 CPU
-minutes a run at the sign-off corners, most of it in the creep case, so ``make crossings``
-now takes about 90 CPU minutes.
+CPU times are for all the crossings that a bench runs, one thread. The vco bench's time is
+its wall time with other runs sharing the machine, so it is an upper bound.
 
 Results
 -------
@@ -154,8 +151,8 @@ Results
      - listed, see below
    * - bias
      - all four
-     - ring reference 8.5, 10.6, 9.6 and 10.7 uA in the order of the crossing table, no
-       failed measure
+     - ring reference 8.51, 10.63, 9.58 and 10.69 uA in the order of the crossing table, no
+       failed measure (run again with the present ring)
      - met
      -
    * - ladder
@@ -168,30 +165,35 @@ Results
      - divides by 4 and 5 over the whole sweep from 200 to 1000 MHz
      - met
      -
-   * - vco_ends
+   * - vco
      - slow_cold
-     - band 0 top 880 MHz, band 7 bottom 263 MHz, overlap 27.6%, gain spread 1.15,
-       tuning margin 1.00, hold 1.00
+     - band 0 top 836 MHz, band 7 bottom 251 MHz, overlap 24.5% (20.4% at 125 °C), gain
+       spread 1.10 (1.21), band tuning 1.31 (1.18), mirror margin 115 mV (153 mV), creep
+       0.054%, start 3.3 ns, hold 1.00
      - met
      -
-   * - vco_ends
+   * - vco
      - fast_hot_low
-     - 1212 and 526 MHz, overlap 17.8%, gain spread 1.32, tuning margin 1.23, hold 1.00
+     - 1091 and 446 MHz, overlap 23.8% (29.4% at -40 °C), gain spread 1.24 (1.13), band
+       tuning 1.44 (1.61), mirror margin 154 mV (113 mV), creep 0.036%, start 2.9 ns, hold
+       1.00
      - met
      -
-   * - vco_ends
+   * - vco
      - fast_passives_high
-     - 1319 and 372 MHz, overlap 32.0%, gain spread 1.26, tuning margin 1.84, hold 1.00
+     - 1140 and 313 MHz (1048 and 319 MHz at 125 °C), overlap 35.4% (28.1%), gain spread 1.33 (1.39 at 125 °C), band tuning 1.43 (1.27), mirror margin 284 mV (342 mV); the creep case had not finished when the bench's 45 minutes ran out, with other runs sharing the machine, so signoff judged no row of the run
+     - missed (gain spread 1.39 against 1.38 at 125 °C), creep not run to its end
+     -
+   * - vco
+     - slow_passives_low
+     - 939 and 406 MHz (955 and 390 MHz at -40 °C), overlap 18.0% (20.9%), gain spread 1.22
+       (1.14), band tuning 1.33 (1.44), mirror margin 69 mV (51 mV), creep 0.045%, start
+       3.7 ns, hold 1.00
      - met
      -
-   * - vco_ends
-     - slow_passives_low
-     - 981 and 450 MHz, overlap 14.6%, gain spread 1.48, tuning margin 0.85, hold 1.00
-     - missed
-     - listed, see below
    * - divider_runaway
      - all four
-     - no wrong period with the ring at 1025, 1338, 1598 and 1055 MHz
+     - no wrong period at any of the four (run again with the present ring)
      - met
      -
    * - divider
@@ -201,7 +203,8 @@ Results
      -
    * - phases
      - all four
-     - spacing error 0.65, 0.15, 0.20 and 0.41°, frequency error 0.24, 0.36, 0.17 and 0.70%
+     - spacing error 0.08, 0.03, 0.08 and 0.17°, frequency error 0.36, 0.26, 0.15 and 0.05%
+       (run again with the present ring)
      - met
      -
 
@@ -242,27 +245,19 @@ the 5 ps limit.
 Ring at slow_passives_low
 -------------------------
 
-The local gain of band 0 is -0.43 /V from 0.20 to 0.2625 vdd, -0.57 /V in the middle and
--0.63 /V from 0.3875 to 0.45 vdd, so the spread is 1.48 against 1.38. At the sign-off's slow
-corner the same segments read -0.61, -0.74 and -0.77 /V. The gain is lost at the fast end of
-the band, where the ring current is largest. With low resistors the bias reference rises
-(10.7 uA against 8.5 uA at slow_cold), and the ring's fixed share carries 420 uA at 0.20 vdd
-against 343 uA from the tuning branch, with vdd - vring at 251 mV (304 mV at the slow
-corner). The low resistors also weaken the degeneration of the tuning source. The run does
-not show which of these sets the spread. A run of the vco bench with the resistors low
-and the capacitors high would separate the resistor corner from the capacitor corner.
-
-The band tuning margin of 0.85 comes with the same loss of gain and a drift of 4.6 to 7.6%
-from -40 to 125 °C at 0.325 vdd. The sign-off's slow corner misses the same row at 0.77.
+With the earlier sweep deck and the ring before its replica and tuning branch were mended,
+this crossing missed the gain spread (1.48) and the band tuning margin (0.85), with band 0's
+local gain at -0.43, -0.57 and -0.63 /V from the bottom to the top of the lock range. With
+the present ring the vco bench reads -0.57, -0.65 and -0.68 /V there at 125 °C and -0.66,
+-0.74 and -0.67 /V at -40 °C, and both rows are met. The tuning mirror's margin is least
+here, 51 mV at -40 °C against its 50 mV row, and what sets it at this crossing was not
+traced.
 
 Not run
 -------
 
 The following were not run at the crossings:
 
-* the vco bench, whose oscillator rows above were taken with the earlier sweep deck and
-  whose cold starts, other temperature end, tuning mirror and creep case have not been run
-  there,
 * the divider ratio deck at slow_cold, fast_passives_high and slow_passives_low,
 * the phases bench under mismatch,
 * the loop, model and logic benches.

@@ -492,7 +492,8 @@ and each is listed in the pending list of the sign-off with the reason.
        before it settles, and the loop decks run at default tolerances.
      - medium
      - Not yet made.
-     - Not yet run. Listed as pending (step_comparison), and model_agreement misses at slow.
+     - Not yet run. Listed as pending (step_comparison). model_agreement now meets its 20%
+       at slow with 19.0% (loop bench), so little room is left.
    * - C11 to C15
      - The logic bench passes a loop that never relocks, a failed calibration still reports
        lock, a lost reference runs vctrl to the rail, the model can't take a bad reference,

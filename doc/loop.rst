@@ -35,9 +35,9 @@ Sequence
 #. Transistor run. Every analog block is on transistors. The operating point is solved
    with vctrl and cap_top held by ``.ic`` at their settled values just before the last
    settled reference edge, and both are released at time zero through the real circuit.
-   Every off bank plate of the ring is also started at its running level, as in a ring
-   that has run for microseconds since its last band change (see Pump enable and ring
-   plates). The ring in the pll does not run exactly as on the oscillator bench, so a
+   The ring's off bank plates are shorted to their own nodes, so they need no start value
+   (see Pump enable and ring plates). The ring in the pll does not run exactly as on the
+   oscillator bench, so a
    45 ns check with the pump off measures the ring at the settled vctrl and finds the
    first divided edge after the divider reset is released at 13 ns. Both voltages are
    moved by the fitted gain to bring the ring to 800 MHz, and the first divided edge is
@@ -283,14 +283,11 @@ their switches, and those under the nodes that ring_hold leaves high start below
 running level, so the ring speeds up by tenths of a percent over the first microseconds
 after a release (the ring's failure notes, frequency creep after hold release). A
 transistor run that starts from hold therefore sees a ring that keeps speeding up, which
-the loop follows with a growing phase error. In the chip the final band has run for
-several microseconds by the time the loop closes, so each transistor run starts with every
-off plate at its running level. That level is the lowest voltage of the plate of node1,
-which hold leaves low and which starts in its running state, plus its share of the node's
-swing, taken at the voltage of the plate's own node under hold. A 40 ns oscillator run at
-the preset band and vctrl gives both (0.970 V under the held-high nodes at slow). With the
-plates preset the ring runs 0.2% to 0.9% faster than on the oscillator bench, which the
-45 ns check takes up.
+the loop follows with a growing phase error. The bench first started every off plate at
+its running level. The ring now shorts every off plate to its own node, so an off plate
+holds no charge, the ring creeps by under 0.05% from 0.5 to 3 us after a band change (vco
+bench, ring_creep), and the transistor runs start from the operating point with no plate
+preset (the last run in the table above).
 
 Run time
 --------
