@@ -52,6 +52,9 @@ while band < 8
       alterparam node_odd = 0
     end
     reset
+    * only the three phases that the start is judged on: with every node saved, the edge search
+    * below took 6 to 7 s a case at fast, as each vector lookup walked hundreds of vectors
+    save v(phase0) v(phase2) v(phase4)
     alter vband0 dc = level0
     alter vband1 dc = level1
     alter vband2 dc = level2
@@ -59,13 +62,20 @@ while band < 8
     * Every run ends 26 ns after the release, or 2 ns and 12 cycles later in a slow band. The
     * latched case steps at a fiftieth of the cycle that the sweep measured at this vctrl. The
     * ramp case leaves its step to the truncation error, with a 5 ns limit for the static hold.
+    * After the ramp the share filter is still charging, and at slow the ring ran at 0.55 of the
+    * sweep's frequency for the first 600 ns, so the ramp case's window holds twice the cycles;
+    * with 12 it held fewer than the 10 edges the judgement needs and was run again to 600 ns.
     let cycle = 2n
     if frequency[band * 5 + 2] > 0
       let cycle = 1e-6 / frequency[band * 5 + 2]
     end
+    let window_cycles = 12
+    if case = 0
+      let window_cycles = 24
+    end
     let window = 26n
-    if 2n + 12 * cycle > window
-      let window = 2n + 12 * cycle
+    if 2n + window_cycles * cycle > window
+      let window = 2n + window_cycles * cycle
     end
     let origin = 1u
     let largest_step = 5n

@@ -20,13 +20,14 @@ alter vctrl_source dc = vc
 
 * two windows of 200 cycles, 0.5 us and 3 us after the release
 * Both windows run at the same step limit, so the frequency error of trap cancels in the ratio.
-* At a 25th of the cycle the truncation error shortens about a third of the steps in the windows,
-* which moved the creep by under 0.01% against a 30th and a 50th at slow.
+* The limit is a 50th of the cycle, as in the sweep. At ff and -40 C a 25th let the truncation
+* error reject a quarter of the steps and each kept step took about nine Newton iterations;
+* at a 50th none is rejected and a step takes four, so the case costs less than half.
 let creep_cycle = 2n
 if cycles[2] > 0
   let creep_cycle = cycles[2]
 end
-let creep_step = creep_cycle / 25
+let creep_step = creep_cycle / 50
 let early_start = 600n
 let late_start = 3.1u
 let creep_stop = late_start + 210 * creep_cycle

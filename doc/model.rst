@@ -354,8 +354,8 @@ Every jitter figure is an estimate from .noise and the ring's impulse sensitivit
 noise sources). The 14 ps row is met at every corner. The 10 ps stretch goal is missed at
 slow, as it was before the ring's changes for band tuning and creep (10.62 ps), and now also
 at tt, where the ring's share rose from 6.83 to 8.49 ps with those changes. The noise CPU at
-fast includes about nine minutes of the divider's slope deck, run before its shunt
-resistors (the noise sources).
+fast includes about nine minutes of the divider's slope deck, whose operating point fell
+back to a pseudo-transient; the deck now starts from 0 V (the noise sources).
 ``doc/plots/phase_noise.png`` shows the output phase noise by source of the model
 bench at slow, drawn by ``scripts/phase_noise_plot.py`` from ``build/model_slow_phase_noise.txt``.
 

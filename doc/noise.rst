@@ -117,12 +117,15 @@ When the stage before the last is split into parallel inverters fed in phase (th
 path and its cross-coupled holder), every one of their inputs is driven by the same ramp for the
 slope. Driving the main input alone would leave the holder fighting the edge.
 
-The slope decks carry 1 TOhm from every node to ground (``rshunt``), because the counters'
-dynamic nodes float in the operating point. Without it the divider's deck at fast fell back
-from gmin and source stepping to a pseudo-transient that took about nine CPU minutes, and
-with it the deck takes about 20 s. The divider's slope moved by under 1e-5 at tt and by
-0.26% at fast (11.54 to 11.51 V/ns), and the pfd's by under 1e-7 at tt (scratch runs of the
-model bench's decks).
+The divider's slope deck starts from 0 V on every node with the supply on (``uic``) and takes
+no operating point. With the counters held, their dynamic nodes float, and the operating point
+failed gmin and source stepping at every corner; the pseudo-transient that followed took from
+20 s to over five CPU minutes, by corner and by the shunt resistance tried (1 TOhm, 10 GOhm, 1
+GOhm; the five minutes were in the CI run of the model bench at tt). From 0 V the output settles
+within 1 mV by 0.19 ns, before the ramp at 0.2 ns, and the deck checks that it has. The slope
+agrees with a converged operating point within 2e-5 at tt, slow and fast (8.278, 5.588 and 11.545
+V/ns; scratch runs of the model bench's decks). The pfd's deck keeps its operating point, which
+converges directly, because from 0 V its slope moved by 0.5 to 1.5%.
 
 .. list-table::
    :header-rows: 1

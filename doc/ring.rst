@@ -325,9 +325,21 @@ to 109 mV.
 
 Start: hold is released at 1 us after a 20 ns supply ramp, and 2 ns after the latched
 pattern. Measured from the release, the worst band runs in order at its final period
-within 4.9 ns at tt, 8.1 ns at slow and 2.2 ns at fast (vco bench, start_ns). The ramp
+within 3.6 ns at tt, 8.1 ns at slow and 2.2 ns at fast (vco bench, start_ns). The ramp
 case measures from the release because the start-up sequence holds the ring for its first
 microsecond, and the ring would otherwise start on a share gate that is still slewing.
+
+After the ramp the share filter is still charging: at slow the ring in band 1 ran at a
+period of 3.06 ns 40 ns after the release and 2.98 ns after 600 ns, against 1.64 ns in the
+sweep, and at tt at about 1.5 times the sweep's period. The ramp case's window therefore
+holds 24 of the sweep's cycles, the latched case's 12. With 12 in both, the ramp case held
+fewer than the 10 edges that the judgement needs in bands 1 to 7 at slow and 4 to 7 at tt,
+and each was run again to 600 ns. The sixteen cold starts now take 79 s at tt and 68 s at
+slow. At slow the figures are the same either way. At tt bands 4 to 7 read 4.0 to 4.9 ns
+over 600 ns and 1.1 to 1.2 ns over 24 cycles, because the share filter's slow charge moves
+the period at 600 ns by more than 5% from the early periods; the worst band at tt is now
+band 3 (3.6 ns, the same in both). The figures are from the cold starts of the vco bench's
+deck run alone at each corner.
 
 Tuning mirror headroom
 ----------------------
@@ -371,7 +383,7 @@ The vco bench repeats the band change of the start-up sequence at the corner's t
 The ring is held in band 7 from time zero, so every bottom plate sits at 0 V in the operating
 point, the band goes to 0 at 20 ns while hold is still asserted, and hold is released at
 100 ns. Band 0 at 0.325 vdd is then counted over 200 cycles from 0.5 us and from 3 us after
-the release, both at a step limit of a 25th of the cycle, so the frequency error of
+the release, both at a step limit of a 50th of the cycle, so the frequency error of
 trap cancels in the ratio. Row ring_creep holds the change within 0.1%, and it is met at
 every corner (vco bench, schematic). Before every off plate was shorted to its node and the
 share filter had four plates, the ring crept by 0.15 to 0.28% (the failure notes, frequency
@@ -386,22 +398,27 @@ creep after hold release).
      - from 3 us (MHz)
      - creep (%)
    * - tt
-     - 871.97
-     - 872.36
-     - 0.044
+     - 874.20
+     - 874.57
+     - 0.042
    * - slow
-     - 704.54
-     - 704.82
-     - 0.039
+     - 708.17
+     - 708.43
+     - 0.038
    * - fast
-     - 1091.77
-     - 1092.30
-     - 0.048
+     - 1094.47
+     - 1095.01
+     - 0.049
 
 Scratch runs of the same case at slow with a 25th, a 30th and a 50th of the cycle gave
-0.277, 0.270 and 0.277%, so the figure resolves about 0.01%. A step of a 25th is already
-cut by the truncation error in a third of the window's steps, and a coarser step held by a
-looser truncation tolerance moved the figure to 0.34%.
+0.277, 0.270 and 0.277% (before the plates were shorted), so the figure resolves about
+0.01%, and at a 25th the ring's creep was 0.044, 0.039 and 0.048% at tt, slow and fast.
+The step is a 50th for the time it takes: at ff and -40 °C a 25th let the truncation error
+reject a quarter of the steps, and each step took about nine Newton iterations, so the
+case took 27 CPU minutes; at a 50th no step is rejected and a step takes four (scratch
+runs of 0.3 us of the case: 121 s at a 25th, 52 s at a 50th). At tt and slow a 25th is as
+cheap or cheaper (36 and 22 s against 38 and 32 s). The table is from the vco bench at
+each corner, run alone (signoff sim, schematic).
 
 Oscillator table and vco bench
 ------------------------------

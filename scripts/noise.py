@@ -29,6 +29,7 @@ STEP_SETTLE = 2.5e-9
 STEP_WINDOW = 3e-9
 CYCLE_STEPS = 200
 SLOPE_EDGE = 50e-12
+EDGE_START = 0.2e-9
 DEFAULT_CODE = 2
 KIT_DEVICE = re.compile(r"sky130_fd_pr__[np]fet")
 SPICE_ERRORS = ("timestep too small", "simulation aborted", "error:", "singular matrix",
@@ -794,20 +795,21 @@ def rising_slope(t, v, vdd):
     return 0.2 * vdd / (high[0] - low[0])
 
 
-def edge_slope(setup, work, name, fixture, output, before):
-    """Rising slope of the output when the stage before the last is driven by a real-time ramp."""
+def edge_slope(setup, work, name, fixture, output, before, from_zero=False):
+    """Rising slope of the output when the stage before the last is driven by a real-time ramp.
+
+    With from_zero the run skips the operating point and starts with every node at 0 V and the
+    supply on, for a block whose held dynamic nodes leave ngspice's operating point unreliable;
+    its output must then have settled low before the ramp at 0.2 ns."""
     vdd = setup["vdd"]
-    edges = "".join(f"vedge{k} {net} 0 pulse(0 {vdd} 0.2n {SLOPE_EDGE} {SLOPE_EDGE} 1n 4n)\n"
+    edges = "".join(f"vedge{k} {net} 0 pulse(0 {vdd} {EDGE_START:.3g} {SLOPE_EDGE} {SLOPE_EDGE} 1n 4n)\n"
                     for k, net in enumerate(before))
+    start = " uic" if from_zero else ""
     text = f"""{name} edge slope at {setup['name']}
 {includes(setup)}vdd vdd 0 {vdd}
 {fixture}{edges}
-* 1 TOhm from every node to ground gives the counters' floating dynamic nodes a dc path, so the
-* operating point converges in seconds (at fast it took nine minutes without); the slope moved
-* by under 1e-5 at tt and by 0.26% at fast, where the point without it came from a long
-* pseudo-transient
-.option method=trap rshunt=1e12
-.tran 2p 1.8n 0 2p
+.option method=trap
+.tran 2p 1.8n 0 2p{start}
 .control
 set num_threads=1
 run
@@ -819,7 +821,14 @@ wrdata {name}_edge.txt v({output})
 """
     run_ngspice(text, f"{name}_edge", work)
     t, waves = waveform.read_wrdata(work / f"{name}_edge.txt", [f"v({output})"], t_stop=1.8e-9)
-    return rising_slope(t, waves[f"v({output})"], vdd)
+    wave = waves[f"v({output})"]
+    if from_zero:
+        before_edge = t < EDGE_START
+        if not before_edge.any() or abs(wave[before_edge][-1]) > 0.01 * vdd:
+            raise NoiseError(f"{name}: output not settled low before the edge, see {name}_edge.txt")
+        if waveform.crossings(t[before_edge], wave[before_edge], 0.4 * vdd).size:
+            raise NoiseError(f"{name}: output crossed 0.4 vdd while settling, see {name}_edge.txt")
+    return rising_slope(t, wave, vdd)
 
 
 def divider_fixture(setup, point):
@@ -898,7 +907,12 @@ def timing_noise(setup, point, subckts, work, record):
             slope = rising_slope(t[chosen], waves["v(phase0)"][chosen], vdd)
         else:
             _, before = driver_chain(subckts, cell, port, instance.split()[0] + ".")
-            slope = edge_slope(setup, work, name, load + instance + "\n", output, before)
+            # The held divider's operating point failed gmin and source stepping at every corner
+            # and its pseudo-transient took from 20 s to over five CPU minutes, by corner and
+            # shunt resistance; from 0 V the output settles within 1 mV by 0.19 ns, and the slope
+            # agrees with a converged operating point within 2e-5 at tt, slow and fast.
+            slope = edge_slope(setup, work, name, load + instance + "\n", output, before,
+                               from_zero=(name == "divider"))
         results[name] = (density / slope ** 2, slope)
     return results
 

@@ -28,10 +28,10 @@ Figures are from the schematic (no block is drawn yet) and from the loop model f
 | range_low, lowest frequency of the slowest band (MHz) | at most 600 | 359 | 270 | 483 (481 at 125 °C) | met | vco bench, schematic |
 | range_high, highest frequency of the fastest band (MHz) | at least 800 | 1038 (1057 at -40 °C) | 828 (836 at -40 °C) | 1320 (1197 at 125 °C) | met | vco bench, schematic |
 | band_overlap, least overlap of adjacent bands (%) | at least 5 | 26.7 | 20.4 | 34.1 (26.8 at 125 °C) | met | vco bench, schematic |
-| ring_start, worst start after the release of hold (ns) | at most 500 | 4.9 | 8.1 | 2.2 | met | vco bench, schematic |
+| ring_start, worst start after the release of hold (ns) | at most 500 | 3.6 | 8.1 | 2.2 | met | vco bench, schematic |
 | band_tuning, worse temperature end (project row) | at least 1 | 1.46 (1.63 at -40 °C) | 1.18 (1.31 at -40 °C) | 1.19 (1.37 at -40 °C) | met | vco bench, schematic |
 | ring_tuning_mirror, vds less vdsat of the tuning mirror, worst end (mV, project row) | at least 50 | 156 | 115 | 195 | met | vco bench, schematic |
-| ring_creep, band 0 from 0.5 to 3 us after a band change (%, project row) | at most 0.1 | 0.044 | 0.039 | 0.048 | met | vco bench, schematic |
+| ring_creep, band 0 from 0.5 to 3 us after a band change (%, project row) | at most 0.1 | 0.042 | 0.038 | 0.049 | met | vco bench, schematic |
 | prescaler_high and prescaler_low, edges of the 4/5 core's band (MHz) | 1000 and 200 | 2000, 50 | 1500, 50 | 2750, 50 | met (50 MHz is the bottom of the sweep; first failures at 2250, 1750 and 3000 MHz) | prescaler bench, schematic |
 | divider_ratios and divider_runaway, wrong periods | 0 | 0, 0 | 0, 0 | 0, 0 | met | divider bench, schematic |
 | phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 2.74 | 2.70 | 2.54 | met | phases bench, schematic |
