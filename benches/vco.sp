@@ -64,7 +64,7 @@ while band < 8
     * ramp case leaves its step to the truncation error, with a 5 ns limit for the static hold.
     * After the ramp the share filter is still charging, and at slow the ring ran at 0.55 of the
     * sweep's frequency for the first 600 ns, so the ramp case's window holds twice the cycles;
-    * with 12 it held fewer than the 10 edges the judgement needs and was run again to 600 ns.
+    * with 12 the slower bands held fewer than the 10 edges the judgement needs and ran again to 600 ns.
     let cycle = 2n
     if frequency[band * 5 + 2] > 0
       let cycle = 1e-6 / frequency[band * 5 + 2]

@@ -21,7 +21,7 @@ alter vctrl_source dc = vc
 * two windows of 200 cycles, 0.5 us and 3 us after the release
 * Both windows run at the same step limit, so the frequency error of trap cancels in the ratio.
 * The limit is a 50th of the cycle, as in the sweep. At ff and -40 C a 25th let the truncation
-* error reject a quarter of the steps and each kept step took about nine Newton iterations;
+* error reject a quarter of the steps and each step tried took about nine Newton iterations;
 * at a 50th none is rejected and a step takes four, so the case costs less than half.
 let creep_cycle = 2n
 if cycles[2] > 0

@@ -122,7 +122,7 @@ no operating point. With the counters held, their dynamic nodes float, and the o
 failed gmin and source stepping at every corner; the pseudo-transient that followed took from
 20 s to over five CPU minutes, by corner and by the shunt resistance tried (1 TOhm, 10 GOhm, 1
 GOhm; the five minutes were in the CI run of the model bench at tt). From 0 V the output settles
-within 1 mV by 0.19 ns, before the ramp at 0.2 ns, and the deck checks that it has. The slope
+within 3 mV by 0.19 ns, before the ramp at 0.2 ns, and the deck checks that it has. The slope
 agrees with a converged operating point within 2e-5 at tt, slow and fast (8.278, 5.588 and 11.545
 V/ns; scratch runs of the model bench's decks). The pfd's deck keeps its operating point, which
 converges directly, because from 0 V its slope moved by 0.5 to 1.5%.

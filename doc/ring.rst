@@ -414,7 +414,7 @@ Scratch runs of the same case at slow with a 25th, a 30th and a 50th of the cycl
 0.277, 0.270 and 0.277% (before the plates were shorted), so the figure resolves about
 0.01%, and at a 25th the ring's creep was 0.044, 0.039 and 0.048% at tt, slow and fast.
 The step is a 50th for the time it takes: at ff and -40 °C a 25th let the truncation error
-reject a quarter of the steps, and each step took about nine Newton iterations, so the
+reject a quarter of the steps, and each step tried took about nine Newton iterations, so the
 case took 27 CPU minutes; at a 50th no step is rejected and a step takes four (scratch
 runs of 0.3 us of the case: 121 s at a 25th, 52 s at a 50th). At tt and slow a 25th is as
 cheap or cheaper (36 and 22 s against 38 and 32 s). The table is from the vco bench at

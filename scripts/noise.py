@@ -909,7 +909,7 @@ def timing_noise(setup, point, subckts, work, record):
             _, before = driver_chain(subckts, cell, port, instance.split()[0] + ".")
             # The held divider's operating point failed gmin and source stepping at every corner
             # and its pseudo-transient took from 20 s to over five CPU minutes, by corner and
-            # shunt resistance; from 0 V the output settles within 1 mV by 0.19 ns, and the slope
+            # shunt resistance; from 0 V the output settles within 3 mV by 0.19 ns, and the slope
             # agrees with a converged operating point within 2e-5 at tt, slow and fast.
             slope = edge_slope(setup, work, name, load + instance + "\n", output, before,
                                from_zero=(name == "divider"))
