@@ -1,13 +1,18 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test loop loop-single vco prescaler divider divider_clear signoff plots clean model model-test tables
+.PHONY: test loop loop-single loop-tight vco prescaler divider divider_clear signoff plots clean model model-test tables
 
 test: build/model/pll_model build/model/known_answers
 	$(PYTHON) -m pytest -q tests
 
 loop: build/model/pll_model
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
+
+# one transistor run a corner at reltol 1e-4 and chgtol 1e-16, about three times the CPU of make loop;
+# the figures are kept in doc/loop.rst
+loop-tight: build/model/pll_model
+	signoff sim signoff/pll.toml loop_tight --corner tt,slow,fast -j 3 --out build/signoff/loop_tight
 
 loop-single:
 	signoff sim signoff/pll.toml loop_single --corner $(CORNER)

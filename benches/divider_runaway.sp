@@ -55,9 +55,8 @@ xlogic_reset reset_in 0 0 vdd vdd reset sky130_fd_sc_hd__buf_1
 
 xdivider div_clock p0 p1 p2 s0 s1 s2 reset out vdd 0 divider
 
-* pfd input cells, the buffer to the logic and the route
-xpfd_flop out vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
-xpfd_buffer out 0 0 vdd vdd pfd_drive sky130_fd_sc_hd__buf_4
+* pfd input buffer, the buffer to the logic and the route
+xpfd_input out 0 0 vdd vdd pfd_in sky130_fd_sc_hd__buf_2
 xlogic_buffer out 0 0 vdd vdd logic_drive sky130_fd_sc_hd__buf_2
 cw_out out 0 5f
 

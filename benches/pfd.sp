@@ -1,16 +1,36 @@
 pfd reset width, phase check and gain
 
+.include circuits/divider.spice
 .option method=trap
-.param skew=0
 
 vsupply vdd 0 {vdd}
 vpfd_supply pfd_vdd 0 {vdd}
 
-* clock sources
-vref ref_source 0 pulse(0 {vdd} 5n 50p 50p 10n 20n)
-vdiv div_source 0 pulse(0 {vdd} {5n+skew} 50p 50p 10n 20n)
+* reference through the kit buffer, placed on the divided edge less the skew
+* The state the operating point leaves in the flops depends on the corner. An edge at 5 ns
+* leaves up set or both clear, and one at 12 ns, well ahead of the first divided edge, then
+* ends the first cycle with both clear.
+.param ref_delay=38n
+vref ref_source ref_start pulse(0 {vdd} {ref_delay} 50p 50p 10n 20n)
+vref_start ref_start 0 pwl(0 0 5n 0 5.05n {vdd} 7.05n {vdd} 7.1n 0 12n 0 12.05n {vdd} 14.05n {vdd} 14.1n 0)
 xref_drive ref_source 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-xdiv_drive div_source 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+
+* divided clock through the divider's retiming flop and output stage
+* The prescaler clock runs at 200 MHz through a minimum inverter as in the divider, and the
+* terminal count moves once a reference period, so div rises on a falling prescaler edge.
+vprescaler prescaler_source 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+xmn_pclk pclk_b prescaler_source 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmp_pclk pclk_b prescaler_source vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+cw_pclk_b pclk_b 0 2f
+vterm term_source 0 pulse(0 {vdd} 15.5n 100p 100p 9.9n 20n)
+xterm_drive term_source 0 0 vdd vdd term_b sky130_fd_sc_hd__inv_1
+xretime pclk_b term_b ret_q vdd 0 tspc_dff
+cw_ret_q ret_q 0 2f
+xoutput ret_q div vdd 0 divider_output
+
+* the logic's buffer on div and the route, as in the pll
+xdiv_logic div 0 0 vdd vdd div_logic sky130_fd_sc_hd__buf_2
+cw_div div 0 5f
 
 xdut ref div up up_b down down_b phase_ok pfd_vdd 0 pfd
 
@@ -38,6 +58,32 @@ xphase_load phase_clock phase_ok 0 0 vdd vdd phase_ok_load sky130_fd_sc_hd__dfxt
 .control
 set num_threads=1
 let failures = 0
+
+* the divided edge moves with the corner's divider delay, so the reference is placed on it
+tran 10p 40n 0 20p
+meas tran supply find v(vdd) at=1n
+let half = supply / 2
+let divided = -1
+let placed = -1
+meas tran divided when v(div)=$&half rise=1 td=10n
+meas tran placed when v(ref)=$&half rise=1 td=10n
+if divided lt 0 or placed lt 0
+  let failures = failures + 1
+  let divided = 18e-9
+  let placed = 12e-9
+end
+let edge = divided + 20e-9
+let aligned = edge - (placed - 12e-9)
+let window = edge - 4e-9
+let sampled = edge + 15e-9
+let stop = edge + 20e-9
+set aligned = $&aligned
+set edge = $&edge
+set window = $&window
+set sampled = $&sampled
+set stop = $&stop
+setplot const
+
 compose skews values (-3e-9) (-1e-9) (-200e-12) (-50e-12) 0 50e-12 200e-12 1e-9 3e-9
 let updown = vector(9)
 let widths_up = vector(9)
@@ -46,12 +92,13 @@ let oks = vector(9)
 let delays = vector(9)
 let currents = vector(9)
 let crossings = vector(4)
+let input_skew = 1
 let index = 0
 while index lt 9
-  let now = skews[index]
-  alterparam skew = $&now
+  let now = $aligned - skews[index]
+  alterparam ref_delay = $&now
   reset
-  tran 10p 45n 0 20p
+  tran 10p $stop 0 20p
 
   * second cycle, after the first has cleared the flops
   meas tran supply find v(vdd) at=1n
@@ -59,13 +106,13 @@ while index lt 9
   let width_up = -1
   let width_down = -1
   let ok = -1
-  meas tran width_up trig v(up) val=$&half td=21n rise=1 targ v(up) val=$&half td=21n fall=1
-  meas tran width_down trig v(down) val=$&half td=21n rise=1 targ v(down) val=$&half td=21n fall=1
-  meas tran ok find v(phase_ok) at=40n
+  meas tran width_up trig v(up) val=$&half td=$window rise=1 targ v(up) val=$&half td=$window fall=1
+  meas tran width_down trig v(down) val=$&half td=$window rise=1 targ v(down) val=$&half td=$window fall=1
+  meas tran ok find v(phase_ok) at=$sampled
   let delay = -1
   let current = 1
-  meas tran current avg i(vpfd_supply) from=25n to=45n
-  meas tran delay trig v(ref) val=$&half td=21n rise=1 targ v(xdut.ref_late) val=$&half td=21n rise=1
+  meas tran current avg i(vpfd_supply) from=$edge to=$stop
+  meas tran delay trig v(ref) val=$&half td=$window rise=1 targ v(xdut.ref_late) val=$&half td=$window rise=1
   if width_up lt 0
     let failures = failures + 1
   end
@@ -84,10 +131,10 @@ while index lt 9
     let up_fall = 1
     let down_rise = 1
     let down_fall = 1
-    meas tran up_rise trig v(up) val=$&half td=21n rise=1 targ v(up_b) val=$&half td=21n fall=1
-    meas tran up_fall trig v(up) val=$&half td=21n fall=1 targ v(up_b) val=$&half td=21n rise=1
-    meas tran down_rise trig v(down) val=$&half td=21n rise=1 targ v(down_b) val=$&half td=21n fall=1
-    meas tran down_fall trig v(down) val=$&half td=21n fall=1 targ v(down_b) val=$&half td=21n rise=1
+    meas tran up_rise trig v(up) val=$&half td=$window rise=1 targ v(up_b) val=$&half td=$window fall=1
+    meas tran up_fall trig v(up) val=$&half td=$window fall=1 targ v(up_b) val=$&half td=$window rise=1
+    meas tran down_rise trig v(down) val=$&half td=$window rise=1 targ v(down_b) val=$&half td=$window fall=1
+    meas tran down_fall trig v(down) val=$&half td=$window fall=1 targ v(down_b) val=$&half td=$window rise=1
     if up_rise eq 1 or up_fall eq 1 or down_rise eq 1 or down_fall eq 1
       let failures = failures + 1
     end
@@ -95,6 +142,16 @@ while index lt 9
     let crossings[1] = up_fall
     let crossings[2] = down_rise
     let crossings[3] = down_fall
+
+    * each pin to its own flop, down against up
+    let ref_to_up = -1
+    let div_to_down = -1
+    meas tran ref_to_up trig v(ref) val=$&half td=$window rise=1 targ v(xdut.q_up) val=$&half td=$window rise=1
+    meas tran div_to_down trig v(div) val=$&half td=$window rise=1 targ v(xdut.q_down) val=$&half td=$window rise=1
+    if ref_to_up lt 0 or div_to_down lt 0
+      let failures = failures + 1
+    end
+    let input_skew = div_to_down - ref_to_up
   end
   let updown[index] = width_up - width_down
   let widths_up[index] = width_up
@@ -114,6 +171,7 @@ let phase_ok_lead = oks[0] gt half
 let phase_ok_lag = oks[8] gt half
 let sample_delay_ps = delays[4] * 1e12
 let power_uw = -currents[4] * supply * 1e6
+let input_skew_ps = input_skew * 1e12
 let gain_50ps = (updown[5] - updown[3]) / 100e-12
 let gain_1ns = (updown[7] - updown[1]) / 2e-9
 let updown_ps = updown * 1e12
@@ -126,6 +184,7 @@ if failures eq 0
   echo "phase_ok_lead = $&phase_ok_lead"
   echo "sample_delay_ps = $&sample_delay_ps"
   echo "power_uw = $&power_uw"
+  echo "input_skew_ps = $&input_skew_ps"
   echo "gain_50ps = $&gain_50ps"
   echo "gain_1ns = $&gain_1ns"
   let up_rise_ps = crossings[0] * 1e12

@@ -2,7 +2,7 @@ derivedphaseclock phase spacing bench
 .include circuits/ring.spice
 .include circuits/oscillator.spice
 .include benches/sampler_load.spice
-.option method=trap
+.option method=trap klu
 .csparam vsupply={vdd}
 
 * lock range of vctrl, as fractions of vdd
@@ -57,6 +57,7 @@ cw_divider div_clock 0 2f
 
 .control
 set num_threads=1
+save v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7)
 let vs = vsupply
 let vmid = vs / 2
 let low = lock_low

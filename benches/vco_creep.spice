@@ -20,14 +20,19 @@ alter vctrl_source dc = vc
 
 * two windows of 200 cycles, 0.5 us and 3 us after the release
 * Both windows run at the same step limit, so the frequency error of trap cancels in the ratio.
-* The limit is a 50th of the cycle, as in the sweep. At ff and -40 C a 25th let the truncation
-* error reject a quarter of the steps and each step tried took about nine Newton iterations;
-* at a 50th none is rejected and a step takes four, so the case costs less than half.
+* The limit is a 25th of the cycle where the cycle is longer than 1.25 ns (slow), and a 50th
+* below it. At ff and -40 C a 25th let the truncation error reject a quarter of the steps and
+* each step tried took about nine Newton iterations, and at tt and fast a 25th or a 40th took as
+* many iterations over the case as a 50th.
 let creep_cycle = 2n
 if cycles[2] > 0
   let creep_cycle = cycles[2]
 end
-let creep_step = creep_cycle / 50
+let creep_divisions = 50
+if creep_cycle > 1.25n
+  let creep_divisions = 25
+end
+let creep_step = creep_cycle / creep_divisions
 let early_start = 600n
 let late_start = 3.1u
 let creep_stop = late_start + 210 * creep_cycle

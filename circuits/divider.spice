@@ -155,10 +155,25 @@ xretime pclk_b term_b ret_q vdd vss tspc_dff
 cw_ret_q ret_q vss 2f $ wire estimate
 
 * output driver
-xmn_out_b out_b ret_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmn_term_b
-xmp_out_b out_b ret_q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp_term_b
-xmn_out out out_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the pfd input and its route
-xmp_out out out_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nmos
-cw_out out vss 5f $ wire estimate
+xoutput ret_q out vdd vss divider_output
 
 .ends divider
+
+.subckt divider_output ret_q out vdd vss
+
+* The first stage keeps its high threshold against the early level of ret_q, and its weak
+* pull-down then only drives a minimum inverter. Two more stages give out an edge close to a
+* kit buf_2's, because the pfd's down flop fires late on a slow divided edge.
+xmn_out_b out_b ret_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as xmn_term_b
+xmp_out_b out_b ret_q vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xmp_term_b
+xmn_out_c out_c out_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on out_b
+xmp_out_c out_c out_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nmos
+xmn_out_d out_d out_c vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout of about three
+xmp_out_d out_d out_c vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nmos
+xmn_out out out_d vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pfd input, buf_2 to the logic and 10 fF of route
+xmp_out out out_d vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2x nmos
+cw_out_b out_b vss 1f $ wire estimate
+cw_out_d out_d vss 1f $ wire estimate
+cw_out out vss 5f $ wire estimate
+
+.ends divider_output

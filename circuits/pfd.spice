@@ -1,5 +1,13 @@
 .subckt pfd ref div up up_b down down_b phase_ok vdd vss
 
+* input buffers
+* Both pins pass through the same buffer with the same loads, so both flop clocks see
+* equal edges whatever drives the pins.
+xref_in ref vss vss vdd vdd ref_in sky130_fd_sc_hd__buf_2
+xdiv_in div vss vss vdd vdd div_in sky130_fd_sc_hd__buf_2
+cw_ref_in ref_in vss 2f $ wire estimate
+cw_div_in div_in vss 2f $ wire estimate
+
 * phase flops
 * Own flops in the topology of sky130_fd_sc_hd__dfrtp_1 with d tied high,
 * so that the reset can wait for their slave nodes. The pmos are standard
@@ -7,8 +15,8 @@
 * 1 ns sample at ss and 125 C.
 
 * up flop
-xmn_up_clock_b up_clock_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as dfrtp_1
-xmp_up_clock_b up_clock_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as dfrtp_1
+xmn_up_clock_b up_clock_b ref_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as dfrtp_1
+xmp_up_clock_b up_clock_b ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as dfrtp_1
 xmn_up_clock up_clock up_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ about 1.5x dfrtp_1, opens the slave early
 xmp_up_clock up_clock up_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5x dfrtp_1
 xmn_up_master_pass vss up_clock_b up_master_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -35,8 +43,8 @@ xmn_up_q q_up up_slave_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as
 xmp_up_q q_up up_slave_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the output stages, the reset gate and xidle
 
 * down flop
-xmn_down_clock_b down_clock_b div vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as dfrtp_1
-xmp_down_clock_b down_clock_b div vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as dfrtp_1
+xmn_down_clock_b down_clock_b div_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as dfrtp_1
+xmp_down_clock_b down_clock_b div_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ as dfrtp_1
 xmn_down_clock down_clock down_clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ about 1.5x dfrtp_1, opens the slave early
 xmp_down_clock down_clock down_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5x dfrtp_1
 xmn_down_master_pass vss down_clock_b down_master_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -121,7 +129,7 @@ xidle q_up q_down vss vss vdd vdd idle sky130_fd_sc_hd__nor2_1
 
 * _4 so that its output resistance stays small against the strip, which
 * otherwise doubled the delay at slow and cold
-xref_buf ref vss vss vdd vdd ref_drive sky130_fd_sc_hd__buf_4
+xref_buf ref_in vss vss vdd vdd ref_drive sky130_fd_sc_hd__buf_4
 * 13 um strip and 76 ff for the 1 ns sample delay
 xref_r ref_drive ref_rc vss sky130_fd_pr__res_high_po_0p35 l=13
 xref_c ref_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -129,7 +137,7 @@ xref_late ref_rc vss vss vdd vdd ref_late sky130_fd_sc_hd__buf_1
 xsample_ref ref_late idle vss vss vdd vdd ok_ref sky130_fd_sc_hd__dfxtp_1
 
 * sized as the ref path
-xdiv_buf div vss vss vdd vdd div_drive sky130_fd_sc_hd__buf_4
+xdiv_buf div_in vss vss vdd vdd div_drive sky130_fd_sc_hd__buf_4
 xdiv_r div_drive div_rc vss sky130_fd_pr__res_high_po_0p35 l=13
 xdiv_c div_rc vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xdiv_late div_rc vss vss vdd vdd div_late sky130_fd_sc_hd__buf_1

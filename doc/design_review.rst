@@ -111,7 +111,8 @@ Plan review
        step response.
      - The loop bench takes spur, power and the step response from the transistor run. A
        test scales the ring gain by 0.7 on one side of the step comparison and expects more
-       than 20%; on the tt block parameters it gives 17.7%, so it stands as a listed miss.
+       than 20%. On the tt block parameters, with each response taken from its own settled
+       level, it gives 16.9%, so it stands as a listed miss.
    * - 12
      - Acquisition was under-budgeted at 2.5 us.
      - low
@@ -417,17 +418,22 @@ The two-run loop bench at tt, slow and fast showed two more faults in the locked
        that time is lost and the detector's linear range falls by up to 7% of the
        reference period.
      - low
-     - None. In lock the inputs are within 100 ps of each other.
-     - Not run. The model takes the pulse width at up from the pfd bench but not this
-       dead time, so acquisition with it is not judged. Listed as pending.
+     - None in the circuit, because in lock the inputs are within 100 ps of each other.
+       The model holds the dead time (pfd_dead_s, measured by the model bench's pfd deck)
+       apart from the reset width, and loses an edge that arrives inside it.
+     - Known-answer test of the model's detector (an edge 0.9 ns into a 1 ns dead time is
+       lost, one at 1.02 ns sets up). Model bench at each corner with it, schematic block
+       benches: dead time 1.06, 1.36 and 0.80 ns and lock_time 17.2, 17.2 and 15.2 us at tt,
+       slow and fast (met).
 
 Review of the calibrated loop
 -----------------------------
 
 The loop with its logic and model was read block by block, with each finding shown by a
 short run of the landed netlists at one corner or at the crossing named. The ring and CI
-findings (C1 to C4, C17 to C19) are mended here. The others are the next pieces of work,
-and each is listed in the pending list of the sign-off with the reason.
+findings (C1 to C4, C17 to C19), the pfd's edges (C7), the step comparison (C8 to C10) and
+the model fault (C16) are mended here. The others are the next pieces of work, and each is
+listed in the pending list of the sign-off with the reason.
 
 .. list-table::
    :header-rows: 1
@@ -480,20 +486,35 @@ and each is listed in the pending list of the sign-off with the reason.
      - The pump's correction depends on its history, and the pump bench's stiff vctrl
        cannot show it.
      - high
-     - Not yet made.
-     - Not yet run. Listed as pending (pump_memory).
+     - Not yet in the product. A replica pump (an always-on replica of source and sink held
+       at cap_top, the steered-off currents into a buffered dump node) was drawn and run,
+       and kept out of the circuits (the pump failure notes, Correction that follows the
+       pulse history).
+     - Scratch decks on the real filter and the held ring at slow, code 2: the replica pump
+       brought the leftover at zero error after a train to 0.28 fC a cycle, but 0.1 ns
+       pulses after a train still delivered 15 to 20% off their single-pulse charge, and
+       its width skew rose to 11.5 ps at tt. Listed as pending (pump_memory).
    * - C7
      - The divider's slow edge into the pfd sets part of the static offset.
      - medium
-     - Not yet made.
-     - Not yet run. Listed as pending (pfd_edges), and the static_offset row misses at slow.
+     - ref and div each pass through an identical kit buf_2 inside the pfd, and the
+       divider's output stage (``divider_output``) drives the pfd input through two more
+       stages from its high-threshold first stage. The loop bench's bring-up divider ends
+       in the same output stage.
+     - Row pfd_input_skew (within 10 ps) on the pfd bench, div from the divider's retiming
+       flop and output stage: 5.1 ps at tt (pfd bench); row static_offset on the loop bench
+       (below).
    * - C8 to C10
      - The step comparison counts the static offset, the slow transistor run is judged
        before it settles, and the loop decks run at default tolerances.
      - medium
-     - Not yet made.
-     - Not yet run. Listed as pending (step_comparison). model_agreement now meets its 20%
-       at slow with 19.0% (loop bench), so little room is left.
+     - Each step response is its run's deviation from its own settled level. Row
+       loop_locked_slope holds the fitted slope of the locked edges under 0.2 ps a cycle.
+       The settling run ends by a count of cycles once it has settled. ``make loop-tight``
+       runs the transistor run at reltol 1e-4 and chgtol 1e-16 outside CI.
+     - Rows model_agreement and loop_locked_slope on the loop bench (below), and the
+       test that scales the ring gain by 0.7 on one side, rerun on the new comparison (16.9%,
+       a listed miss).
    * - C11 to C15
      - The logic bench passes a loop that never relocks, a failed calibration still reports
        lock, a lost reference runs vctrl to the rail, the model can't take a bad reference,
@@ -505,8 +526,9 @@ and each is listed in the pending list of the sign-off with the reason.
    * - C16
      - No circuit fault moves a row of the model.
      - medium
-     - Not yet made.
-     - Not yet run. Listed as pending (model_fault).
+     - A second named entry of the pump segment fault, judged on drift_bandwidth_high.
+     - signoff's fault run. A copy with the fault's patch gave drift_bandwidth_high
+       3.20 MHz at tt against 3.0 MHz (model bench at tt, schematic), 2.16 MHz without it.
    * - C17
      - ``make test`` failed in a fresh clone, because no target built the model first.
      - medium

@@ -25,9 +25,11 @@ Sequence
    model at the preset with the settling run's step.
 #. Settling run. The oscillator and the divider are the bring-up models, and the pfd, the
    pump, the filter, the bias and the ladder are transistors. The run starts from the
-   preset band, code 2 and vctrl with the reference 0.5 ns early and lasts 5 us. A start
-   2 ns early made the loop slip cycles on the way in at tt. At the slow corner the loop
-   slips even from 0.5 ns and needs more than 2.5 us. The
+   preset band, code 2 and vctrl with the reference 0.5 ns early. A start 2 ns early made
+   the loop slip cycles on the way in at tt. The run pauses every 10 reference cycles,
+   measures the phase error of each new cycle, and ends once the slope fitted over the
+   last 40 cycles is under 0.1 ps a cycle. It fails when that has not happened within
+   250 cycles (5 us). The
    bring-up oscillator runs eight times slower and the bring-up divider divides by two,
    which gives the same divided phase as N = 16 with far fewer time points. Its phases
    drive no sampler loads, because they are ideal sources. The divider reset is released
@@ -103,10 +105,17 @@ is positive when the divided edge is late.
      - transistor
      - cycles whose phase error lies more than 100 ps from the static offset and whose
        pump charge moves vctrl the wrong way (correction_cycles is the number judged)
+   * - locked_slope_ps
+     - transistor
+     - magnitude of the slope of a straight line fitted to the phase error over the locked
+       edges, in ps a cycle
    * - step_error_pct
      - transistor and model
-     - largest magnitude of model minus transistor phase error over the 25 step cycles,
-       as a share of the 500 ps step
+     - largest magnitude of the difference of the two step responses over the 25 step
+       cycles, as a share of the 500 ps step. Each response is its run's deviation from
+       its own settled pre-step level, the mean of the locked edges for the transistor run
+       and a run of the model with no step for the model, so the static offset stays the
+       static_offset row's
    * - settle_ns
      - settling
      - time from the first compared reference edge until the phase error stays under
@@ -125,7 +134,12 @@ that the ring's ripple on vctrl cancels. A divided edge late by more than the th
 must lower vctrl, because the ring slows as vctrl rises.
 
 The settling run must end under 100 ps for its last ten cycles, with the mean of those ten
-phase errors within 10 ps of the mean of the ten before, or the bench fails. Single cycles
+phase errors within 10 ps of the mean of the ten before, or the bench fails. The transistor
+run is judged only from a settled level, so row loop_locked_slope holds the fitted slope
+of its locked edges under 0.2 ps a cycle, 6 ps over the 30 cycles to the end of the step
+response. Before the pfd's input buffers, the slow run started at +4 ps, fell to -61 ps
+within 20 cycles and climbed back at 0.55 ps a cycle through its locked edges, which a rule
+on ten-cycle means of 10 ps would have passed. Single cycles
 are not judged, because the bring-up divider's edges carry up to a step of timing noise. The bench also fails when ngspice fails or reports an error, when a
 waveform ends early, when an edge count differs from the plan of the run, when no cycle
 can be judged for the correction sign, and when the model or the block benches fail.
@@ -152,41 +166,51 @@ with the model.
      - 1, 0.5378 V
      - 0, 0.3933 V
      - 3, 0.6328 V
+   * - settling_cycles
+     - settling
+     - 120
+     - 120
+     - 100
    * - settled_phase_error_ps
      - settling
-     - -7.5
-     - 7.4
-     - -6.7
+     - -15.9
+     - -7.3
+     - -12.4
    * - ring_offset_pct
      - 45 ns check, pump off
-     - 0.148
-     - 0.084
-     - 0.172
+     - 0.146
+     - 0.082
+     - 0.171
    * - phase_error_ps
      - transistor
-     - 46.0
-     - 59.1
-     - 21.3
+     - 15.2
+     - 6.2
+     - 10.2
    * - static_offset_ps
      - transistor
-     - -45.7
-     - -56.4
-     - -20.5
+     - -15.1
+     - -6.2
+     - -10.2
+   * - locked_slope_ps
+     - transistor
+     - 0.004
+     - 0.005
+     - 0.006
    * - frequency_error_ppm
      - transistor
-     - 1.1
-     - 24.2
-     - 1.8
+     - 0.56
+     - 1.26
+     - 1.34
    * - spur_dbc
      - transistor
-     - -76.5
-     - -79.1
-     - -76.0
+     - -80.8
+     - -78.0
+     - -64.5
    * - power_mw
      - transistor
-     - 4.71
-     - 4.36
-     - 5.38
+     - 4.72
+     - 4.37
+     - 5.39
    * - count_errors
      - transistor
      - 0
@@ -199,27 +223,33 @@ with the model.
      - 0 of 5 judged
    * - step_error_pct
      - transistor and model
-     - 13.9
-     - 19.0
-     - 6.8
+     - 6.4
+     - 7.8
+     - 6.3
    * - loop_cpu_minutes
      - all
-     - 16.4
-     - 15.5
-     - 21.4
+     - 23.2
+     - 23.5
+     - 30.9
 
-The lock rows, the spur and power are met at every corner. At tt the phase error is flat
-at -44 to -47 ps over the ten locked cycles, and after the step it returns toward the same
-value, so -45.7 ps is the loop's own static offset there. The pump bench (width skew 3.0 ps
-at tt, 6.1 ps at slow and 2.5 ps at fast) and the pfd bench (up and down widths within 1 ps)
-account for less than 10 ps of it, and the rest is not yet traced (the design review, C5 to
-C7, names the pump's memory and the divider's slow edge). At slow static_offset_ps
-(-56.4 ps) misses its 50 ps row, and step_error_pct (19.0%) meets its 20% with little room.
-The deck runs on KLU, and the model's step is taken from block tables without the
-temperature ends, which the step does not use. The CPU minutes were taken with eight runs
-sharing the machine, one thread each.
+Every row of the bench is met at every corner. Before the pfd's input buffers and the
+divider's output stage the static offset was -45.7, -56.4 and -20.5 ps, and it missed its
+50 ps row at slow. The pfd bench now reads an input skew of 5.1 ps at tt and 7.0 ps at
+slow, which accounts for that much of a negative offset, because the loop then advances
+div to line up the flops' clocks. The rest is the pump's own residual, the disabled
+ladder's leakage onto cap_top and the integration's tolerances; the tight runs below give
+the last. Each transistor run climbs to about +10 ps a few cycles after the pump's enable
+and falls back to its offset by edge 20, and the slope over edges 25 to 35 is under
+0.01 ps a cycle at every corner (read from the same trace with the locked edges at 13 to 23,
+the slow run's slope is 0.33 ps a cycle, so the 24 settling cycles stay). The step comparison takes each
+response from its own settled level, so model_agreement no longer carries the static
+offset (13.9, 19.0 and 6.8% when it did). The deck runs on KLU, and the model's step is
+taken from block tables without the temperature ends, which the step does not use. The
+CPU minutes were taken with ten to twelve runs sharing eight cores, one thread each, and
+run about 1.5 times those of a lightly loaded machine (a settling run of 110 cycles at tt
+took 142 s alone against 278 s for 120 cycles here).
 
-The same bench was run five times while the pump, the ring's start and the ring's plates were mended. Each
+The same bench was run six times while the pump, the ring's start, the ring's plates and the pfd's edges were mended. Each
 run below changed what the line says and kept the rest.
 
 .. list-table:: Runs of the loop bench, lock and step figures at tt / slow / fast
@@ -257,6 +287,12 @@ run below changed what the line says and kept the rest.
      - 1.1 / 24.2 / 1.8
      - -45.7 / -56.4 / -20.5
      - 13.9 / 19.0 / 6.8
+   * - ref and div through identical buffers inside the pfd, the divider's output stage
+       (also on the bring-up divider), the step compared from each run's settled level
+     - 15.2 / 6.2 / 10.2
+     - 0.56 / 1.26 / 1.34
+     - -15.1 / -6.2 / -10.2
+     - 6.4 / 7.8 / 6.3
 
 The first three runs judged the cycles right after the pump's enable, so their frequency
 error holds the loop's response to the start. A trim run of five cycles then placed the
@@ -292,23 +328,24 @@ preset (the last run in the table above).
 Run time
 --------
 
-CPU time of the parts of the bench at slow, one thread, with other runs sharing the machine:
+CPU time of the parts of the bench at slow, one thread, with ten to twelve runs sharing
+eight cores (the run of the Results table):
 
 .. list-table::
    :header-rows: 1
 
    * - Part
      - CPU
-   * - settling run, 5 us at 100 ps
-     - 7.1 min
+   * - settling run, 120 cycles at 100 ps, ended by its slope
+     - 4.3 min
    * - 45 ns check
-     - 0.6 min
+     - 0.8 min
    * - transistor run, 61 reference cycles at 25 ps
-     - 15.4 min
+     - 14.7 min
    * - block benches for the model
-     - 2.7 min
-   * - whole bench, with the oscillator search and the plate run
-     - 26.9 min
+     - 2.4 min
+   * - whole bench, with the oscillator search
+     - 23.5 min
 
 The transistor run takes about 15 s of CPU a reference cycle at 4.5 Newton iterations a
 point, and about 6 iterations a point at fast.

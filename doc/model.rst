@@ -46,8 +46,9 @@ The events are:
 * reference edges (50 MHz, both edges go to the logic),
 * divided edges, and the fall of div_clock half a divided period later,
 * phase detector transitions. A reference edge sets up and a divided edge sets down, both
-  high start the reset, and the end of the reset delay clears both. Edges during the reset
-  are ignored,
+  high start the reset, and the end of the reset delay clears both. The flops' own reset
+  holds them clear for the dead time from that moment, which is longer than the reset
+  pulse, so an edge that arrives inside the dead time is lost,
 * phase_ok samples one sample delay after each reference and each divided edge. phase_ok is
   high when both samples found up and down low,
 * bus clock edges (100 MHz). The host writes ratio, then control = 1, each as an APB setup
@@ -193,6 +194,9 @@ one key and its values a line, ``#`` comments, and ``end`` as the last line. A f
      - code, vctrl (V), current (A) with up or down alone, at 0.20, 0.325 and 0.45 vdd
    * - pfd_reset_s
      - up pulse width with aligned edges, from the edge to the end of the reset
+   * - pfd_dead_s
+     - reset_b low with aligned edges, from the later flop output rising to the release of
+       reset_b
    * - pfd_sample_delay_s
      - reference edge to the phase_ok sampling edge
    * - divider_delay_s

@@ -383,8 +383,8 @@ The vco bench repeats the band change of the start-up sequence at the corner's t
 The ring is held in band 7 from time zero, so every bottom plate sits at 0 V in the operating
 point, the band goes to 0 at 20 ns while hold is still asserted, and hold is released at
 100 ns. Band 0 at 0.325 vdd is then counted over 200 cycles from 0.5 us and from 3 us after
-the release, both at a step limit of a 50th of the cycle, so the frequency error of
-trap cancels in the ratio. Row ring_creep holds the change within 0.1%, and it is met at
+the release, both at the same step limit, so the frequency error of trap cancels in the
+ratio. Row ring_creep holds the change within 0.1%, and it is met at
 every corner (vco bench, schematic). Before every off plate was shorted to its node and the
 share filter had four plates, the ring crept by 0.15 to 0.28% (the failure notes, frequency
 creep after hold release).
@@ -402,9 +402,9 @@ creep after hold release).
      - 874.57
      - 0.042
    * - slow
-     - 708.17
-     - 708.43
-     - 0.038
+     - 704.54
+     - 704.82
+     - 0.039
    * - fast
      - 1094.47
      - 1095.01
@@ -412,13 +412,20 @@ creep after hold release).
 
 Scratch runs of the same case at slow with a 25th, a 30th and a 50th of the cycle gave
 0.277, 0.270 and 0.277% (before the plates were shorted), so the figure resolves about
-0.01%, and at a 25th the ring's creep was 0.044, 0.039 and 0.048% at tt, slow and fast.
-The step is a 50th for the time it takes: at ff and -40 °C a 25th let the truncation error
-reject a quarter of the steps, and each step tried took about nine Newton iterations, so the
-case took 27 CPU minutes; at a 50th no step is rejected and a step takes four (scratch
-runs of 0.3 us of the case: 121 s at a 25th, 52 s at a 50th). At tt and slow a 25th is as
-cheap or cheaper (36 and 22 s against 38 and 32 s). The table is from the vco bench at
-each corner, run alone (signoff sim, schematic).
+0.01%. The step limit is a 25th of the cycle where the cycle is longer than 1.25 ns (slow)
+and a 50th below it (tt and fast). At ff and -40 °C a 25th let the truncation error reject a
+quarter of the steps, and each step tried took about nine Newton iterations (scratch runs of
+0.3 us of the case: 121 s at a 25th, 52 s at a 50th). A 40th at fast took 144,092 points at
+6.1 iterations each and 0.88 million iterations in all, against 179,964 points at 4.8 and
+0.86 million at a 50th (runs vco_fast_after and vco_fast_before). At tt a 25th took 92,723
+points at 6.8 iterations, 0.63 million in all (run vco_tt_after), about what its 146,000 points
+at a 50th take at the 4.4 to 4.8 iterations a point of slow and fast, and read 0.044% against 0.042%, so tt and fast stay at a 50th. At slow a 25th also rejects a quarter of its steps, but the case took 66,292
+points and 0.40 million iterations (357 s of analysis) against 120,144 points and 0.53
+million (589 s) at a 50th, and the creep read 0.039% against 0.038%. The frequencies fall by
+about 0.5% at a 25th (708.17 and 708.43 MHz at a 50th at slow), which cancels in the ratio.
+The table is from the vco bench at each corner, run alone (signoff sim, schematic, runs
+vco_slow_after and vco_fast_before, and at tt the run before the cut); the 50th at slow is
+from run vco_slow_before.
 
 Oscillator table and vco bench
 ------------------------------
@@ -517,6 +524,86 @@ six findings were handled as follows.
    * - R6
      - The bulk of ``xtune`` and ``xreplica`` is at its source, with a wire load for the
        n-well on each source node.
+
+Bench run time
+--------------
+
+The vco bench spends most of its CPU time in the creep case, which runs 3.4 us at a fixed
+step, and at ff and -40 °C in the cold starts. Analysis seconds by case, from ``rusage`` after
+every transient in scratch copies of the decks (schematic runs vco_slow_before and
+vco_fast_before):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - Case
+     - slow (s)
+     - fast (s)
+     - iterations a point
+   * - sweep, both temperatures
+     - 193
+     - 312
+     - 5.0 and 6.5
+   * - sixteen cold starts
+     - 79
+     - 302
+     - 5.3 and 12.8
+   * - creep case
+     - 589
+     - 868
+     - 4.4 and 4.8
+
+At ff and -40 °C the ramp cases took about 17 iterations a point and rejected 600 of about
+1,500 steps each, because after the release their step is left to the truncation error.
+The sweep's bands 4 to 7 took 9 to 16 iterations a point at a 50th of their cycle there, and
+band 0 about 4.5, so the step there is too long in time rather than in cycles. Both remain
+as they were.
+
+The phases bench solves with KLU and saves only the eight phases. Every sample at every corner
+gave the same spacing error, frequency error and vctrl to the last printed digit (runs
+phases_CORNER_before and phases_CORNER_after for tt, slow and fast, schematic).
+
+.. list-table:: CPU seconds of signoff sim, one bench and one corner at a time, schematic
+   :header-rows: 1
+   :widths: 20 14 16 16
+
+   * - Bench
+     - Corner
+     - before (s)
+     - after (s)
+   * - vco
+     - slow
+     - 878
+     - 645
+   * - vco
+     - fast
+     - 1501
+     - unchanged
+   * - vco
+     - tt
+     - not run
+     - unchanged
+   * - phases
+     - slow
+     - 246
+     - 197
+   * - phases
+     - fast
+     - 196
+     - 179
+   * - phases
+     - tt
+     - 245
+     - 183
+
+The vco run at slow after the change also tried a sweep prediction from the same point at the
+temperature before, which repeated more runs than the band-to-band prediction (95 against 91
+at slow, 92 against 87 at fast) and was not kept. Its -40 °C figures at slow therefore differ
+in the last digits (tune_margin 1.174 against 1.180), and the bench as kept gives the sweep of
+run vco_slow_before. The fast bench is as before, because the creep case there stays at a
+50th. Timings on the shared machine vary by about 10% between identical runs, so the
+iteration counts are the firmer measure.
 
 Verification
 ------------

@@ -20,6 +20,8 @@ Engine::Engine(const EngineSetup& setup) : setup_(setup), p_(*setup.parameters) 
     filter_.r = p_.r;
     filter_.c1 = p_.c1;
     filter_.c2 = p_.c2;
+    pfd_.reset = p_.pfd_reset;
+    pfd_.dead = p_.pfd_dead;
     if (!setup_.oscillator) setup_.oscillator = &p_.oscillator();
 }
 
@@ -78,8 +80,8 @@ double Engine::pump_current() const {
     double v = filter_.vctrl;
     double current = 0;
     // up sinks from vctrl, because the ring slows as vctrl rises
-    if (up_ && v > 0) current -= p_.pump_up[code].at(v);
-    if (down_ && v < p_.vdd) current += p_.pump_down[code].at(v);
+    if (pfd_.up && v > 0) current -= p_.pump_up[code].at(v);
+    if (pfd_.down && v < p_.vdd) current += p_.pump_down[code].at(v);
     return current;
 }
 
@@ -203,8 +205,7 @@ void Engine::reference_edge(bool rising) {
     in_.ref_clock = rising;
     if (rising) {
         reference_edges.push_back(now_);
-        if (reset_end_ == never) up_ = true;
-        if (up_ && down_ && reset_end_ == never) reset_end_ = now_ + p_.pfd_reset;
+        pfd_.reference(now_);
         sample_ref_ = now_ + p_.pfd_sample_delay;
     } else if (trace_ring_phase) {
         ring_phase_at_falling_edges.push_back({now_, phase_});
@@ -238,8 +239,7 @@ void Engine::emit_divided() {
 void Engine::divided_clock(bool rising, bool separate) {
     if (rising) {
         divided_edges.push_back(now_);
-        if (reset_end_ == never) down_ = true;
-        if (up_ && down_ && reset_end_ == never) reset_end_ = now_ + p_.pfd_reset;
+        pfd_.divided(now_);
         sample_div_ = now_ + p_.pfd_sample_delay;
         if (separate) return;
         double f = ring_frequency();
@@ -313,7 +313,7 @@ void Engine::run_until(double t_end) {
         double t_bus = bypass_ ? never : next_bus_ * 0.5 * setup_.bus_period;
         double t_emit = emissions_.empty() ? never : emissions_.front();
         double t_logic = logic_edges_.empty() ? never : logic_edges_.front().time;
-        double t_next = std::min({t_reference, t_bus, t_emit, t_logic, reset_end_, sample_ref_, sample_div_,
+        double t_next = std::min({t_reference, t_bus, t_emit, t_logic, pfd_.reset_end, sample_ref_, sample_div_,
                                   divided_fall_, t_end});
 
         // ring reaching the next divided edge first
@@ -354,11 +354,10 @@ void Engine::run_until(double t_end) {
         } else if (t_next == divided_fall_) {
             divided_fall_ = never;
             logic_divided(false);
-        } else if (t_next == reset_end_) {
-            up_ = down_ = false;
-            reset_end_ = never;
+        } else if (t_next == pfd_.reset_end) {
+            pfd_.clear();
         } else if (t_next == sample_ref_ || t_next == sample_div_) {
-            bool idle = !up_ && !down_;
+            bool idle = !pfd_.up && !pfd_.down;
             if (t_next == sample_ref_) {
                 ok_ref_ = idle;
                 sample_ref_ = never;

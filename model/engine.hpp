@@ -9,6 +9,7 @@
 #include "filter.hpp"
 #include "logic.hpp"
 #include "parameters.hpp"
+#include "pfd.hpp"
 
 namespace model {
 
@@ -142,8 +143,7 @@ private:
     double displaced_by_ = 0;
 
     // pfd
-    bool up_ = false, down_ = false;
-    double reset_end_ = 1e300;
+    PhaseDetector pfd_;
     double sample_ref_ = 1e300, sample_div_ = 1e300;
     bool ok_ref_ = false, ok_div_ = false;
 

@@ -213,8 +213,8 @@ Parameters read_parameters(const std::string& path) {
     std::map<double, double> up[4], down[4];
     std::set<std::string> seen;
     const std::set<std::string> once = {"corner", "vdd_v", "temperature_c", "lock_range_v", "pfd_reset_s",
-                                        "pfd_sample_delay_s", "divider_delay_s", "filter_r_ohm", "filter_c1_f",
-                                        "filter_c2_f"};
+                                        "pfd_dead_s", "pfd_sample_delay_s", "divider_delay_s", "filter_r_ohm",
+                                        "filter_c1_f", "filter_c2_f"};
     const std::map<std::string, int> taps = {{"low", 0}, {"mid", 1}, {"high", 2}};
     std::set<std::string> taps_seen, thevenin_seen;
 
@@ -257,6 +257,9 @@ Parameters read_parameters(const std::string& path) {
         } else if (key == "pfd_reset_s") {
             expect_fields(record, 2, where);
             p.pfd_reset = number(record[1], where);
+        } else if (key == "pfd_dead_s") {
+            expect_fields(record, 2, where);
+            p.pfd_dead = number(record[1], where);
         } else if (key == "pfd_sample_delay_s") {
             expect_fields(record, 2, where);
             p.pfd_sample_delay = number(record[1], where);
@@ -329,7 +332,7 @@ Parameters read_parameters(const std::string& path) {
         }
     }
     if (!(p.vdd > 0 && p.lock_low > 0 && p.lock_high > p.lock_low && p.r > 0 && p.c1 > 0 && p.c2 > 0 &&
-          p.pfd_reset > 0 && p.pfd_sample_delay > 0 && p.divider_delay >= 0))
+          p.pfd_reset > 0 && p.pfd_dead > 0 && p.pfd_sample_delay > 0 && p.divider_delay >= 0))
         throw InputError(path + ": a supply, range, filter or timing value is out of its domain");
     for (int k = 0; k < 3; ++k)
         if (!(p.thevenin[k] > 0 && p.tap[k] > 0)) throw InputError(path + ": a ladder value is not positive");

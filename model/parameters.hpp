@@ -56,6 +56,7 @@ struct Parameters {
     PumpCurve pump_up[4];
     PumpCurve pump_down[4];
     double pfd_reset = 0;
+    double pfd_dead = 0;
     double pfd_sample_delay = 0;
     double divider_delay = 0;
     double r = 0;

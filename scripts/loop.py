@@ -43,8 +43,13 @@ LOCKED_EDGES = 11
 STEP_EDGE = LOCKED_START + LOCKED_EDGES
 STEP = 500e-12
 STEP_CYCLES = 25
-# 2.5 us settles at tt but not at slow, where the pump slews vctrl the wrong way at first
-SETTLE_STOP = 5e-6
+LOCKED_SLOPE = 0.2e-12
+# The settling run pauses every SETTLE_CHECK cycles and ends once the phase error fitted over
+# its last SETTLE_WINDOW cycles moves less than SETTLE_SLOPE a cycle.
+SETTLE_CHECK = 10
+SETTLE_WINDOW = 40
+SETTLE_SLOPE = 0.1e-12
+SETTLE_LIMIT = 250
 # the settling run starts near the settled phase, since a 2 ns start slips cycles on the way in
 SETTLING_EARLY = 0.5e-9
 SETTLED_DRIFT = 10e-12
@@ -263,8 +268,86 @@ def reference_source(vdd, edges, stop):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
+def plain_control(record):
+    return f"""run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata {record} {" ".join(RECORDED)}
+"""
+
+
+def settling_control(setup, record, reference, judged_from):
+    """Pauses every SETTLE_CHECK reference edges from judged_from on, measures the phase error of
+    each new cycle and resumes until the fitted slope of the last SETTLE_WINDOW cycles is under
+    SETTLE_SLOPE, or the reference runs out."""
+    vh = setup["vdd"] / 2
+    edges = reference[judged_from:]
+    lines = [f"save {' '.join(RECORDED)}", f"let edges = vector({len(edges)})"]
+    lines += [f"let edges[{k}] = {edge:.9e}" for k, edge in enumerate(edges)]
+    lines += [f"let errors = vector({len(edges)})",
+              "let measured = 0",
+              "let settled = 0",
+              "let slope = 0",
+              "let failed = 0",
+              f"let upto = {SETTLE_CHECK}",
+              f"let pause = edges[{SETTLE_CHECK - 1}] + 5e-9",
+              "stop when time > $&pause",
+              "run",
+              "while settled eq 0 and failed eq 0",
+              "  while measured lt upto",
+              "    let reference_at = edges[measured] - 2e-9",
+              "    let divided_from = edges[measured] - 10e-9",
+              "    let reference_edge = -1",
+              "    let divided_edge = -1",
+              f"    meas tran reference_edge when v(ref)={vh:g} rise=1 td=$&reference_at",
+              f"    meas tran divided_edge when v(xpll.div_out)={vh:g} rise=1 td=$&divided_from",
+              "    if reference_edge lt 0 or divided_edge lt 0",
+              "      let failed = 1",
+              "    end",
+              "    let errors[measured] = divided_edge - reference_edge",
+              "    let measured = measured + 1",
+              "  end",
+              f"  if measured ge {SETTLE_WINDOW} and failed eq 0",
+              f"    let low = measured - {SETTLE_WINDOW}",
+              "    let high = measured - 1",
+              "    let window = errors[$&low,$&high]",
+              f"    let cycle = vector({SETTLE_WINDOW})",
+              "    let cycle_mean = mean(cycle)",
+              "    let error_mean = mean(window)",
+              "    let slope = mean((cycle - cycle_mean) * (window - error_mean)) / mean((cycle - cycle_mean) * (cycle - cycle_mean))",
+              f"    if abs(slope) lt {SETTLE_SLOPE:.6g}",
+              "      let settled = 1",
+              "    end",
+              "  end",
+              "  if settled eq 0 and failed eq 0",
+              f"    if upto ge {len(edges)}",
+              "      let failed = 2",
+              "    else",
+              f"      let upto = upto + {SETTLE_CHECK}",
+              f"      if upto gt {len(edges)}",
+              f"        let upto = {len(edges)}",
+              "      end",
+              "      let pause = edges[upto - 1] + 5e-9",
+              "      delete all",
+              "      stop when time > $&pause",
+              "      resume",
+              "    end",
+              "  end",
+              "end",
+              "let slope_ps = slope * 1e12",
+              'echo "settling_cycles_run = $&measured"',
+              'echo "settling_state = $&failed"',
+              'echo "settling_run_slope_ps = $&slope_ps"',
+              "rusage all",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {record} {' '.join(RECORDED)}"]
+    return "\n".join(lines) + "\n"
+
+
 def loop_deck(setup, band, state, reference, stop, behavioural, model_params, pump_on, record, loads=True, step=25e-12,
-              release=RESET_RELEASE):
+              release=RESET_RELEASE, control=None, tight=False):
     """pump_on is the time at which the pump is enabled; a time past stop leaves it off.
 
     state holds the initial vctrl and cap_top, reference the source's rising edge times.
@@ -297,18 +380,23 @@ xpll ref phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div phase_ok
 {sampler_loads() if loads else ""}
 xdiv_load div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2
 .ic v(xpll.vctrl)={state['vctrl']:.6g} v(xpll.cap_top)={state['cap_top']:.6g}
-.option method=trap klu
+.option method=trap klu{" reltol=1e-4 chgtol=1e-16" if tight else ""}
 .tran {step:.3g} {stop:.9g} 0 {step:.3g}
 .control
 set num_threads=1
-run
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata {record} {" ".join(RECORDED)}
-.endc
+{control or plain_control(record)}.endc
 .end
 """
+
+
+def measure_value(text, key):
+    found = re.findall(rf"^{key} = (\S+)", text, flags=re.M)
+    if len(found) != 1:
+        raise BenchError(f"ngspice printed '{key}' {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise BenchError(f"ngspice printed '{key} = {found[0]}'")
 
 
 def newton_load(text):
@@ -391,14 +479,23 @@ def settling_run(setup, band, vctrl, fit, work):
     start = {"vctrl": vctrl, "cap_top": vctrl}
     first, _ = first_divided_edge(setup, band, start, SETTLING, model_params, work, "settling_first_edge", loads=False,
                                stop=70e-9, step=SETTLING_STEP, release=SETTLING_RELEASE)
-    count = int(SETTLE_STOP * F_REF)
-    reference = reference_edges(first - SETTLING_EARLY, count)
+    reference = reference_edges(first - SETTLING_EARLY, SETTLE_LIMIT + 2)
     stop = reference[-1] + 2e-9
     pump_on = reference[2] - PUMP_LEAD
     record = work / "settling.txt"
     # the bring-up phases are ideal sources, so the sampler loads are left off
-    run_ngspice(loop_deck(setup, band, start, reference, stop, SETTLING, model_params, pump_on, record.name,
-                          False, SETTLING_STEP, SETTLING_RELEASE), "settling", work, 60)
+    control = settling_control(setup, record.name, reference, 2)
+    text = run_ngspice(loop_deck(setup, band, start, reference, stop, SETTLING, model_params, pump_on, record.name,
+                                 False, SETTLING_STEP, SETTLING_RELEASE, control), "settling", work, 60)
+    cycles = int(measure_value(text, "settling_cycles_run"))
+    state = int(measure_value(text, "settling_state"))
+    print(f"settling_cycles = {cycles}")
+    if state == 1:
+        raise BenchError("settling run: a reference or divided edge was not found")
+    if state == 2:
+        raise BenchError(f"settling run: the phase error still moved "
+                         f"{measure_value(text, 'settling_run_slope_ps'):.3f} ps a cycle after {cycles} cycles")
+    stop = reference[1 + cycles] + 4e-9
 
     t, waves, edges = edges_of(setup, record, stop)
     compared = edges["reference"][edges["reference"] > pump_on]
@@ -466,7 +563,7 @@ def retuned(state, first, frequency, fit):
     return moved, RING_RELEASE + (first - RING_RELEASE) * frequency / F_TARGET
 
 
-def transistor_run(setup, band, state, fit, work):
+def transistor_run(setup, band, state, fit, work, tight=False):
     """Every block on transistors, from the settled filter voltages, with the first divided edge
     placed at the settled phase; settling cycles, ten locked cycles, then the phase step."""
     # the ring in the pll runs a few tenths of a percent off the oscillator bench, so the start
@@ -481,8 +578,8 @@ def transistor_run(setup, band, state, fit, work):
     stop = reference_at_pfd[-1] + 2e-9
     pump_on = reference_at_pfd[2] - PUMP_LEAD
     record = work / "transistor.txt"
-    text = run_ngspice(loop_deck(setup, band, state, reference, stop, (), {}, pump_on, record.name),
-                       "transistor", work, 60)
+    text = run_ngspice(loop_deck(setup, band, state, reference, stop, (), {}, pump_on, record.name, tight=tight),
+                       "transistor", work, 180 if tight else 60)
     iterations, _ = newton_load(text)
     print(f"transistor_iterations_per_point = {iterations:.2f}")
 
@@ -503,6 +600,9 @@ def transistor_run(setup, band, state, fit, work):
     t0, t1 = float(window[0]), float(window[-1])
     lock_errors = errors[locked]
     offset = float(np.mean(lock_errors))
+    slope = float(np.polyfit(np.arange(LOCKED_EDGES), lock_errors, 1)[0])
+    print(f"locked_slope_ps = {abs(slope) * 1e12:.3f}")
+    print(f"note: the locked cycles' fitted slope is {slope * 1e12:+.3f} ps a cycle", file=sys.stderr)
     f_reference = measure.frequency_hz(window)
     out_window = measure.edges_between(edges["output"], t0, t1)
     print(f"phase_error_ps = {np.max(np.abs(lock_errors)) * 1e12:.2f}")
@@ -521,7 +621,8 @@ def transistor_run(setup, band, state, fit, work):
         raise BenchError("transistor run: no cycle moved far enough from lock to judge the correction sign")
     print(f"correction_cycles = {judged}")
     print(f"correction_sign_errors = {wrong}")
-    return {"vctrl": vctrl, "step": errors[STEP_EDGE:STEP_EDGE + STEP_CYCLES]}
+    # the step response is judged from the run's own settled pre-step level
+    return {"vctrl": vctrl, "step": errors[STEP_EDGE:STEP_EDGE + STEP_CYCLES] - offset}
 
 
 # model comparison
@@ -548,11 +649,11 @@ def read_step(text, cycles=STEP_CYCLES):
     return np.array(values)
 
 
-def model_step(parameters, band, code, vctrl, ring_gain_scale=1.0, model=MODEL):
+def model_step(parameters, band, code, vctrl, ring_gain_scale=1.0, model=MODEL, step=STEP):
     if not Path(model).is_file():
         raise BenchError(f"no model binary at {model} (make model)")
     command = [str(model), "step", str(parameters), "--band", str(band), "--code", str(code),
-               "--ratio", str(RATIO), "--vctrl", f"{vctrl:.6g}", "--step-ps", f"{STEP * 1e12:g}",
+               "--ratio", str(RATIO), "--vctrl", f"{vctrl:.6g}", "--step-ps", f"{step * 1e12:g}",
                "--cycles", str(STEP_CYCLES)]
     if ring_gain_scale != 1.0:
         command += ["--ring-gain-scale", f"{ring_gain_scale:g}"]
@@ -560,6 +661,13 @@ def model_step(parameters, band, code, vctrl, ring_gain_scale=1.0, model=MODEL):
     if result.returncode != 0:
         raise BenchError(f"model step failed ({result.returncode}): {result.stderr.strip()}")
     return read_step(result.stdout)
+
+
+def model_step_response(parameters, band, code, vctrl, ring_gain_scale=1.0, model=MODEL):
+    """The model's step response as its deviation from its own settled level, which a run with no
+    step gives cycle by cycle."""
+    level = model_step(parameters, band, code, vctrl, ring_gain_scale, model, step=0.0)
+    return model_step(parameters, band, code, vctrl, ring_gain_scale, model) - float(np.mean(level))
 
 
 def step_error_pct(model, transistor, step=STEP):
@@ -582,7 +690,7 @@ def compare_with_model(setup, band, transistor, work):
     except blocks.BlockError as error:
         raise BenchError(f"block benches for the model failed: {error}")
     print(f"blocks_cpu_minutes = {(cpu_seconds() - start) / 60:.2f}")
-    model = model_step(parameters, band, CODE, transistor["vctrl"])
+    model = model_step_response(parameters, band, CODE, transistor["vctrl"])
     np.savetxt(setup["dir"] / "step_response.txt",
                np.column_stack([np.arange(STEP_CYCLES), transistor["step"] * 1e12, model * 1e12]),
                header="cycle transistor_ps model_ps")
@@ -649,6 +757,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="with --single, blocks run as bring-up models, comma separated")
     parser.add_argument("--stop-us", type=float, default=2.6, help="with --single, closed-loop run length")
     parser.add_argument("--probe-ns", type=float, default=0, help="with --single, time a short run only")
+    parser.add_argument("--tight", action="store_true", help="the transistor run at reltol 1e-4 and chgtol 1e-16")
     args = parser.parse_args()
 
     setup = corner()
@@ -668,7 +777,7 @@ def main():
         state = settling_run(setup, band, vctrl, fit, work)
         print("note: settle_ns and settled_* come from the settling run (behavioural oscillator and divider); "
               "every other figure below comes from the transistor run")
-        transistor = transistor_run(setup, band, state, fit, work)
+        transistor = transistor_run(setup, band, state, fit, work, args.tight)
         compare_with_model(setup, band, transistor, work)
     print(f"loop_cpu_minutes = {cpu_seconds() / 60:.2f}")
 

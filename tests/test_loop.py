@@ -83,15 +83,15 @@ def operating_point(parameters):
 
 
 @pytest.mark.xfail(raises=AssertionError, strict=True,
-                   reason="with the tt parameters of the block benches (band 1, code 1, vctrl 0.643 V) a ring gain "
-                          "0.7 times too low moves the 25-cycle step response by 17.7% of the step, under the 20% "
-                          "of model_agreement")
+                   reason="with the tt parameters of the block benches (band 0, code 0, vctrl 0.688 V) a ring gain "
+                          "0.7 times too low moves the 25-cycle step response, each from its own settled level, by "
+                          "16.9% of the step, under the 20% of model_agreement")
 def test_ring_gain_error_fails_agreement():
     # a ring gain 0.7 times the table on one side must not pass as agreement
     parameters = CASES / "loop_parameters_tt.txt"
     band, code, vctrl = operating_point(parameters)
-    nominal = loop.model_step(parameters, band, code, vctrl)
-    scaled = loop.model_step(parameters, band, code, vctrl, ring_gain_scale=0.7)
+    nominal = loop.model_step_response(parameters, band, code, vctrl)
+    scaled = loop.model_step_response(parameters, band, code, vctrl, ring_gain_scale=0.7)
     assert loop.step_error_pct(nominal, nominal) == 0
     assert loop.step_error_pct(nominal, scaled) > 20
 

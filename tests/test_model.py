@@ -39,7 +39,7 @@ def parameters_file(path, gain=0.55, steps=1.12):
         for vctrl in (0.36, 0.585, 0.81):
             lines += [f"pump_up_a {code} {vctrl} {current:.4g}", f"pump_down_a {code} {vctrl} {current:.4g}"]
     lines += ["operating_point band 2 vctrl 0.585 code 2 frequency_hz 8e8",
-              "pfd_reset_s 3e-10", "pfd_sample_delay_s 1e-9", "divider_delay_s 5e-10",
+              "pfd_reset_s 3e-10", "pfd_dead_s 1e-9", "pfd_sample_delay_s 1e-9", "divider_delay_s 5e-10",
               "filter_r_ohm 25e3", "filter_c1_f 20e-12", "filter_c2_f 1e-12",
               "ladder_tap_v low 0.36", "ladder_tap_v mid 0.585", "ladder_tap_v high 0.81",
               "ladder_thevenin_ohm low 3e3", "ladder_thevenin_ohm mid 3e3", "ladder_thevenin_ohm high 3e3", "end"]
@@ -179,9 +179,12 @@ def test_missing_parameters_fail(binary, tmp_path):
     assert result.returncode != 0
 
 
-def test_missing_key_fails(binary, tmp_path):
+@pytest.mark.parametrize("line", ["filter_c2_f 1e-12", "pfd_dead_s 1e-9"])
+def test_missing_key_fails(binary, tmp_path, line):
     path = parameters_file(tmp_path / "p.txt")
-    path.write_text(path.read_text().replace("filter_c2_f 1e-12\n", ""))
+    text = path.read_text()
+    assert line + "\n" in text
+    path.write_text(text.replace(line + "\n", ""))
     assert run(binary, "check", path).returncode != 0
 
 

@@ -7,7 +7,9 @@ ainputs [clock reset] [clock_digital reset_digital] divider_adc
 arun reset_digital run_digital divider_not
 agate [clock_digital run_digital] gated_digital divider_and
 adivide gated_digital out_digital divider_count
-aout [out_digital] [out] divider_dac
+aout [out_digital] [ret_q] divider_dac
+* the divider's own output stage, so that the pfd sees the real divided edge
+xoutput ret_q out vdd vss divider_output
 .model divider_adc adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p)
 .model divider_not d_inverter(rise_delay=1p fall_delay=1p)
 .model divider_and d_and(rise_delay=1p fall_delay=1p)

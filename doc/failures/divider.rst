@@ -241,3 +241,34 @@ Run
    ``tests/faults/counter_clear_first_stage.patch`` applied. Every checked
    period was wrong (``ratio_errors`` 40, ``runaway_errors`` 3), against 0
    and 0 on the clean divider at tt.
+
+Slow output edge into the pfd
+-----------------------------
+
+What failed
+   In the loop at tt and slow, div_out rose in 150 ps (tt) and 193 ps (slow)
+   from 20 to 80%, against 25 to 33 ps on the reference, and the down flop
+   of the pfd fired 37.5 ps (tt) and 57.5 ps (slow) late against the vdd/2
+   crossing of its pin. That was most of the loop's static offset. The pfd
+   and pump testbenches drove div through a kit buffer and did not show it.
+
+Cause
+   The output stage was two inverters. The first is the high-threshold
+   stage that reads ret_q past its early level, with a 0.42/2 um nmos, and
+   it drove the 1/2 um output inverter directly, so out_b fell slowly and
+   out followed it.
+
+Fix
+   The high-threshold stage now drives one minimum inverter, which is
+   followed by a 1/2 um inverter and a 3/6 um output inverter. out drives
+   the pfd input buffer, the kit buf_2 to the logic and the two 5 fF route
+   estimates. The polarity and the retiming edge are unchanged.
+
+Run
+   Schematic, scratch deck at tt of the divider at 800 MHz and N = 16
+   through the phase buffer into the pfd and the logic's buf_2, with the
+   reference through buf_2: div_out rose in 137 ps and down fired 33.3 ps
+   late before the fix, and in 29 ps with 5.2 ps after it (with the pfd's
+   input buffers). The runaway deck of the divider testbench at tt gave
+   runaway_errors 0 at 1266 MHz for N = 12 and 16, and the model bench's
+   divider deck gave a divider delay of 887 ps at tt (861 ps before).

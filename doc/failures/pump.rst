@@ -310,3 +310,106 @@ for a 2 um plate, 1818 fF for a 30 um plate), so the model has no separate
 perimeter term. C1 is now sixteen 24.85 um plates, the zero capacitor four
 25.33 um plates and the replica capacitor two 22.23 um plates, each within
 0.1% of its former total.
+
+Correction that follows the pulse history
+-----------------------------------------
+
+The first matching loop dumped the idle side's current onto the 2 pF replica
+node and referenced the replica amplifier to vctrl. A one-sided pulse then fed
+the replica node with the idle current for the whole pulse, so ngate followed
+the pulse duty, and the reference carried the zero resistor's I R step. Direct
+ngspice runs of the landed netlist at slow (ss, 1.71 V, 125 C), code 2 and
+vctrl 0.515 V, on the real filter, the disabled ladder and the held ring, gave:
+
+=====================================================  =====================
+Case                                                   Charge per cycle (fC)
+=====================================================  =====================
+0.3 ns up pulse from rest                              -2.60
+0.3 ns up pulses after ten 5 ns down pulses at 50 MHz  -0.98, -0.63, -0.65
+zero phase error after ten 10 ns up pulses             -4.9 to -7.1
+=====================================================  =====================
+
+A replica pump was drawn next: an always-on replica of the source segments and
+the sink, which carries no switched current, held at cap_top by the replica
+amplifier, and the steered-off currents flowing into a dump node that a
+two-stage buffer inside the pump holds at vctrl.
+
+A replica at a quarter of the widths was tried first. The narrow devices sit
+at another threshold in the kit model, and at slow the quarter copy set the
+sink 27% above the source (11.3 uA against 9.0 uA at code 2). The replica was
+then drawn as a full copy of every segment and of the sink.
+
+The first buffer had a 3 uA tail and 0.2 pF of Miller capacitance, so it slewed
+at about 15 mV/ns while vctrl moved at 9 mV/ns during a 10 ns pulse, and dump
+stood 97 mV off vctrl at the end of the pulse. A wide pull device (w=24 l=1)
+also loaded the first stage, so the output resistance at the pulse edges was
+set by the ratio of its gate to the Miller capacitor. The buffer was then given a
+16 uA tail, a 35 fF Miller capacitor and a minimum-length pull device, which
+gives about 140 MHz of loop gain with 52 degrees of margin at slow. A first
+stage load of minimum length gave 4 mV of offset that followed vctrl, so the
+load stays at l=1. A dump node 10 mV off vctrl moves about 0.3 fC onto vctrl
+at every switch edge (direct runs at slow, code 2).
+
+Charge taken through a 0 V source between the pump and the filter also carries
+the charge that the pump's own capacitance on vctrl (about 20 fF) exchanges as
+vctrl relaxes towards cap_top after a pulse: 1.2 fC in the first cycle after
+ten 10 ns up pulses at slow, with no pulse in that cycle. This is no pump
+current, so the scratch decks ran each history case a second time without the
+pulses under test and took the difference.
+
+After these changes the direct runs at slow, code 2 and 0.515 V read:
+
+=====================================================  ==========  ==========
+Case                                                   Alone (fC)  After (fC)
+=====================================================  ==========  ==========
+0.1 ns up after ten 5 ns down                          -0.903      -0.765
+1 ns up after ten 5 ns down                            -8.22       -7.86
+0.1 ns down after ten 5 ns up                          0.642       0.513
+1 ns down after ten 5 ns up                            8.07        7.93
+=====================================================  ==========  ==========
+
+At zero phase error after ten 10 ns pulses the worst cycle delivers -0.28 fC
+after up pulses and 0.18 fC after down pulses, decaying over the following
+cycles. The 0.1 ns pulses still miss the 10% limit, at 15 to 20%. With dump tied to
+vctrl by an ideal source the same cases gave 10.9% and -8.1%, so about half of
+the error is the buffer's lag behind vctrl as vctrl relaxes (the lag is the
+slope over the loop gain's crossing), and the other half is not yet traced.
+The buffer's drains swing with every pulse, so the buffer was given its own
+bias diode turned around from iref. This did not change the error (15.3% and
+-20.0%). Cascodes on the source and sink would cut the capacitance of the
+nodes that move onto vctrl by about three, and are the next step.
+
+Width skew on the replica pump
+------------------------------
+
+This is the second recorded attempt at pump_width_skew (the first is in
+Source node charge at slow and cold). On the replica pump with the dump
+buffer, driving the real filter and the held ring, the up width rises with
+vctrl while the down width stays near 305 ps:
+
+==========================  ==========  ==========  ==========
+Code 0 (ps)                 0.20 vdd    0.325 vdd   0.45 vdd
+==========================  ==========  ==========  ==========
+up, tt                      310.8       312.2       316.3
+down, tt                    308.0       303.9       304.8
+up, slow                    309.5       313.7       316.6
+down, slow                  311.3       304.3       302.7
+==========================  ==========  ==========  ==========
+
+The worst skew is 11.5 ps at tt and 13.8 ps at slow (ss, 1.71 V, 125 C), both
+at code 0 and 0.45 vdd, against 2.96 ps and 6.10 ps for the former pump on the
+stiff vctrl source, and it falls with the code current (6.2 ps at code 3 at
+tt). The tt figures come from signoff sim of the pump testbench, the slow
+figures from a direct ngspice run of the same deck at slow without its pulse
+history cases, both schematic. A fixed charge of about 0.05 fC on the up path alone would give
+this, which points at the dump node: during a lone up pulse the source current
+still flows into dump with nothing to take it, so dump rises by tens of mV
+until the buffer answers, and the buffer's input device on vctrl couples part
+of that swing onto vctrl. This is not yet separated by a direct run.
+
+The replica pump was not carried into circuits/charge_pump.spice. It misses
+pump_width_skew at tt, where the former pump meets it, and the 0.1 ns pulses
+after a train still miss the 10% that the design review asks for. Its history cases cost
+about 225 s of CPU for each 3.8 us transient at tt, far more than CI can carry.
+The pump in the circuits is the former one, so the pump's memory and the pump
+bench on the real filter stay open (design review, C5 and C6).

@@ -3,6 +3,7 @@
 
 #include "filter.hpp"
 #include "linear.hpp"
+#include "pfd.hpp"
 
 using namespace model;
 
@@ -52,6 +53,21 @@ int main() {
     forced.advance(5e-6, 0, 1 / 3e3, 0.585);
     near("ladder forcing cap_top", forced.cap_top, 0.585, 1e-6);
     near("ladder forcing vctrl", forced.vctrl, 0.585, 1e-6);
+
+    // an edge inside the dead time is lost, one just after it sets the flop
+    PhaseDetector pfd;
+    pfd.reset = 300e-12;
+    pfd.dead = 1e-9;
+    pfd.reference(0);
+    pfd.divided(10e-12);
+    near("reset pulse ends", pfd.reset_end, 310e-12, 1e-9);
+    pfd.clear();
+    pfd.reference(900e-12);
+    check(!pfd.up, "reference edge inside the dead time is lost", pfd.up, 0);
+    pfd.reference(1.02e-9);
+    check(pfd.up && !pfd.down, "reference edge just after the dead time sets up", pfd.up, 1);
+    pfd.divided(1.5e-9);
+    near("second reset pulse ends", pfd.reset_end, 1.8e-9, 1e-9);
 
     std::printf("%d failed\n", failures);
     return failures ? 1 : 0;

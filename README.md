@@ -21,7 +21,7 @@ The ring slows as vctrl rises, so an up pulse (reference early) sinks current fr
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet) and from the loop model fed by schematic block benches. Each comes from `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, one run a bench and corner with the circuits of commit c4943b6, which this commit keeps. The last column names the bench. Every run of the CI script leaves its own table of every row in `build/signoff/pll/spec/table.md`, and `signoff/pending` lists what is not met with its reason.
+Figures are from the schematic (no block is drawn yet) and from the loop model fed by schematic block benches. Each comes from `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, one run a bench and corner. The oscillator, prescaler, phases, pump and bias rows come from the circuits of commit c4943b6, whose ring, pump and bias this commit keeps. The divider, model and loop rows come from this commit's circuits, with ref and div buffered alike inside the pfd and the divider's new output stage. The last column names the bench. Every run of the CI script leaves its own table of every row in `build/signoff/pll/spec/table.md`, and `signoff/pending` lists what is not met with its reason.
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
@@ -39,19 +39,19 @@ Figures are from the schematic (no block is drawn yet) and from the loop model f
 | phase_margin (deg) | at least 55 | 63.9 | 63.2 | 61.5 | met | model bench (model) |
 | lock_time, cold start with search and trim (us) | at most 20 | 17.2 | 17.2 | 15.2 | met | model bench (model) |
 | jitter, 10 kHz to 25 MHz, estimate (ps) | at most 14 (10 stretch) | 10.13 | 10.31 | 7.94 | met, stretch missed at tt and slow | model bench (model, from .noise and the ring's ISF) |
-| lock_typical_phase and lock_phase, phase error over ten locked cycles (ps) | at most 100 | 46.0 | 59.1 | 21.3 | met | loop bench, transistor run (schematic) |
-| lock_typical_frequency and lock_frequency (ppm) | at most 100 | 1.1 | 24.2 | 1.8 | met | loop bench, transistor run (schematic) |
-| reference_spur (dBc) | at most -32 | -76.5 | -79.1 | -76.0 | met | loop bench, transistor run (schematic) |
-| power, 800 MHz, all buffers loaded (mW) | at most 14 (8 stretch) | 4.71 | | | met, stretch met | loop bench, transistor run (schematic) |
-| model_agreement, step response, model against transistors (%) | at most 20 | 13.9 | 19.0 | 6.8 | met | loop bench, transistor run and model |
-| static_offset, phase error of the locked cycles (ps, project row) | within 50 | -45.7 | -56.4 | -20.5 | missed at slow, pending | loop bench, transistor run (schematic) |
+| lock_typical_phase and lock_phase, phase error over ten locked cycles (ps) | at most 100 | 15.2 | 6.2 | 10.2 | met | loop bench, transistor run (schematic) |
+| lock_typical_frequency and lock_frequency (ppm) | at most 100 | 0.56 | 1.26 | 1.34 | met | loop bench, transistor run (schematic) |
+| reference_spur (dBc) | at most -32 | -80.8 | -78.0 | -64.5 | met | loop bench, transistor run (schematic) |
+| power, 800 MHz, all buffers loaded (mW) | at most 14 (8 stretch) | 4.72 | | | met, stretch met | loop bench, transistor run (schematic) |
+| model_agreement, step response from each run's settled level, model against transistors (%) | at most 20 | 6.4 | 7.8 | 6.3 | met | loop bench, transistor run and model |
+| static_offset, phase error of the locked cycles (ps, project row) | within 50 | -15.1 | -6.2 | -10.2 | met | loop bench, transistor run (schematic) |
 | logic_bench, failures of the self-checking bench | 0 | 0 | | | met | logic bench (model with the Verilated logic) |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | met | logic bench (Icarus) |
 | flow_routing, flow_setup, flow_hold | | | | | pending, the OpenROAD flow is not built | |
 
-The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur, power and model_agreement are met at every corner. The static offset misses its own 50 ps row at slow (the loop bench notes). The jitter estimate adds the ring (6.6 to 8.8 ps), the pump (2.6 to 3.8 ps), the filter resistor (2.7 to 3.4 ps), the bias through the fixed share's mirror (1.8 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter. At tt, N = 16, the model's cold start counts band 0 and reaches the run state 13.94 us after the bias step (lock_time 17.2 us at the same corner).
+The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur, power, model_agreement, the static offset and the slope of the locked cycles (at most 0.2 ps a cycle, 0.004 to 0.006 ps) are met at every corner (the loop bench notes). The jitter estimate adds the ring (6.6 to 8.8 ps), the pump (2.6 to 3.8 ps), the filter resistor (2.7 to 3.4 ps), the bias through the fixed share's mirror (1.8 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter. At tt, N = 16, the model's cold start counts band 0 and reaches the run state 13.94 us after the bias step (lock_time 17.2 us at the same corner).
 
-The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold, the tuning mirror's margin to saturation, the frequency creep after a band change), the bias (ring current), the phase detector (reset pulse, phase_ok), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway), the divider (counter clear) and the loop (count, correction sign, static offset within 50 ps). The counter clear row runs the divider, fed and loaded as in the divider bench, at 1 GHz and judges one output period after each change of P from 3 to 7 with S = 0, each period starting with a clear from the new terminal count. A counter that clears only on a clock edge stalls there, and the planted fault of that kind fails the row at every corner.
+The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold, the tuning mirror's margin to saturation, the frequency creep after a band change), the bias (ring current), the phase detector (reset pulse, phase_ok, the skew of its two inputs), the charge pump (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway), the divider (counter clear) and the loop (count, correction sign, static offset within 50 ps, slope of the locked cycles). The counter clear row runs the divider, fed and loaded as in the divider bench, at 1 GHz and judges one output period after each change of P from 3 to 7 with S = 0, each period starting with a clear from the new terminal count. A counter that clears only on a clock edge stalls there, and the planted fault of that kind fails the row at every corner.
 
 ![Oscillator tuning](doc/plots/tuning.png)
 
@@ -79,6 +79,7 @@ The whole sign-off, as CI runs it, is `signoff run -j "$(nproc)" signoff/pll.tom
 | `make tables` | regenerates tests/cases/loop_parameters_CORNER.txt from the block benches, for the logic bench |
 | `make vco CORNER=slow` (also prescaler, divider, divider_clear) | one bench at one corner |
 | `make loop CORNER=tt` | the two-run loop bench at one corner |
+| `make loop-tight` | the loop bench with its transistor run at reltol 1e-4 and chgtol 1e-16, at every corner, outside CI (results in the loop bench notes) |
 | `make loop-single CORNER=tt` | the single whole-transistor loop run, outside CI (results in the loop bench notes) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in the crossings notes) |
 
