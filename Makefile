@@ -9,10 +9,10 @@ test: build/model/pll_model build/model/known_answers
 loop: build/model/pll_model
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
-# one transistor run a corner at reltol 1e-4 and chgtol 1e-16, about three times the CPU of make loop;
-# the figures are kept in doc/loop.rst
+# one transistor run a corner at reltol 1e-4 and chgtol 1e-16, more than four times the CPU of make
+# loop; one corner at a time, because each run holds about 8 GB of waveforms
 loop-tight: build/model/pll_model
-	signoff sim signoff/pll.toml loop_tight --corner tt,slow,fast -j 3 --out build/signoff/loop_tight
+	signoff sim signoff/pll.toml loop_tight --corner tt,slow,fast -j 1 --out build/signoff/loop_tight
 
 loop-single:
 	signoff sim signoff/pll.toml loop_single --corner $(CORNER)

@@ -527,8 +527,9 @@ listed in the pending list of the sign-off with the reason.
      - No circuit fault moves a row of the model.
      - medium
      - A second named entry of the pump segment fault, judged on drift_bandwidth_high.
-     - signoff's fault run. A copy with the fault's patch gave drift_bandwidth_high
-       3.20 MHz at tt against 3.0 MHz (model bench at tt, schematic), 2.16 MHz without it.
+     - signoff's fault run, which catches it (the two-core CI run of commit 5b6d32e, faults
+       4 of 4). A copy with the fault's patch gave drift_bandwidth_high 3.20 MHz at tt against
+       3.0 MHz (model bench at tt, schematic), 2.16 MHz without it.
    * - C17
      - ``make test`` failed in a fresh clone, because no target built the model first.
      - medium

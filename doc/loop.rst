@@ -237,8 +237,7 @@ divider's output stage the static offset was -45.7, -56.4 and -20.5 ps, and it m
 50 ps row at slow. The pfd bench now reads an input skew of 5.1 ps at tt and 7.0 ps at
 slow, which accounts for that much of a negative offset, because the loop then advances
 div to line up the flops' clocks. The rest is the pump's own residual, the disabled
-ladder's leakage onto cap_top and the integration's tolerances; the tight runs below give
-the last. Each transistor run climbs to about +10 ps a few cycles after the pump's enable
+ladder's leakage onto cap_top and the integration's tolerances (see Tolerances). Each transistor run climbs to about +10 ps a few cycles after the pump's enable
 and falls back to its offset by edge 20, and the slope over edges 25 to 35 is under
 0.01 ps a cycle at every corner (read from the same trace with the locked edges at 13 to 23,
 the slow run's slope is 0.33 ps a cycle, so the 24 settling cycles stay). The step comparison takes each
@@ -297,6 +296,19 @@ run below changed what the line says and kept the rest.
 The first three runs judged the cycles right after the pump's enable, so their frequency
 error holds the loop's response to the start. A trim run of five cycles then placed the
 start, and it is left out of the last run.
+
+Tolerances
+----------
+
+The loop decks run at ngspice's default reltol and chgtol. On a short offset deck at tt the
+design review (Review of the calibrated loop, C10) found -32.7 ps at the defaults against
+-43.0 ps at reltol 1e-4 and chgtol 1e-16, so the static offset carries about 10 ps of
+numerical uncertainty. ``make loop-tight`` runs the whole bench with its transistor run at
+the tight tolerances. Its first runs, three corners side by side with CI on the same
+machine, did not finish. Each transistor run held about 8 GB of waveforms, the fast run was
+killed by the kernel's out-of-memory handler after 51 minutes, and the tt and slow runs were
+stopped after 56 CPU minutes, still inside their transistor runs (a default run takes about
+14). The target now runs one corner at a time, and no tight figure is recorded yet.
 
 Pump enable and ring plates
 ---------------------------
