@@ -269,7 +269,8 @@ def reference_source(vdd, edges, stop):
 
 
 def plain_control(record):
-    return f"""run
+    return f"""save {" ".join(RECORDED)}
+run
 rusage all
 set wr_singlescale
 set wr_vecnames
