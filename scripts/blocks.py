@@ -86,11 +86,83 @@ class Runner:
         output = log.read_text(errors="replace")
         if result.returncode != 0:
             raise BlockError(f"{name}: ngspice exit {result.returncode}, see {log}")
-        lowered = output.lower()
-        for pattern in ERROR_PATTERNS:
-            if pattern in lowered:
-                raise BlockError(f"{name}: ngspice reported '{pattern}', see {log}")
+        check_output(name, output, log)
         return output
+
+    def session(self, name, text, minutes=10):
+        return Session(self.work, name, text, minutes)
+
+
+def check_output(name, output, log):
+    lowered = output.lower()
+    for pattern in ERROR_PATTERNS:
+        if pattern in lowered:
+            raise BlockError(f"{name}: ngspice reported '{pattern}', see {log}")
+
+
+class Session:
+    """One ngspice on one netlist, fed its analyses through a pipe, so that the kit's models and
+    the netlist are read once and not once a run."""
+
+    def __init__(self, work, name, text, minutes):
+        self.name = name
+        deck = Path(work) / f"{name}.sp"
+        deck.write_text(text)
+        self.log_path = deck.with_suffix(".log")
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=work, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        # the same limit as a batch run, on the whole session
+        self.timer = threading.Timer(minutes * 60, self.process.kill)
+        self.timer.start()
+        self.minutes = minutes
+        self.count = 0
+        self.run("")
+
+    def run(self, commands):
+        self.count += 1
+        marker = f"session step {self.count} done"
+        try:
+            self.process.stdin.write(f"{commands}\necho {marker}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            self.close(failed=True)
+            raise BlockError(f"{self.name}: ngspice ended early, see {self.log_path}")
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self.close(failed=True)
+            raise BlockError(f"{self.name}: ngspice ended or passed {self.minutes} minutes, see {self.log_path}")
+        output = "".join(lines)
+        try:
+            check_output(self.name, output, self.log_path)
+        except BlockError:
+            self.close(failed=True)
+            raise
+        return output
+
+    def close(self, failed=False):
+        if self.log.closed:
+            return
+        if self.process.poll() is None and not failed:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            self.log.write(self.process.stdout.read())
+            self.process.wait()
+        else:
+            self.process.kill()
+            self.process.wait()
+        self.timer.cancel()
+        self.log.close()
+        if not failed and self.process.returncode != 0:
+            raise BlockError(f"{self.name}: ngspice exit {self.process.returncode}, see {self.log_path}")
 
 
 def parallel(jobs):
@@ -165,26 +237,21 @@ def band_pins(band, enable=True):
     return pins
 
 
-def oscillator_deck(setup, temperature, band, levels, stops, steps, stem):
-    """One transient a vctrl level, each from its own operating point with the ring held."""
+def oscillator_deck(setup, temperature):
+    """The oscillator on its bias, loads and held start; each run sets its band and vctrl."""
     vdd = setup["vdd"]
     loads = "".join(f"xload{k} phase{k} vdd 0 sampler_load\n" for k in range(8))
     phases = " ".join(f"v(phase{k})" for k in range(8))
     nodes = " ".join(f"v(xosc.node{k})=0" for k in range(8))
-    runs = "".join(f"""alter vctrl_source dc = {level:.6g}
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata {stem}_{k}.txt {phases} v(vctrl) v(xosc.xring.vring)
-destroy all
-""" for k, (level, stop, step) in enumerate(zip(levels, stops, steps)))
-    return f"""{head(setup, f"oscillator table, band {band}, {temperature:g} C", temperature)}
+    return f"""{head(setup, f"oscillator table, {temperature:g} C", temperature)}.option klu
 vdd vdd 0 {vdd}
-{driven(vdd, band_pins(band))}
+{driven(vdd, band_pins(0))}
 vhold_source hold_source 0 pwl(0 {vdd} {HOLD_RELEASE:.3g} {vdd} {HOLD_RELEASE + 50e-12:.3g} 0)
 xhold_drive hold_source 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 xbias enable ibias_ring ibias_amp iref vdd 0 bias
 xpump_diode iref iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xamp_diode ibias_amp ibias_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vctrl_source vctrl_drive 0 dc {levels[0]:.6g}
+vctrl_source vctrl_drive 0 dc 0
 rvctrl vctrl_drive vctrl 1k
 cvctrl vctrl 0 1p
 xosc vctrl band0 band1 band2 hold ibias_ring phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div_clock vdd 0 oscillator
@@ -199,9 +266,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {phases} v(vctrl) v(xosc.xring.vring)
-{runs}.endc
+.endc
 .end
 """
+
+
+def oscillator_runs(setup, band, levels, stops, steps, stem):
+    """One transient a vctrl level, each from its own operating point with the ring held."""
+    vdd = setup["vdd"]
+    phases = " ".join(f"v(phase{k})" for k in range(8))
+    lines = [f"alter vband{bit}_source dc = {vdd if (band >> bit) & 1 else 0}" for bit in range(3)]
+    for k, (level, stop, step) in enumerate(zip(levels, stops, steps)):
+        lines += [f"alter vctrl_source dc = {level:.6g}",
+                  f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                  f"wrdata {stem}_{k}.txt {phases} v(vctrl) v(xosc.xring.vring)",
+                  "destroy all"]
+    return "\n".join(lines)
 
 
 def read_oscillator(setup, paths, stops, settles):
@@ -227,7 +307,7 @@ def read_oscillator(setup, paths, stops, settles):
     return results
 
 
-def oscillator_band(setup, runner, temperature, band, fractions, period_guess):
+def oscillator_band(setup, session, work, temperature, band, fractions, period_guess):
     """One band at one temperature; a level is run again until its window holds a whole period
     of a phase at 50 to 54 steps of its own cycle."""
     vdd = setup["vdd"]
@@ -244,9 +324,8 @@ def oscillator_band(setup, runner, temperature, band, fractions, period_guess):
         settles = [HOLD_RELEASE + SETTLED_AFTER_RELEASE] * len(pending)
         stops = [settle + 1.15 * guesses[k] for settle, k in zip(settles, pending)]
         name = f"oscillator_{temperature:g}c_band{band}" + (f"_again{attempt}" if attempt else "")
-        text = oscillator_deck(setup, temperature, band, [levels[k] for k in pending], stops, steps, name)
-        runner.run(name, text)
-        paths = [runner.work / f"{name}_{k}.txt" for k in range(len(pending))]
+        session.run(oscillator_runs(setup, band, [levels[k] for k in pending], stops, steps, name))
+        paths = [work / f"{name}_{k}.txt" for k in range(len(pending))]
         again = []
         for k, step, point in zip(pending, steps, read_oscillator(setup, paths, stops, settles)):
             if point is None:
@@ -267,6 +346,17 @@ def oscillator_band(setup, runner, temperature, band, fractions, period_guess):
 def oscillator_table(setup, runner, temperature, corner_temperature):
     """All bands at one temperature, fastest first, each band's period guess from the last two."""
     grid = GRID if corner_temperature else END_GRID
+    session = runner.session(f"oscillator_{temperature:g}c", oscillator_deck(setup, temperature))
+    try:
+        table = oscillator_bands(setup, session, runner.work, temperature, corner_temperature, grid)
+    except BaseException:
+        session.close(failed=True)
+        raise
+    session.close()
+    return table
+
+
+def oscillator_bands(setup, session, work, temperature, corner_temperature, grid):
     table = {}
     guess = [2e-9] * len(grid)
     previous = None
@@ -275,7 +365,7 @@ def oscillator_table(setup, runner, temperature, corner_temperature):
         if band == 0 and corner_temperature:
             fractions = RUNAWAY_GRID + grid
             band_guess = [1.1e-9] * len(RUNAWAY_GRID) + guess
-        results = oscillator_band(setup, runner, temperature, band, fractions, band_guess)
+        results = oscillator_band(setup, session, work, temperature, band, fractions, band_guess)
         table[band] = results
         # the next band is slower by the bank step, which shrinks from band to band
         periods = [1 / point["frequency"] for point in results[-len(grid):]]

@@ -483,10 +483,11 @@ def ring_transient(setup, point, subckts, work):
     recorded = " ".join(f"v({node})" for node in nodes + [supply]) + " v(phase0)"
     text = f"""ring impulse sensitivity at {setup['name']}
 {includes(setup)}{ring_fixture(setup, point, vctrl_lines, hold_line)}{kick_line}istep 0 {supply} pwl(0 0 {step_time:.6e} 0 {step_time + 50e-12:.6e} {STEP_CURRENT})
-.option method=trap
+.option method=trap klu
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .control
 set num_threads=1
+save {recorded}
 run
 set wr_singlescale
 set wr_vecnames
@@ -812,6 +813,7 @@ def edge_slope(setup, work, name, fixture, output, before, from_zero=False):
 .tran 2p 1.8n 0 2p{start}
 .control
 set num_threads=1
+save v({output})
 run
 set wr_singlescale
 set wr_vecnames
