@@ -65,6 +65,7 @@ while rate < 2
   end
   alterparam period = $&tin
   reset
+  save v(out)
   let tstep = tin / 50
   let tstop = tin * starts[settings]
   tran $&tstep $&tstop

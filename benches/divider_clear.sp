@@ -49,6 +49,7 @@ let vmid = vs / 2
 let tin = 1n
 alterparam period = $&tin
 reset
+save v(out)
 let starts = vector(5 + 1)
 compose starts values 10 40 80 128 184 248
 let ratios = vector(5)

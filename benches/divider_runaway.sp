@@ -66,6 +66,7 @@ let vs = vsupply
 let vmid = vs / 2
 
 * runaway test, every divided period against n ring periods
+save v(div_clock) v(out)
 * The windows hold at least one whole period for a ring at 760 MHz or faster. Edges are taken
 * from 3 ns after each change, so the first checked period starts with the new bits.
 * 11 ps keeps 50 steps a cycle for the fast corner's runaway ring near 1.7 GHz

@@ -1,7 +1,7 @@
 pfd reset width, phase check and gain
 
 .include circuits/divider.spice
-.option method=trap
+.option method=trap klu
 
 vsupply vdd 0 {vdd}
 vpfd_supply pfd_vdd 0 {vdd}
@@ -59,6 +59,9 @@ xphase_load phase_clock phase_ok 0 0 vdd vdd phase_ok_load sky130_fd_sc_hd__dfxt
 set num_threads=1
 let failures = 0
 
+set probes = ( v(vdd) v(ref) v(div) v(up) v(up_b) v(down) v(down_b) v(phase_ok) v(xdut.ref_late) v(xdut.q_up) v(xdut.q_down) i(vpfd_supply) )
+save $probes
+
 * the divided edge moves with the corner's divider delay, so the reference is placed on it
 tran 10p 40n 0 20p
 meas tran supply find v(vdd) at=1n
@@ -98,6 +101,7 @@ while index lt 9
   let now = $aligned - skews[index]
   alterparam ref_delay = $&now
   reset
+  save $probes
   tran 10p $stop 0 20p
 
   * second cycle, after the first has cleared the flops

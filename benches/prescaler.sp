@@ -1,5 +1,5 @@
 derivedphaseclock prescaler bench
-.option method=trap
+.option method=trap klu
 .csparam vsupply={vdd}
 .param period=1n
 
@@ -76,6 +76,7 @@ while index < count
   let tin = 1e-6 / frequencies[index]
   alterparam period = $&tin
   reset
+  save v(out4) v(out5)
   let tstep = tin / 50
   let tstop = tin * (12 + 6 * 5)
   tran $&tstep $&tstop
