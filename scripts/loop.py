@@ -160,10 +160,11 @@ vhold hold 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 xosc vctrl {bands} hold ibias_ring phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div_clock vdd 0 {osc}
 {sampler_loads() if loads else ""}
 xclock_load div_clock vdd 0 clock_dummy
-.option method=trap
+.option method=trap klu
 .tran {step:.3g} {stop:.3g} 0 {step:.3g}
 .control
 set num_threads=1
+save {" ".join(vectors)}
 run
 set wr_singlescale
 set wr_vecnames
