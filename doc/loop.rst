@@ -362,6 +362,40 @@ eight cores (the run of the Results table):
 The transistor run takes about 15 s of CPU a reference cycle at 4.5 Newton iterations a
 point, and about 6 iterations a point at fast.
 
+The oscillator search decks solve with KLU and save only phase0, and the block benches for
+the model run their oscillator table in one ngspice session (the loop model notes, run
+time). Runs loop_tt_before (commit 530b483) and loop_tt_after (commit 990b86d) at tt,
+schematic, printed the same figures to the last digit, from the preset (band 1, 0.5378 V,
+800.381 MHz) to step_error_pct (6.44).
+Their CPU times are not comparable, because the machine was busier during the second run,
+whose settling and transistor decks, unchanged, took 238 and 741 s against 193 and 629 s.
+
+.. list-table:: CPU seconds of the loop bench at tt, before and after
+   :header-rows: 1
+
+   * - Part
+     - before (s)
+     - after (s)
+   * - oscillator search, six decks
+     - 65
+     - 61
+   * - settling run (unchanged)
+     - 193
+     - 238
+   * - transistor run (unchanged)
+     - 629
+     - 741
+   * - block benches for the model
+     - 129
+     - 139
+   * - whole bench, user time of signoff sim
+     - 1044
+     - 1216
+
+Scaled by the unchanged decks, the search and the block benches save about 25 s of the
+bench's 17.5 minutes at tt. The settling and transistor runs, about 80% of the bench, are
+held by their cycle counts and steps, so the loop bench stays at about 20 CPU minutes a corner.
+
 Fast corner
 -----------
 

@@ -236,7 +236,9 @@ number when a bench is run alone.
        range is run again with the step of its measured period. At the corner's temperature
        vctrl runs from 0.15 to 0.50 vdd in steps of 0.05 vdd, with 0 V added in band 0 for
        the runaway case. At the other temperature ends it has four points over the same span.
-       The temperature is set by a ``.temp`` card after the header
+       The temperature is set by a ``.temp`` card after the header. Every band and level of
+       one temperature runs in one ngspice session on KLU, which reads the kit's models and
+       the netlist once and takes the band bits and vctrl through alter commands on its pipe
    * - pump
      - pump, replica amplifier and bias, 2 ns and 6 ns pulses of down and of up alone into
        vctrl held by 100 Ohm and 10 pF. Each current is the charge difference of the long and
@@ -364,6 +366,49 @@ back to a pseudo-transient; the deck now starts from 0 V (the noise sources).
 bench at slow, drawn by ``scripts/phase_noise_plot.py`` from ``build/model_slow_phase_noise.txt``.
 
 .. image:: plots/phase_noise.png
+
+Run time
+--------
+
+The model bench's CPU time is mostly the oscillator tables, 28 ngspice runs a corner when each
+band had its own deck, and each run spent about 2.4 s reading the kit's models and expanding
+the netlist before its first analysis. The tables now run one session a temperature on KLU,
+and the ring's transient for the noise sources solves with KLU and saves only the nodes it
+records. Two pairs of runs were made at tt on the schematic with other runs sharing the
+machine, model_tt_before (commit 530b483) and model_tt_after (commit 2fc1c7b) one after the
+other, then model_tt_before2 and model_tt_after2 side by side:
+
+.. list-table:: CPU seconds of the model bench at tt, before and after
+   :header-rows: 1
+
+   * - Part
+     - before (s)
+     - after (s)
+     - before2 (s)
+     - after2 (s)
+   * - block benches (blocks_cpu_s)
+     - 239
+     - 176
+     - 260
+     - 188
+   * - noise decks (noise_cpu_s)
+     - 65
+     - 63
+     - 81
+     - 76
+   * - whole bench, user time of signoff sim
+     - 310
+     - 245
+     - 348
+     - 270
+
+Of the 96 figures the bench prints, 91 are the same to the last printed digit in both pairs.
+drift_bandwidth_max_mhz moved from 2.16138 to 2.16149 and drift_vctrl_margin_v from 0.126923
+to 0.126925, and the other three are the CPU figures. Every frequency of the 25 °C table read
+from one session agreed with the separate decks within 1.8e-7 of its value, and KLU alone left
+a band's eight levels at the same time points and the same frequency. Runs at slow and fast
+after the change (model_slow_after, model_fast_after) gave the figures of the Results table and
+the README, and took 230 and 357 s.
 
 Tables for the logic bench
 --------------------------

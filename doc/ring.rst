@@ -605,6 +605,41 @@ run vco_slow_before. The fast bench is as before, because the creep case there s
 50th. Timings on the shared machine vary by about 10% between identical runs, so the
 iteration counts are the firmer measure.
 
+The phase detector and prescaler decks solve with KLU, and they and the divider decks save
+only the waves they measure. Runs pfd_tt_before, prescaler_tt_before and divider_tt_before
+are of commit 530b483, and pfd_tt_after, prescaler_tt_after and divider_tt_after of commit
+7a890a8, each at tt on the schematic with other runs sharing the machine.
+The prescaler and both pfd runs (tt and the -40 °C run that ``signoff sim`` adds for the slow
+corner's cold rows) printed the same figures, except the pfd at tt, which moved by at most
+0.001 ps in its widths and skews (reset_ps 268.833 against 268.834) and by 0.001 uW in
+power_uw. The divider printed the same ratio and runaway lines. Saving one wave did not
+shorten the divider's two ratio runs, which take at least 100,000 points at a 50th of the
+input period and are nearly all of the bench's time.
+
+.. list-table:: CPU seconds at tt, user time of signoff sim, before and after
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Bench
+     - before (s)
+     - after (s)
+   * - pfd, tt and -40 °C
+     - 187
+     - 176
+   * - prescaler
+     - 56
+     - 46
+   * - divider
+     - 369
+     - 359
+   * - vco
+     - 864
+     - unchanged
+
+The vco bench at tt (run vco_tt_before) spent about 9 of its 14.4 minutes in the creep case, whose step is held
+by the truncation error at about a 50th of the cycle over 3.3 us (see above), so it was left
+as it was.
+
 Verification
 ------------
 
