@@ -636,9 +636,9 @@ input period and are nearly all of the bench's time.
      - 864
      - unchanged
 
-The vco bench at tt (run vco_tt_before) spent about 9 of its 14.4 minutes in the creep case, whose step is held
-by the truncation error at about a 50th of the cycle over 3.3 us (see above), so it was left
-as it was.
+The vco bench at tt (run vco_tt_before) spent about 9 of its 14.4 minutes in the creep case,
+and a longer step limit there takes about as many Newton iterations over the case (see the
+creep after a band change), so the bench was left as it was.
 
 Verification
 ------------
