@@ -36,7 +36,7 @@ xdut ref div up up_b down down_b phase_ok pfd_vdd 0 pfd
 
 * pump as load
 xpump up up_b down down_b pump_enable code0 code1 iref vctrl replica ngate vdd 0 charge_pump
-xamp replica vctrl ngate ibias_amp vdd 0 replica_amp
+xamp replica cap_top ngate ibias_amp vdd 0 replica_amp
 xbias vdd ibias_ring ibias_amp iref vdd 0 bias
 xfilter vctrl cap_top vdd 0 loop_filter
 vpump_enable pump_enable 0 0

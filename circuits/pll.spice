@@ -18,7 +18,7 @@ xpfd ref div_out up up_b down down_b phase_ok vdd vss pfd
 
 * charge pump and its replica amplifier
 xpump up up_b down down_b pump_enable code0 code1 iref vctrl replica ngate vdd vss charge_pump
-xreplica replica vctrl ngate ibias_amp vdd vss replica_amp
+xreplica replica cap_top ngate ibias_amp vdd vss replica_amp
 
 * filter and trim ladder
 xfilter vctrl cap_top vdd vss loop_filter

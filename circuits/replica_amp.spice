@@ -16,4 +16,10 @@ xin_n out inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 ad=1.33 as=1.33 pd=9.78 ps=9.78
 xload out mirror vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=2 ad=1.33 as=1.33 pd=9.78 ps=9.78
 
+* replica node capacitor
+* 2.0 pf in two plates from inp to inn, so that the replica node rides on its
+* reference and a moving reference asks no current of the replica.
+xinput_c1 inp inn sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+xinput_c2 inp inn sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23
+
 .ends replica_amp

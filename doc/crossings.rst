@@ -242,6 +242,9 @@ path and not switching charge. The two crossings pull in opposite directions by 
 all, which is more than a retrim of ``xup_b_trim`` and ``xdown_b_trim`` can take up inside
 the 5 ps limit.
 
+These figures are of the former pump on the pump bench's stiff vctrl. The crossings were not
+run with the cascoded pump and the bench on the loop filter.
+
 Ring at slow_passives_low
 -------------------------
 

@@ -401,7 +401,8 @@ The two-run loop bench at tt, slow and fast showed two more faults in the locked
      - With the pump disabled, its output paths were open while the pfd pulsed, so the
        replica node sat 67 mV above vctrl and the enable stepped vctrl by 3.7 mV.
      - high
-     - Both output paths are parked on the replica node while enable is low.
+     - Both output paths are parked while enable is low, on the dump node since the replica
+       became a separate always-on copy.
      - Pump bench row pump_disabled_offset at every corner, and the loop bench's locked
        cycles.
    * - T2
@@ -486,14 +487,15 @@ listed in the pending list of the sign-off with the reason.
      - The pump's correction depends on its history, and the pump bench's stiff vctrl
        cannot show it.
      - high
-     - Not yet in the product. A replica pump (an always-on replica of source and sink held
-       at cap_top, the steered-off currents into a buffered dump node) was drawn and run,
-       and kept out of the circuits (the pump failure notes, Correction that follows the
-       pulse history).
-     - Scratch decks on the real filter and the held ring at slow, code 2: the replica pump
-       brought the leftover at zero error after a train to 0.28 fC a cycle, but 0.1 ns
-       pulses after a train still delivered 15 to 20% off their single-pulse charge, and
-       its width skew rose to 11.5 ps at tt. Listed as pending (pump_memory).
+     - The replica is an always-on cascoded copy of the segments and the sink, held at cap_top
+       by the replica amplifier, with the replica capacitor from the replica node to cap_top.
+       The steered-off currents go to a dump node that a two-stage buffer holds at vctrl, and
+       cascodes leave the switched nodes a few fF (the pump notes, Replica loop that follows
+       its reference). The pump bench drives the loop filter, the disabled ladder and a copy
+       of the ring's tuning branch.
+     - Rows pump_train_error and pump_train_leftover on the pump bench: 5.8%, 9.3% and 4.3%,
+       and 0.13, 0.15 and 0.14 fC at tt, slow and fast (met, schematic). pump_width_skew
+       misses at every corner on this bench (pending).
    * - C7
      - The divider's slow edge into the pfd sets part of the static offset.
      - medium

@@ -319,12 +319,13 @@ cycles. Both are fixed, and the first is fixed in the product.
 With the pump disabled, its output paths were left open while the pfd pulsed, so the
 replica node sat 67 mV above vctrl and ngate 11.7 mV away from its enabled value. When the
 pump was enabled, vctrl stepped by 3.7 mV and the charge then spread into C1 while ngate
-settled. The pump now parks both output paths on the replica node while enable is low
-(``xsink_park`` and ``xsource_park``), so both currents flow into it through every pulse.
-The pump bench's row pump_disabled_offset holds the replica within 5 mV of vctrl with the
-pump disabled and the pfd pulsing (1.2 mV at tt). The enable still couples 0.33 fC into
-vctrl through the gates of the enable devices, which lifts vctrl by 1.2 mV for a few
-nanoseconds and moves the filter's charge by 0.06 mV, about 5 ps of phase.
+settled. The pump then parked both output paths on the replica node while enable was low
+(``xsink_park`` and ``xsource_park``). The present pump parks them on its dump node, and its
+replica is an always-on copy that no pulse reaches. The pump bench's row pump_disabled_offset
+holds the replica within 5 mV of vctrl with the pump disabled and the pfd pulsing (1.23 mV at
+tt). With the former pump the enable coupled 0.33 fC into vctrl through the gates of the
+enable devices, which lifted vctrl by 1.2 mV for a few nanoseconds and moved the filter's
+charge by 0.06 mV, about 5 ps of phase. The enable devices are unchanged.
 
 The second effect was the ring's off bank plates. They hang on the drain junctions of
 their switches, and those under the nodes that ring_hold leaves high start below their

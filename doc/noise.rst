@@ -95,11 +95,10 @@ Charge pump
 -----------
 
 The pump, its replica amplifier and the bias block are held at vctrl by a DC source, with up
-and down both on, and .noise gives the current noise into vctrl (A^2/Hz). With both currents on
-no current reaches the replica node, so the replica amplifier would rail in DC. Its output
-(ngate) and its noise are therefore taken with both currents steered to the replica, and ngate
-is held at that voltage for the on state. The amplifier's ngate noise is added through the
-on-state transconductance from ngate to vctrl. The model scales the result by the on fraction.
+and down both on, and .noise gives the current noise into vctrl (A^2/Hz). The replica loop
+holds ngate through the pump's always-on copy in every switch state, so the amplifier, the
+copy, the cascodes and the dump buffer all count in that one deck. The model scales the result
+by the on fraction.
 
 Divider, pfd and buffer
 -----------------------

@@ -374,7 +374,7 @@ xdiv_drive div_source 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 xdut ref div up up_b down down_b phase_ok vdd 0 pfd
 {driven(vdd, {"enable": 1, "code0": 0, "code1": 1, "pump_enable": 1})}
 xpump up up_b down down_b pump_enable code0 code1 iref vctrl replica ngate vdd 0 charge_pump
-xamp replica vctrl ngate ibias_amp vdd 0 replica_amp
+xamp replica cap_top ngate ibias_amp vdd 0 replica_amp
 xbias enable ibias_ring ibias_amp iref vdd 0 bias
 xfilter vctrl cap_top vdd 0 loop_filter
 xring_diode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -475,7 +475,7 @@ xring vctrl band0 band1 band2 hold ibias_ring node0 node1 node2 node3 node4 node
 * the mean measured in the oscillator table to set the source's gate capacitance.
 vring_hold xring.vring 0 {vring}
 xpump up up_b down down_b enable code0 code1 iref vctrl replica ngate vdd 0 charge_pump
-xamp replica vctrl ngate ibias_amp vdd 0 replica_amp
+xamp replica cap_top ngate ibias_amp vdd 0 replica_amp
 xfilter vctrl cap_top vdd 0 loop_filter
 {driven(vdd, dict(ladder_enable=0, force_low=0, force_mid=0, force_high=0))}
 xladder ladder_enable force_low force_mid force_high cap_top vdd 0 trim_ladder

@@ -660,51 +660,18 @@ cw_iref iref 0 10f
 
 
 def pump_noise(setup, point, work):
-    """Current noise into vctrl, held at the operating point, with up and down both on (A^2/Hz)."""
+    """Current noise into vctrl, held at the operating point, with up and down both on (A^2/Hz).
+    The replica loop holds ngate through its always-on copy in this state too, so the amplifier,
+    the copy and the dump buffer all count in the one deck."""
     vdd = setup["vdd"]
-
-    # with both currents on the replica node gets no current and the replica amplifier rails in
-    # DC, so ngate and its noise are taken with both steered to the replica (as the amplifier
-    # holds them through the short overlap) and ngate is then held for the on state
-    off = f"""pump replica loop at {setup['name']}
-{includes(setup, ())}vdd vdd 0 {vdd}
-{pump_fixture(setup, point)}vup up 0 0
-vup_b up_b 0 {vdd}
-vdown down 0 0
-vdown_b down_b 0 {vdd}
-vpump_enable pump_enable 0 {vdd}
-vhold vctrl 0 dc {point['vctrl']} ac 1
-.options sparse
-.control
-set num_threads=1
-set sqrnoise
-op
-echo "ngate_v = $&v(ngate)"
-noise v(ngate) vhold dec 10 1k 100meg
-setplot previous
-write pump_gate.raw frequency onoise_spectrum
-.endc
-.end
-"""
-    output = run_ngspice(off, "pump_gate", work)
-    found = re.findall(r"^ngate_v = (\S+)", output, flags=re.M)
-    if not found:
-        raise NoiseError("pump replica deck printed no ngate voltage")
-    gate = float(found[-1])
-    names, values = read_raw(work / "pump_gate.raw")
-    if names != ["frequency", "onoise_spectrum"]:
-        raise NoiseError(f"pump_gate.raw holds {names}")
-    gate_noise = on_grid(values[:, 0], values[:, 1])
-
-    on = f"""pump noise at {setup['name']}
+    text = f"""pump noise at {setup['name']}
 {includes(setup, ())}vdd vdd 0 {vdd}
 {pump_fixture(setup, point)}vup up 0 {vdd}
 vup_b up_b 0 0
 vdown down 0 {vdd}
 vdown_b down_b 0 0
 vpump_enable pump_enable 0 {vdd}
-vgate ngate 0 dc {gate} ac 1
-vhold hold 0 dc {point['vctrl']}
+vhold hold 0 dc {point['vctrl']} ac 1
 vsense hold vctrl 0
 hsense sense 0 vsense 1
 .options sparse
@@ -713,22 +680,20 @@ set num_threads=1
 set sqrnoise
 op
 echo "pump_net_a = $&i(vsense)"
-noise v(sense) vgate dec 10 1k 100meg
+noise v(sense) vhold dec 10 1k 100meg
 setplot previous
-write pump_noise.raw frequency onoise_spectrum inoise_spectrum
+write pump_noise.raw frequency onoise_spectrum
 .endc
 .end
 """
-    output = run_ngspice(on, "pump_noise", work)
+    output = run_ngspice(text, "pump_noise", work)
     found = re.findall(r"^pump_net_a = (\S+)", output, flags=re.M)
     if not found:
         raise NoiseError("pump deck printed no operating point")
     names, values = read_raw(work / "pump_noise.raw")
-    if names != ["frequency", "onoise_spectrum", "inoise_spectrum"]:
+    if names != ["frequency", "onoise_spectrum"]:
         raise NoiseError(f"pump_noise.raw holds {names}")
-    devices = on_grid(values[:, 0], values[:, 1])
-    gain = on_grid(values[:, 0], values[:, 1] / values[:, 2])
-    return devices + gain * gate_noise, float(found[-1])
+    return on_grid(values[:, 0], values[:, 1]), float(found[-1])
 
 
 def trip_noise(setup, work, name, load, stage, gate, output):

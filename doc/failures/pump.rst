@@ -411,5 +411,140 @@ The replica pump was not carried into circuits/charge_pump.spice. It misses
 pump_width_skew at tt, where the former pump meets it, and the 0.1 ns pulses
 after a train still miss the 10% that the design review asks for. Its history cases cost
 about 225 s of CPU for each 3.8 us transient at tt, far more than CI can carry.
-The pump in the circuits is the former one, so the pump's memory and the pump
-bench on the real filter stay open (design review, C5 and C6).
+The pump in the circuits stayed the former one until the cascoded pump of Replica
+loop that follows its reference.
+
+Pump bench on the loop filter
+-----------------------------
+
+The pump bench now drives the loop filter, the disabled trim ladder and a copy of the ring's
+tuning branch, and takes the pump's charge through a 0 V source between the pump and the
+filter. vctrl and cap_top start at 0.20, 0.325 and 0.45 vdd by initial condition. On this bench
+the former pump, whose replica node took the idle side's current, read these at tt (signoff
+sim of the pump bench before the pump below replaced it, schematic):
+
+=====================================================  =====================
+Figure                                                 Former pump, tt
+=====================================================  =====================
+width skew, worst over codes and vctrl                 10.3 ps
+0.1 ns up after ten 5 ns down pulses, against alone    0.57 fC against -1.12 fC
+0.1 ns down after ten 5 ns up pulses, against alone    -0.84 fC against 0.99 fC
+aligned cycles after ten 10 ns down pulses             -7.4, -8.5, -8.7 fC
+=====================================================  =====================
+
+The stiff vctrl of the former bench had hidden both. The width skew there was 2.96 ps at tt.
+
+The held ring costs about a quarter of each run for nothing but the tuning device's gate, so
+the bench carries a copy of the tuning branch up to tune_sum instead (15.3 s against 20.9 s for
+one history run in direct ngspice runs at slow, with the same charge within 0.005 fC). The
+history cases run at reltol 1e-4 like the rest. The 0.1 ns pulse after a train read -0.1817 fC
+against -0.9092 fC alone at 1e-4, and -0.1826 fC against -0.9093 fC at reltol 1e-5 and
+chgtol 1e-17 (direct runs at slow with the former pump). reltol 1e-3 took 60% of the time but
+moved the pulse alone by 1.6%, so it is not used.
+
+Replica loop that follows its reference
+---------------------------------------
+
+This is the second recorded attempt at pump_memory. The replica pump of the first attempt was
+kept (an always-on full copy of the segments and the sink held at cap_top by the replica
+amplifier, the steered-off currents into a dump node held at vctrl by the two-stage buffer),
+and cascodes were put between the source segments and their steering and between the sink
+and its switches. The switched nodes then carry only the cascode drain and the switch
+junctions, a few fF against 20 to 25 fF before.
+
+In direct ngspice runs on the loop filter at slow, code 2 and 0.325 vdd, the 0.1 ns pulses
+after a train still came out 17.8% and 19.4% short, and the 10 ns pulses 3.1% short. A
+constant fraction of a long pulse is a current error and not an edge charge. During ten
+5 ns down pulses cap_top rises by about 20 mV in 200 ns. The replica node (2 pF to vdd) must
+follow it, and the only current that can move it is the difference of the copy's two
+currents, so ngate moved by enough to take about 0.2 uA from the sink. The replica capacitor
+now sits inside the replica amplifier between its inputs, from the replica node to cap_top,
+so the node rides on its reference and ngate stays put. The loop is unchanged, because cap_top
+is an AC ground for it. The same runs then gave:
+
+====================================  ==================  ==================
+Pulse after the train (slow, code 2)  Before the move     After the move
+====================================  ==================  ==================
+0.1 ns up after ten 5 ns down         -17.8%              -6.9%
+1 ns up after ten 5 ns down           -4.6%               -1.0%
+10 ns up after ten 5 ns down          -3.1%               -0.14%
+0.1 ns down after ten 5 ns up         -19.4%              -9.0%
+leftover, first aligned cycle         0.27 fC             0.13 fC
+====================================  ==================  ==================
+
+The first cascode bias left the segments about 0.26 V, and the code currents fell by 7.5% at
+slow against the former pump, whose segment drains sat near vctrl. The source cascode's bias
+diode is now w=0.42 l=3, which leaves the segments about 0.6 V at slow, and the segments and
+their copies are 3% wider. A first-stage-only follower with 0.5 pF on dump was also tried in
+a direct run of the buffer alone at slow: it stood 10 mV off its input and its output
+resistance was 10 kOhm, so the two-stage buffer stays.
+
+The pump bench (signoff sim, schematic) reads:
+
+==========================================  ==============  ==============  ==============
+Figure                                      tt              slow            fast
+==========================================  ==============  ==============  ==============
+0.1 ns up after down train, against alone   -4.7%           -7.4%           -4.3%
+1 ns up after down train                    -0.70%          -0.87%          -0.54%
+10 ns up after down train                   -0.09%          -0.13%          -0.07%
+0.1 ns down after up train                  -5.8%           -9.3%           -4.1%
+1 ns down after up train                    -0.62%          -1.18%          -0.36%
+10 ns down after up train                   -0.10%          -0.15%          -0.06%
+leftover after ten 10 ns down (fC)          0.097           0.155           0.083
+leftover after ten 10 ns up (fC)            -0.126          -0.147          -0.137
+pump_mismatch (%)                           0.07            0.16            0.10
+pump_amplifier_offset (mV)                  1.38            1.67            1.30
+pump_disabled_offset (mV)                   1.23            1.32            1.20
+code currents at 0.325 vdd (uA)             5.90 to 14.37   4.85 to 11.67   7.23 to 17.76
+code steps                                  1.33 to 1.38    1.33 to 1.36    1.33 to 1.39
+pump and amplifier supply, code 2 (uW)      134             106             172
+==========================================  ==============  ==============  ==============
+
+The leftover is the first aligned cycle, and it halves with each cycle after. Every train row
+is met at every corner, so this pump is in circuits/charge_pump.spice with its buffer in
+circuits/dump_buffer.spice. The code currents at tt are within 0.3% of the former pump's on
+this bench, and 1.7 to 2.2% below them at slow (the former bench's figures). The worst pulse is
+the 0.1 ns pulse after a train at slow, about 0.07 fC short, which is the switched nodes'
+few fF times the dump buffer's lag behind vctrl as vctrl relaxes after the train.
+
+Width skew on the cascoded pump
+-------------------------------
+
+This is the third recorded attempt at pump_width_skew. On the pump above and the bench on the
+loop filter (signoff sim, schematic), the skew is:
+
+==========================  ==========  =========================================
+Run                         Skew (ps)   Worst point
+==========================  ==========  =========================================
+tt                          5.67        up wider, code 0
+slow (ss, 1.71 V, 125 C)    12.7        down wider, code 0, 0.20 vdd
+slow at -40 C               9.50        up wider, code 0
+fast (ff, 1.89 V, -40 C)    6.43        up wider, code 0
+tt at -40 C                 7.48        up wider, code 0
+==========================  ==========  =========================================
+
+As with the former pump, the down width falls and the up width rises with vctrl, by about
+10 ps each at slow and code 0 (318.4 to 308.1 ps and 305.7 to 315.6 ps). With dump tied to vctrl by
+an ideal source the same points read 316.6 to 306.6 ps and 309.0 to 315.6 ps (direct run at
+slow), so the spread comes from the switches, not from the buffer. Each switch turns on where
+its gate edge meets the switched node, which sits at vctrl.
+
+Steering pairs drawn as cascodes would take vctrl out of the switching, because the common
+node of a saturated pair stays at its bias less the on device's gate voltage whichever side
+conducts. A version with the cascodes as the steering pairs and each gate swinging between a
+bias rail and the supply was run directly at slow, code 0:
+
+=========================================  =====================  =====================
+Drive                                      Up width (ps)          Down width (ps)
+=========================================  =====================  =====================
+one stage from the rails                   248.3, 265.0, 266.2    290.3, 289.6, 289.0
+inv_4, then a stage that turns on harder   266.3, 297.6, 294.1    363.5, 361.1, 351.6
+=========================================  =====================  =====================
+
+The three figures are at 0.20, 0.325 and 0.45 vdd. The source pair, pulled on by an nfet
+to its rail, held its width within 1.3 ps over vctrl. The sink pair's gate can only be pulled
+up from a rail near 0.9 V, and its pfet did not bring it on within a 300 ps pulse. At slow and
+-40 C the sink did not turn on at all. With one plate on each rail, the rails drooped by 20 mV
+at each pulse and recovered only through their diodes, and the mismatch with both pulses on
+rose to 2%. This drive was not carried into the
+circuits, and pump_width_skew stays open.
