@@ -265,9 +265,9 @@ Results
 
 Every figure below is from the model, fed by schematic block benches at the same corner
 (model bench at tt, slow and fast, ``signoff sim signoff/pll.toml model --corner CORNER -j 1``
-on the circuits of commit c4943b6, with other runs sharing the machine). The divider delay was
-taken at a 400 MHz input at every corner (861, 1321 and 596 ps). Rows of the specification are
-judged by signoff on the same figures.
+on the circuits with the cascoded pump, whose replica is held at cap_top, with other runs
+sharing the machine). The divider delay was taken at a 400 MHz input at every corner (887,
+1345 and 618 ps). Rows of the specification are judged by signoff on the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -277,17 +277,17 @@ judged by signoff on the same figures.
      - slow
      - fast
    * - bandwidth_min_mhz
-     - 1.412
-     - 1.552
-     - 1.562
+     - 1.422
+     - 1.567
+     - 1.530
    * - bandwidth_max_mhz
-     - 1.969
-     - 1.817
-     - 1.649
+     - 1.960
+     - 1.857
+     - 1.626
    * - phase_margin_deg
-     - 63.9
-     - 63.2
-     - 61.5 (sweep, scale 0.77, N = 14, band 2, code 0)
+     - 64.3 (sweep, scale 1.1, N = 13, band 3, code 0)
+     - 63.3
+     - 61.3 (sweep, scale 0.77, N = 14, band 2, code 0)
    * - lock_vctrl_margin_v
      - 0.122
      - 0.048
@@ -297,9 +297,9 @@ judged by signoff on the same figures.
      - 1.00 to 1.82, 415
      - 0.75 to 1.00, 130
    * - sweep_phase_margin_deg
-     - 64.1
-     - 66.8
-     - 61.5
+     - 64.3
+     - 66.9
+     - 61.3
    * - lock_time_us
      - 17.2
      - 17.2
@@ -309,59 +309,61 @@ judged by signoff on the same figures.
      - 1
      - 1
    * - drift_bandwidth_min_mhz
-     - 1.255
-     - 1.320
-     - 1.293
+     - 1.256
+     - 1.356
+     - 1.265
    * - drift_bandwidth_max_mhz
-     - 2.161
-     - 2.084
-     - 2.301
+     - 2.149
+     - 2.126
+     - 2.223
    * - drift_phase_margin_deg
-     - 62.9
-     - 66.3
-     - 58.6
+     - 63.0
+     - 66.5
+     - 58.3
    * - drift_vctrl_margin_v
      - 0.127
      - 0.048
      - 0.124
    * - jitter_ps (estimate)
-     - 10.13
-     - 10.31
-     - 7.94
+     - 10.37
+     - 10.74
+     - 8.16
    * - jitter_ring_ps, jitter_pump_ps
-     - 8.49, 3.19
-     - 8.75, 3.84
-     - 6.62, 2.59
+     - 8.42, 4.05
+     - 8.69, 5.00
+     - 6.67, 3.04
    * - jitter_resistor_ps, jitter_bias_ps
-     - 3.44, 2.93
-     - 3.41, 1.82
-     - 2.74, 2.23
+     - 3.42, 2.89
+     - 3.39, 1.80
+     - 2.76, 2.27
    * - jitter_divider_ps, jitter_pfd_ps, jitter_buffer_ps
-     - 0.19, 0.06, 0.09
-     - 0.33, 0.07, 0.13
-     - 0.12, 0.05, 0.06
+     - 0.02, 0.06, 0.09
+     - 0.03, 0.07, 0.13
+     - 0.01, 0.04, 0.06
    * - R, C1, C2
-     - 25.0 kOhm, 20.0 pF, 0.95 pF
-     - 29.7 kOhm, 22.5 pF, 0.98 pF
-     - 21.1 kOhm, 17.7 pF, 0.89 pF
+     - 25.0 kOhm, 20.0 pF, 0.93 pF
+     - 29.7 kOhm, 22.5 pF, 0.97 pF
+     - 21.1 kOhm, 17.7 pF, 0.88 pF
    * - CPU (blocks, noise, whole bench)
-     - 230, 81, 315 s
-     - 155, 77, 237 s
-     - 288, 674, 964 s
+     - 261, 72, 337 s
+     - 183, 82, 271 s
+     - 351, 87, 440 s
 
 The cold starts pick code 1 or 0 at tt, code 1 at slow and code 0 at fast. The worst phase
-margin at tt and slow is that of code 3 at a cold-start lock point (N = 16 at tt, N = 13 at
-slow), and at fast that of a sweep point. Every drift row is met, with band and code chosen
-at -40 °C and held at 125 °C or the reverse. The smallest vctrl margin is 48 mV at slow, in
-band 0 at N = 16, where the lock point (0.390 V) sits nearest the bottom of the lock range.
-Every jitter figure is an estimate from .noise and the ring's impulse sensitivity (see the
-noise sources). The 14 ps row is met at every corner. The 10 ps stretch goal is missed at
-slow, as it was before the ring's changes for band tuning and creep (10.62 ps), and now also
-at tt, where the ring's share rose from 6.83 to 8.49 ps with those changes. The noise CPU at
-fast includes about nine minutes of the divider's slope deck, whose operating point fell
-back to a pseudo-transient; the deck now starts from 0 V (the noise sources).
+margin at slow is that of code 3 at the cold-start lock point of N = 13, and at tt and fast
+that of a sweep point (code 3 at N = 16 gives 64.4 degrees at tt). Every drift row is met,
+with band and code chosen at -40 °C and held at 125 °C or the reverse. The smallest vctrl
+margin is 48 mV at slow, in band 0 at N = 16, where the lock point (0.390 V) sits nearest the
+bottom of the lock range. Every jitter figure is an estimate from .noise and the ring's
+impulse sensitivity (see the noise sources). The 14 ps row is met at every corner. The 10 ps
+stretch goal is missed at slow, as it was before the ring's changes for band tuning and creep
+(10.62 ps), and also at tt, where the ring's share rose from 6.83 to 8.49 ps with those
+changes. The cascoded pump raised the pump's share from 3.19, 3.84 and 2.59 ps (the former
+pump, on the circuits of commit c4943b6) to 4.05, 5.00 and 3.04 ps through its replica copy, cascodes and dump
+buffer. Before the divider's slope deck started from 0 V, its operating point fell back to a
+pseudo-transient, which cost about nine minutes of noise CPU at fast (the noise sources).
 ``doc/plots/phase_noise.png`` shows the output phase noise by source of the model
-bench at slow, drawn by ``scripts/phase_noise_plot.py`` from ``build/model_slow_phase_noise.txt``.
+bench at slow with the former pump, drawn by ``scripts/phase_noise_plot.py`` from ``build/model_slow_phase_noise.txt``.
 
 .. image:: plots/phase_noise.png
 
