@@ -539,12 +539,18 @@ Drive                                      Up width (ps)          Down width (ps
 =========================================  =====================  =====================
 one stage from the rails                   248.3, 265.0, 266.2    290.3, 289.6, 289.0
 inv_4, then a stage that turns on harder   266.3, 297.6, 294.1    363.5, 361.1, 351.6
+inv_4, then a balanced stage               221.4, 240.9, 242.9    293.5, 292.8, 292.3
+the same at slow and -40 C                 160.2, 162.7, 164.2    307.0, 306.5, 306.0
 =========================================  =====================  =====================
 
 The three figures are at 0.20, 0.325 and 0.45 vdd. The source pair, pulled on by an nfet
-to its rail, held its width within 1.3 ps over vctrl. The sink pair's gate can only be pulled
-up from a rail near 0.9 V, and its pfet did not bring it on within a 300 ps pulse. At slow and
--40 C the sink did not turn on at all. With one plate on each rail, the rails drooped by 20 mV
+to its rail, held its width within 1.3 ps over vctrl in every version. The sink pair's gate
+can only be pulled up from a rail near 0.9 V. With one stage its pfet did not bring it on
+within a 300 ps pulse, and at slow and -40 C the sink did not turn on at all. With an lvt
+pull-up (l=0.35) behind an inv_4 the sink pair turns on, but both of its devices are off for a
+moment at each edge, and the up pulse loses the charge of the gap at its end. Its width
+also still follows vctrl, because at 0.20 vdd the output device has only about 0.14 V
+across it. With one plate on each rail, the rails drooped by 20 mV
 at each pulse and recovered only through their diodes, and the mismatch with both pulses on
 rose to 2%. This drive was not carried into the
 circuits, and pump_width_skew stays open.
