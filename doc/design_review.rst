@@ -493,9 +493,11 @@ listed in the pending list of the sign-off with the reason.
        cascodes leave the switched nodes a few fF (the pump notes, Replica loop that follows
        its reference). The pump bench drives the loop filter, the disabled ladder and a copy
        of the ring's tuning branch.
-     - Rows pump_train_error and pump_train_leftover on the pump bench: 5.8%, 9.3% and 4.3%,
-       and 0.13, 0.15 and 0.14 fC at tt, slow and fast (met, schematic). pump_width_skew
-       misses at every corner on this bench (pending).
+     - Rows pump_train_error and pump_train_leftover on the pump history bench, on the same
+       board as the pump bench: 5.8%, 9.3% and 4.3%, and 0.13, 0.15 and 0.14 fC at tt, slow and
+       fast (met, signoff sim at each corner on commit f05f0f5, schematic). pump_width_skew
+       misses at every corner on the pump bench, 5.67, 12.7 and 6.43 ps, after its third
+       recorded attempt (the pump notes, Width skew on the cascoded pump), and stays pending.
    * - C7
      - The divider's slow edge into the pfd sets part of the static offset.
      - medium
@@ -514,9 +516,12 @@ listed in the pending list of the sign-off with the reason.
        loop_locked_slope holds the fitted slope of the locked edges under 0.2 ps a cycle.
        The settling run ends by a count of cycles once it has settled. ``make loop-tight``
        runs the transistor run at reltol 1e-4 and chgtol 1e-16 outside CI.
-     - Rows model_agreement and loop_locked_slope on the loop bench (below), and the
-       test that scales the ring gain by 0.7 on one side, rerun on the new comparison (16.9%,
-       a listed miss).
+     - Rows model_agreement and loop_locked_slope on the loop bench: 8.8, 8.3 and 6.7%, and
+       0.035, 0.023 and 0.239 ps a cycle at tt, slow and fast (signoff sim of commit 3e6b57a,
+       schematic), so the slope misses at fast, where the locked cycles scatter by about 1 ps
+       from cycle to cycle (pending, loop_locked_slope). The test that scales the ring gain by
+       0.7 on one side, rerun on the new comparison, gives 16.9% (a listed miss). The tight
+       runs of ``make loop-tight`` are recorded in the loop bench notes (Tolerances).
    * - C11 to C15
      - The logic bench passes a loop that never relocks, a failed calibration still reports
        lock, a lost reference runs vctrl to the rail, the model can't take a bad reference,
@@ -531,7 +536,9 @@ listed in the pending list of the sign-off with the reason.
      - A second named entry of the pump segment fault, judged on drift_bandwidth_high.
      - signoff's fault run, which catches it (the two-core CI run of commit 5b6d32e, faults
        4 of 4). A copy with the fault's patch gave drift_bandwidth_high 3.20 MHz at tt against
-       3.0 MHz (model bench at tt, schematic), 2.16 MHz without it.
+       3.0 MHz (model bench at tt, schematic), 2.16 MHz without it. On the cascoded pump a copy
+       of commit f05f0f5 with the patch gave 3.12 MHz on the same row and pump_code_step_high
+       1.98 against 1.5 (model and pump benches at tt, schematic).
    * - C17
      - ``make test`` failed in a fresh clone, because no target built the model first.
      - medium

@@ -147,8 +147,9 @@ can be judged for the correction sign, and when the model or the block benches f
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/pll.toml loop`` at the corner on the
-schematic netlists, one thread. The settling figures come from the settling run
+Every figure below comes from ``signoff sim signoff/pll.toml loop --corner tt,slow,fast -j 3``
+on the schematic netlists of commit 3e6b57a (the cascoded pump with its replica at cap_top),
+one thread a corner. The settling figures come from the settling run
 (behavioural oscillator and divider), ring_offset_pct from the 45 ns check, and every row
 figure from the transistor run, except step_error_pct, which compares the transistor run
 with the model.
@@ -169,48 +170,48 @@ with the model.
    * - settling_cycles
      - settling
      - 120
-     - 120
      - 100
+     - 110
    * - settled_phase_error_ps
      - settling
-     - -15.9
-     - -7.3
-     - -12.4
+     - -11.5
+     - -1.4
+     - -9.4
    * - ring_offset_pct
      - 45 ns check, pump off
      - 0.146
      - 0.082
-     - 0.171
+     - 0.169
    * - phase_error_ps
      - transistor
+     - 7.0
+     - 16.5
      - 15.2
-     - 6.2
-     - 10.2
    * - static_offset_ps
      - transistor
-     - -15.1
-     - -6.2
-     - -10.2
+     - 6.9
+     - -16.3
+     - -13.7
    * - locked_slope_ps
      - transistor
-     - 0.004
-     - 0.005
-     - 0.006
+     - 0.035
+     - 0.023
+     - 0.239
    * - frequency_error_ppm
      - transistor
-     - 0.56
-     - 1.26
-     - 1.34
+     - 0.91
+     - 2.00
+     - 14.08
    * - spur_dbc
      - transistor
-     - -80.8
-     - -78.0
-     - -64.5
+     - -70.3
+     - -77.7
+     - -67.7
    * - power_mw
      - transistor
-     - 4.72
-     - 4.37
-     - 5.39
+     - 4.82
+     - 4.45
+     - 5.52
    * - count_errors
      - transistor
      - 0
@@ -218,29 +219,43 @@ with the model.
      - 0
    * - correction_sign_errors
      - transistor
-     - 0 of 6 judged
+     - 0 of 7 judged
      - 0 of 8 judged
      - 0 of 5 judged
    * - step_error_pct
      - transistor and model
-     - 6.4
-     - 7.8
-     - 6.3
+     - 8.8
+     - 8.3
+     - 6.7
    * - loop_cpu_minutes
      - all
-     - 23.2
-     - 23.5
-     - 30.9
+     - 36.1
+     - 32.1
+     - 44.6
 
-Every row of the bench is met at every corner. Before the pfd's input buffers and the
-divider's output stage the static offset was -45.7, -56.4 and -20.5 ps, and it missed its
-50 ps row at slow. The pfd bench now reads an input skew of 5.1 ps at tt and 7.0 ps at
-slow, which accounts for that much of a negative offset, because the loop then advances
-div to line up the flops' clocks. The rest is the pump's own residual, the disabled
-ladder's leakage onto cap_top and the integration's tolerances (see Tolerances). Each transistor run climbs to about +10 ps a few cycles after the pump's enable
-and falls back to its offset by edge 20, and the slope over edges 25 to 35 is under
-0.01 ps a cycle at every corner (read from the same trace with the locked edges at 13 to 23,
-the slow run's slope is 0.33 ps a cycle, so the 24 settling cycles stay). The step comparison takes each
+Every row of the bench is met at tt and slow. At fast loop_locked_slope misses, 0.239 ps a
+cycle against 0.2: the tt and slow traces fall smoothly through their locked edges (by 0.03
+and 0.02 ps a cycle), while the fast trace steps by up to 1.8 ps from one cycle to the next
+between -12.4 and -15.4 ps over edges 11 to 36, and the ten locked edges happen to fit a
+slope of -0.24 ps a cycle. The pump alone on its board, at the fast corner's locked vctrl and
+code 2, delivers -40.1 aC a cycle in aligned cycles, each cycle within 3.3 aC of the mean, and
+its ngate stays put (the pump notes, Charge of aligned cycles in lock), so the steps come from
+the loop deck and not from the pump's replica loop (see Tolerances).
+
+Before the pfd's input buffers and the divider's output stage the static offset was -45.7,
+-56.4 and -20.5 ps, and it missed its 50 ps row at slow. With the former pump and the
+buffers it was -15.1, -6.2 and -10.2 ps, and with the cascoded pump it is +6.9, -16.3 and
+-13.7 ps. Of that, the pfd bench reads an input skew of 5.1, 6.9 and 5.1 ps at tt, slow and
+fast (signoff sim of the pfd bench on the circuits of commit f05f0f5), which accounts for that
+much of a negative offset, because the loop then advances div to line up the flops' clocks.
+The pump's charge in aligned cycles, -16.1, +38.7 and -40.1 aC (the pump notes), asks for
+-1.5, +4.4 and -3.0 ps of phase error to cancel it, since a late div gives an up pulse that
+sinks current from vctrl. That leaves about +13.5, -13.8 and -5.6 ps for the disabled
+ladder's leakage onto cap_top, which these runs do not separate, and the integration's
+tolerances (see Tolerances). Each transistor run climbs to +18 to +21 ps a
+few cycles after the pump's enable and falls back toward its offset by edge 20 (read with
+the locked edges at 13 to 23, the slow run's slope was 0.33 ps a cycle with the former
+pump, so the 24 settling cycles stay). The step comparison takes each
 response from its own settled level, so model_agreement no longer carries the static
 offset (13.9, 19.0 and 6.8% when it did). The deck runs on KLU, and the model's step is
 taken from block tables without the temperature ends, which the step does not use. The
@@ -248,7 +263,7 @@ CPU minutes were taken with ten to twelve runs sharing eight cores, one thread e
 run about 1.5 times those of a lightly loaded machine (a settling run of 110 cycles at tt
 took 142 s alone against 278 s for 120 cycles here).
 
-The same bench was run six times while the pump, the ring's start, the ring's plates and the pfd's edges were mended. Each
+The same bench was run seven times while the pump, the ring's start, the ring's plates and the pfd's edges were mended. Each
 run below changed what the line says and kept the rest.
 
 .. list-table:: Runs of the loop bench, lock and step figures at tt / slow / fast
@@ -292,6 +307,11 @@ run below changed what the line says and kept the rest.
      - 0.56 / 1.26 / 1.34
      - -15.1 / -6.2 / -10.2
      - 6.4 / 7.8 / 6.3
+   * - the cascoded pump with its always-on replica at cap_top and the dump buffer
+     - 7.0 / 16.5 / 15.2
+     - 0.91 / 2.00 / 14.08
+     - 6.9 / -16.3 / -13.7
+     - 8.8 / 8.3 / 6.7
 
 The first three runs judged the cycles right after the pump's enable, so their frequency
 error holds the loop's response to the start. A trim run of five cycles then placed the

@@ -554,3 +554,34 @@ across it. With one plate on each rail, the rails drooped by 20 mV
 at each pulse and recovered only through their diodes, and the mismatch with both pulses on
 rose to 2%. This drive was not carried into the
 circuits, and pump_width_skew stays open.
+
+Bench run time
+--------------
+
+The history cases and the width cases each simulate about 3 us a corner at a 0.1 ns step
+limit. The history cases now run as a bench of their own, ``benches/pump_history.sp``, on the
+same board as the pump bench (``benches/pump_loop_filter.spice``), so that the cold run at the
+slow corner and the planted pump segment fault, which is judged on pump_code_step_high, run
+the width cases alone. The split decks printed the same figures as the combined deck to the
+last digit at tt, slow and fast (signoff sim of pump_history at the three corners and of pump
+at tt, against the combined deck's runs of commit 3e6b57a), except off_pa, which read
+25.7 pA against 0.25 pA at tt. That is 5.4 aC over its 210 ns window, below the 2 aC a cycle by
+which the aligned cycles of a 1.6 us run at fast scatter at these tolerances, and no row reads
+it. With eight runs sharing the machine's eight cores, the width deck took about 4.5 minutes a
+run and the history deck about 5.3 (run times of those runs).
+
+A 0.5 ns step limit on every case (a direct run at slow of the combined deck) cut its CPU time
+from 481 to 328 s and moved the history figures by under 0.1 point (train_error_pct 9.37
+against 9.30), but it moved width_skew_ps from 12.7 to 16.5 and mismatch_pct from 0.16 to
+0.42, so the step limit stays at 0.1 ns.
+
+Charge of aligned cycles in lock
+--------------------------------
+
+Eighty aligned cycles of 0.25 ns pulses both ways at 50 MHz, code 2, on the pump board with
+vctrl started at the loop bench's locked vctrl of each corner (direct runs of the pump board
+at tt, slow and fast on commit 3e6b57a), deliver a steady charge a cycle of -16.1 aC at tt,
++38.7 aC at slow and -40.1 aC at fast, positive into vctrl. Over the code 2 currents of
+10.8, 8.8 and 13.4 uA that is 1.5, 4.4 and 3.0 ps of pulse width, the pump's share of the
+loop's static offset. ngate held to six digits over the 1.6 us at every corner, and the replica
+node stood 0.94 to 1.10 mV above cap_top, so the replica loop does not move in lock.
