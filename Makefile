@@ -9,8 +9,8 @@ test: build/model/pll_model build/model/known_answers
 loop: build/model/pll_model
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
-# one transistor run a corner at reltol 1e-4 and chgtol 1e-16, more than four times the CPU of make
-# loop; one corner at a time, because each run holds about 8 GB of waveforms
+# one transistor run a corner at reltol 1e-4 and chgtol 1e-16, with its ring check at the same
+# tolerances; more than two hours a corner, so one corner at a time
 loop-tight: build/model/pll_model
 	signoff sim signoff/pll.toml loop_tight --corner tt,slow,fast -j 1 --out build/signoff/loop_tight
 

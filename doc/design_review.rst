@@ -520,8 +520,9 @@ listed in the pending list of the sign-off with the reason.
        0.035, 0.023 and 0.239 ps a cycle at tt, slow and fast (signoff sim of commit 3e6b57a,
        schematic), so the slope misses at fast, where the locked cycles scatter by about 1 ps
        from cycle to cycle (pending, loop_locked_slope). The test that scales the ring gain by
-       0.7 on one side, rerun on the new comparison, gives 16.9% (a listed miss). The tight
-       runs of ``make loop-tight`` are recorded in the loop bench notes (Tolerances).
+       0.7 on one side, rerun on the new comparison, gives 16.9% (a listed miss). No run of
+       ``make loop-tight`` has finished within its time yet (the loop bench notes,
+       Tolerances; pending, step_comparison).
    * - C11 to C15
      - The logic bench passes a loop that never relocks, a failed calibration still reports
        lock, a lost reference runs vctrl to the rail, the model can't take a bad reference,

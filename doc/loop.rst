@@ -328,7 +328,21 @@ the tight tolerances. Its first runs, three corners side by side with CI on the 
 machine, did not finish. Each transistor run held about 8 GB of waveforms, the fast run was
 killed by the kernel's out-of-memory handler after 51 minutes, and the tt and slow runs were
 stopped after 56 CPU minutes, still inside their transistor runs (a default run takes about
-14). The target now runs one corner at a time, and no tight figure is recorded yet.
+14). The loop decks now save only the waves they record (about 0.8 GB a run).
+
+The next runs of ``signoff sim signoff/pll.toml loop_tight`` on the circuits of commit
+3e6b57a, one a corner with other runs sharing the machine, did not finish either: the bench's
+120 minutes ran out at tt with its transistor run about 110 CPU minutes in (a default run took
+24 CPU minutes on the same loaded machine), and at slow and fast likewise. No tight figure is
+recorded yet.
+
+A transistor run at fast with chgtol 1e-16 alone (reltol at its default; a direct run of the
+bench's own deck) took 4520 s of CPU against 1762 s, at 240,426 timepoints and 3.6 iterations
+a point against 51,055 and 6.1. It started 1.2 ns off the settled phase and was still
+returning 92 ps off at the end of its locked edges, because the short ring check that places
+the start had run at the default tolerances, and the ring's period moves with them. So it says nothing of the slope at fast, and the tight target now runs
+the ring check at the transistor run's own tolerances, with 300 minutes for the bench and 280
+for its transistor run.
 
 Pump enable and ring plates
 ---------------------------

@@ -423,10 +423,10 @@ def edges_of(setup, record, stop):
 
 
 def first_divided_edge(setup, band, state, behavioural, model_params, work, name, loads=True, stop=45e-9,
-                       step=25e-12, release=RESET_RELEASE):
+                       step=25e-12, release=RESET_RELEASE, tight=False):
     record = work / f"{name}.txt"
     run_ngspice(loop_deck(setup, band, state, [], stop, behavioural, model_params, 1.0, record.name, loads, step,
-                          release), name, work, 20)
+                          release, tight=tight), name, work, 60 if tight else 20)
     _, _, edges = edges_of(setup, record, stop)
     divided = edges["divided"][edges["divided"] > release]
     if len(divided) == 0:
@@ -569,8 +569,9 @@ def transistor_run(setup, band, state, fit, work, tight=False):
     """Every block on transistors, from the settled filter voltages, with the first divided edge
     placed at the settled phase; settling cycles, ten locked cycles, then the phase step."""
     # the ring in the pll runs a few tenths of a percent off the oscillator bench, so the start
-    # is moved through the fit from a short check
-    first, output = first_divided_edge(setup, band, state, (), {}, work, "transistor_ring_check")
+    # is moved through the fit from a short check at the transistor run's own tolerances, since
+    # the ring's period moves with them
+    first, output = first_divided_edge(setup, band, state, (), {}, work, "transistor_ring_check", tight=tight)
     frequency = measure.frequency_hz(output, min_edges=10)
     print(f"ring_offset_pct = {(frequency / F_TARGET - 1) * 100:.3f}")
     state, first = retuned(state, first, frequency, fit)
@@ -581,7 +582,7 @@ def transistor_run(setup, band, state, fit, work, tight=False):
     pump_on = reference_at_pfd[2] - PUMP_LEAD
     record = work / "transistor.txt"
     text = run_ngspice(loop_deck(setup, band, state, reference, stop, (), {}, pump_on, record.name, tight=tight),
-                       "transistor", work, 180 if tight else 60)
+                       "transistor", work, 280 if tight else 60)
     iterations, _ = newton_load(text)
     print(f"transistor_iterations_per_point = {iterations:.2f}")
 

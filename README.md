@@ -83,7 +83,7 @@ The whole sign-off, as CI runs it, is `signoff run -j "$(nproc)" signoff/pll.tom
 | `make tables` | regenerates tests/cases/loop_parameters_CORNER.txt from the block benches, for the logic bench |
 | `make vco CORNER=slow` (also prescaler, divider, divider_clear) | one bench at one corner |
 | `make loop CORNER=tt` | the two-run loop bench at one corner |
-| `make loop-tight` | the loop bench with its transistor run at reltol 1e-4 and chgtol 1e-16, one corner after another, outside CI (no run has finished yet, see the loop bench notes) |
+| `make loop-tight` | the loop bench with its ring check and transistor run at reltol 1e-4 and chgtol 1e-16, one corner after another, more than two hours a corner, outside CI (no run has finished yet, see the loop bench notes) |
 | `make loop-single CORNER=tt` | the single whole-transistor loop run, outside CI (results in the loop bench notes) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in the crossings notes) |
 
