@@ -539,7 +539,10 @@ listed in the pending list of the sign-off with the reason.
        4 of 4). A copy with the fault's patch gave drift_bandwidth_high 3.20 MHz at tt against
        3.0 MHz (model bench at tt, schematic), 2.16 MHz without it. On the cascoded pump a copy
        of commit f05f0f5 with the patch gave 3.12 MHz on the same row and pump_code_step_high
-       1.98 against 1.5 (model and pump benches at tt, schematic).
+       1.98 against 1.5 (model and pump benches at tt, schematic). The two-core CI run of
+       commit 21c8508 caught all four faults, this one on drift_bandwidth_high (3.10 to 3.18 MHz
+       at the three corners) and the pump
+       bench's entry on pump_code_step_high (1.96 to 1.99 at the three corners).
    * - C17
      - ``make test`` failed in a fresh clone, because no target built the model first.
      - medium
