@@ -239,8 +239,9 @@ and 0.02 ps a cycle), while the fast trace steps by up to 1.8 ps from one cycle 
 between -12.4 and -15.4 ps over edges 11 to 36, and the ten locked edges happen to fit a
 slope of -0.24 ps a cycle. The pump alone on its board, at the fast corner's locked vctrl and
 code 2, delivers -40.1 aC a cycle in aligned cycles, each cycle within 3.3 aC of the mean, and
-its ngate stays put (the pump notes, Charge of aligned cycles in lock), so the steps come from
-the loop deck and not from the pump's replica loop (see Tolerances).
+its ngate stays put (the pump notes, Charge of aligned cycles in lock), so the pump's replica
+loop alone does not make the steps. Whether they are numerical is not settled, because no
+tight-tolerance run has finished (see Tolerances).
 
 Before the pfd's input buffers and the divider's output stage the static offset was -45.7,
 -56.4 and -20.5 ps, and it missed its 50 ps row at slow. With the former pump and the
