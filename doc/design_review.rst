@@ -520,9 +520,11 @@ listed in the pending list of the sign-off with the reason.
        0.035, 0.023 and 0.239 ps a cycle at tt, slow and fast (signoff sim of commit 3e6b57a,
        schematic), so the slope misses at fast, where the locked cycles scatter by about 1 ps
        from cycle to cycle (pending, loop_locked_slope). The test that scales the ring gain by
-       0.7 on one side, rerun on the new comparison, gives 16.9% (a listed miss). No run of
-       ``make loop-tight`` has finished within its time yet (the loop bench notes,
-       Tolerances; pending, step_comparison).
+       0.7 on one side, rerun on the new comparison, gives 16.9% (a listed miss). ``make
+       loop-tight`` on commit e5f9887 gives slopes of 0.144, 0.046 and 0.094 ps a cycle and
+       static offsets of -9.76, -1.35 and -11.63 ps at tt, slow and fast, every loop row met;
+       at the defaults the pfd and pump charge a cycle is off by up to 0.8 fC on a scratch
+       deck at fast (the loop bench notes, Tolerances; pending, step_comparison).
    * - C11 to C15
      - The logic bench passes a loop that never relocks, a failed calibration still reports
        lock, a lost reference runs vctrl to the rail, the model can't take a bad reference,

@@ -334,8 +334,8 @@ stopped after 56 CPU minutes, still inside their transistor runs (a default run 
 The next runs of ``signoff sim signoff/pll.toml loop_tight`` on the circuits of commit
 3e6b57a, one a corner with other runs sharing the machine, did not finish either: the bench's
 120 minutes ran out at tt with its transistor run about 110 CPU minutes in (a default run took
-24 CPU minutes on the same loaded machine), and at slow and fast likewise. No tight figure is
-recorded yet.
+24 CPU minutes on the same loaded machine), and at slow and fast likewise. The runs below
+are the first that finished.
 
 A transistor run at fast with chgtol 1e-16 alone (reltol at its default; a direct run of the
 bench's own deck) took 4520 s of CPU against 1762 s, at 240,426 timepoints and 3.6 iterations
@@ -344,6 +344,114 @@ returning 92 ps off at the end of its locked edges, because the short ring check
 the start had run at the default tolerances, and the ring's period moves with them. So it says nothing of the slope at fast, and the tight target now runs
 the ring check at the transistor run's own tolerances, with 300 minutes for the bench and 280
 for its transistor run.
+
+Runs ``make loop-tight`` at tt, slow and fast on commit e5f9887 (schematic; the same loop
+bench and circuits as the CI run of commit 21c8508), one corner a core with few other runs on
+the machine, finished in 2 h 21 min, 2 h 03 min and 2 h 37 min (loop CPU 141, 123 and 157
+minutes; the transistor run alone 7576, 6588 and 8387 s at 3.2 to 3.3 iterations a point):
+
+.. list-table:: Transistor run at reltol 1e-4 and chgtol 1e-16 against the defaults (CI run of 21c8508)
+   :header-rows: 1
+
+   * - Figure
+     - tt tight / default
+     - slow tight / default
+     - fast tight / default
+   * - locked slope (ps a cycle, max 0.2)
+     - 0.144 / 0.035
+     - 0.046 / 0.023
+     - 0.094 / 0.239
+   * - static offset (ps)
+     - -9.76 / +6.86
+     - -1.35 / -16.29
+     - -11.63 / -13.69
+   * - lock phase error (ps)
+     - 10.45 / 7.0
+     - 1.63 / 16.5
+     - 12.04 / 15.2
+   * - frequency error (ppm)
+     - 7.03 / 0.91
+     - 2.55 / 2.00
+     - 4.40 / 14.08
+   * - reference spur (dBc)
+     - -77.2 / -70.3
+     - -77.6 / -77.7
+     - -75.3 / -67.7
+   * - power (mW)
+     - 4.807 / 4.82
+     - 4.437 / 4.45
+     - 5.492 / 5.52
+   * - step comparison with the model (%)
+     - 7.84 / 8.76
+     - 8.22 / 8.29
+     - 6.66 / 6.65
+
+Every row that the loop bench judges is met at the tight tolerances at all three corners,
+the locked slope at fast among them. The static offset moves by 16.6, 14.9 and 2.1 ps, so
+the remainder of the static offset split above is mostly numerical.
+
+The cause was found on a scratch deck made from the pfd bench's front end (reference through
+the kit buffer, div through the divider's retiming flop and output stage) driving the pfd and
+the enabled pump at code 2 on the loop filter from vctrl = 0.6353 V at fast, five reference
+cycles a skew, run directly with ngspice and not committed. The pump's charge a cycle,
+integrated from its output current, against the skew of div on ref:
+
+.. list-table:: Charge a cycle (aC) on the scratch deck at fast
+   :header-rows: 1
+
+   * - Skew (ps)
+     - -24
+     - -20
+     - -16
+     - -12
+     - -8
+     - CPU (s)
+   * - defaults
+     - 915
+     - -209
+     - 528
+     - 738
+     - 820
+     - 116.5
+   * - reltol 1e-4, chgtol 1e-15
+     - 136
+     - 97
+     - 50
+     - 10
+     - -19
+     - 176.1
+   * - reltol 3e-4, chgtol 1e-16
+     - 143
+     - 100
+     - 57
+     - 21
+     - -12
+     - 183.1
+   * - reltol 3e-4, chgtol 3e-16
+     - 132
+     - 90
+     - 58
+     - 25
+     - -12
+     - 161.5
+   * - reltol 1e-4, chgtol 1e-16
+     - 142
+     - 98
+     - 55
+     - 20
+     - -17
+     - 245.9
+
+At the pump bench's tolerances the charge falls smoothly by about 11.5 aC a ps and crosses
+zero near -9.8 ps. At the defaults it is off by up to 0.8 fC and is not monotonic in the
+skew; cap_top, read at the end of each cycle, moves with the same errors (at -8 ps it rose
+22 uV a cycle at the defaults against -1 uV at the tight tolerances), so the error is in the
+simulation and not in the integral. chgtol 1e-16 or reltol 1e-4 alone left errors of 50 to
+150 aC. The loop at the defaults therefore settles where this noisy curve crosses zero, which
+sets its static offset and, at fast, the wobble of the locked cycles. reltol 3e-4 with chgtol
+3e-16 kept the charge within 8 aC of the tight figures for 1.39 times the CPU of the defaults
+on this deck; it is not yet tried in the loop bench, whose transistor run would grow by about
+that share on a budget that two cores already exceed.
 
 Pump enable and ring plates
 ---------------------------
