@@ -393,7 +393,7 @@ the remainder of the static offset split above is mostly numerical.
 The cause was found on a scratch deck made from the pfd bench's front end (reference through
 the kit buffer, div through the divider's retiming flop and output stage) driving the pfd and
 the enabled pump at code 2 on the loop filter from vctrl = 0.6353 V at fast, five reference
-cycles a skew, run directly with ngspice and not committed. The pump's charge a cycle,
+cycles a skew, schematic, run directly with ngspice and not committed. The pump's charge a cycle,
 integrated from its output current, against the skew of div on ref:
 
 .. list-table:: Charge a cycle (aC) on the scratch deck at fast
