@@ -1,31 +1,52 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: test loop loop-single loop-tight vco prescaler divider divider_clear signoff plots clean model model-test tables
+.PHONY: test loop loop-single loop-tight loop-mid vco prescaler divider divider_clear signoff plots clean model model-test tables gds
 
 test: build/model/pll_model build/model/known_answers
 	$(PYTHON) -m pytest -q tests
 
-loop: build/model/pll_model
+loop: build/model/pll_model gds
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
 # one transistor run a corner at reltol 1e-4 and chgtol 1e-16, with its ring check at the same
 # tolerances; more than two hours a corner, so one corner at a time
-loop-tight: build/model/pll_model
+loop-tight: build/model/pll_model gds
 	signoff sim signoff/pll.toml loop_tight --corner tt,slow,fast -j 1 --out build/signoff/loop_tight
 
-loop-single:
+# the transistor run at reltol 3e-4 and chgtol 3e-16, about 1.4 times the CPU of CI's
+loop-mid: build/model/pll_model gds
+	signoff sim signoff/pll.toml loop_mid --corner $(CORNER) --out build/signoff/loop_mid
+
+loop-single: gds
 	signoff sim signoff/pll.toml loop_single --corner $(CORNER)
 
-vco prescaler divider divider_clear:
+vco prescaler divider divider_clear: gds
 	signoff sim signoff/pll.toml $@ --corner $(CORNER)
 
-signoff: build/model/pll_model build/model/logic_bench
+signoff: build/model/pll_model build/model/logic_bench gds
 	signoff run -j $$(nproc) signoff/pll.toml
+	signoff run -j $$(nproc) signoff/prescaler45.toml
+
+# drawn blocks, written by their klayout.db scripts and never committed
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+gds: build/gds/prescaler45.gds
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(LAYOUT_PYTHON) $< $@
+
+# the drawn core's bench at slow and cold, and at fast and hot with low supply; the results are
+# kept in doc/crossings.rst
+.PHONY: prescaler-crossings
+prescaler-crossings: gds
+	signoff sim signoff/prescaler45.toml prescaler --corner slow --at temp=-40 --out build/signoff/prescaler45_slow_cold
+	signoff sim signoff/prescaler45.toml prescaler --corner fast --at temp=125 --at vdd=1.71 --out build/signoff/prescaler45_fast_hot_low
 
 # one simulation at a time, about 90 CPU minutes; the results are kept in doc/crossings.rst
 .PHONY: crossings
-crossings:
+crossings: gds
 	signoff run -j 1 benches/crossings.toml
 
 model: build/model/pll_model
@@ -54,10 +75,10 @@ tables:
 	$(PYTHON) scripts/tables.py
 
 # tuning reads the oscillator logs of a whole signoff run in build/signoff/pll, so it is drawn
-# only when asked for (make plots PLOTS="lock tuning")
-PLOTS ?= lock
+# only when asked for (make plots PLOTS="lock tuning layout")
+PLOTS ?= lock layout
 
-plots: build/model/pll_model
+plots: build/model/pll_model gds
 	$(PYTHON) scripts/plots.py $(PLOTS)
 
 .PHONY: rtl-lint logic-reset logic-bench

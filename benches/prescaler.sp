@@ -79,7 +79,14 @@ while index < count
   save v(out4) v(out5)
   let tstep = tin / 50
   let tstop = tin * (12 + 6 * 5)
-  tran $&tstep $&tstop
+
+  * below 800 MHz a fiftieth of the period is longer than the clock edges, so the step stays
+  * at 25 ps or less
+  let tmax = tstep
+  if tmax > 25e-12
+    let tmax = 25e-12
+  end
+  tran $&tstep $&tstop 0 $&tmax
   let tsettle = tin * 10
   let errors = 0
 

@@ -349,7 +349,7 @@ def settling_control(setup, record, reference, judged_from):
 
 
 def loop_deck(setup, band, state, reference, stop, behavioural, model_params, pump_on, record, loads=True, step=25e-12,
-              release=RESET_RELEASE, control=None, tight=False):
+              release=RESET_RELEASE, control=None, tolerances=""):
     """pump_on is the time at which the pump is enabled; a time past stop leaves it off.
 
     state holds the initial vctrl and cap_top, reference the source's rising edge times.
@@ -382,7 +382,7 @@ xpll ref phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 div phase_ok
 {sampler_loads() if loads else ""}
 xdiv_load div 0 0 vdd_logic vdd_logic div_logic sky130_fd_sc_hd__buf_2
 .ic v(xpll.vctrl)={state['vctrl']:.6g} v(xpll.cap_top)={state['cap_top']:.6g}
-.option method=trap klu{" reltol=1e-4 chgtol=1e-16" if tight else ""}
+.option method=trap klu{" " + tolerances if tolerances else ""}
 .tran {step:.3g} {stop:.9g} 0 {step:.3g}
 .control
 set num_threads=1
@@ -423,10 +423,10 @@ def edges_of(setup, record, stop):
 
 
 def first_divided_edge(setup, band, state, behavioural, model_params, work, name, loads=True, stop=45e-9,
-                       step=25e-12, release=RESET_RELEASE, tight=False):
+                       step=25e-12, release=RESET_RELEASE, tolerances=""):
     record = work / f"{name}.txt"
     run_ngspice(loop_deck(setup, band, state, [], stop, behavioural, model_params, 1.0, record.name, loads, step,
-                          release, tight=tight), name, work, 60 if tight else 20)
+                          release, tolerances=tolerances), name, work, 60 if tolerances else 20)
     _, _, edges = edges_of(setup, record, stop)
     divided = edges["divided"][edges["divided"] > release]
     if len(divided) == 0:
@@ -565,13 +565,13 @@ def retuned(state, first, frequency, fit):
     return moved, RING_RELEASE + (first - RING_RELEASE) * frequency / F_TARGET
 
 
-def transistor_run(setup, band, state, fit, work, tight=False):
+def transistor_run(setup, band, state, fit, work, tolerances=""):
     """Every block on transistors, from the settled filter voltages, with the first divided edge
     placed at the settled phase; settling cycles, ten locked cycles, then the phase step."""
     # the ring in the pll runs a few tenths of a percent off the oscillator bench, so the start
     # is moved through the fit from a short check at the transistor run's own tolerances, since
     # the ring's period moves with them
-    first, output = first_divided_edge(setup, band, state, (), {}, work, "transistor_ring_check", tight=tight)
+    first, output = first_divided_edge(setup, band, state, (), {}, work, "transistor_ring_check", tolerances=tolerances)
     frequency = measure.frequency_hz(output, min_edges=10)
     print(f"ring_offset_pct = {(frequency / F_TARGET - 1) * 100:.3f}")
     state, first = retuned(state, first, frequency, fit)
@@ -581,8 +581,8 @@ def transistor_run(setup, band, state, fit, work, tight=False):
     stop = reference_at_pfd[-1] + 2e-9
     pump_on = reference_at_pfd[2] - PUMP_LEAD
     record = work / "transistor.txt"
-    text = run_ngspice(loop_deck(setup, band, state, reference, stop, (), {}, pump_on, record.name, tight=tight),
-                       "transistor", work, 280 if tight else 60)
+    text = run_ngspice(loop_deck(setup, band, state, reference, stop, (), {}, pump_on, record.name, tolerances=tolerances),
+                       "transistor", work, 280 if tolerances else 60)
     iterations, _ = newton_load(text)
     print(f"transistor_iterations_per_point = {iterations:.2f}")
 
@@ -761,6 +761,7 @@ def main():
     parser.add_argument("--stop-us", type=float, default=2.6, help="with --single, closed-loop run length")
     parser.add_argument("--probe-ns", type=float, default=0, help="with --single, time a short run only")
     parser.add_argument("--tight", action="store_true", help="the transistor run at reltol 1e-4 and chgtol 1e-16")
+    parser.add_argument("--mid", action="store_true", help="the transistor run at reltol 3e-4 and chgtol 3e-16")
     args = parser.parse_args()
 
     setup = corner()
@@ -780,7 +781,8 @@ def main():
         state = settling_run(setup, band, vctrl, fit, work)
         print("note: settle_ns and settled_* come from the settling run (behavioural oscillator and divider); "
               "every other figure below comes from the transistor run")
-        transistor = transistor_run(setup, band, state, fit, work, args.tight)
+        tolerances = "reltol=1e-4 chgtol=1e-16" if args.tight else "reltol=3e-4 chgtol=3e-16" if args.mid else ""
+        transistor = transistor_run(setup, band, state, fit, work, tolerances)
         compare_with_model(setup, band, transistor, work)
     print(f"loop_cpu_minutes = {cpu_seconds() / 60:.2f}")
 

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Draws the datasheet plots: the lock transient from the loop model, the tuning curves from a signoff run."""
+"""Draws the datasheet plots: the lock transient from the loop model, the tuning curves from a signoff run,
+and the drawn prescaler core from its GDS."""
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -161,6 +163,18 @@ def lock(parameters, out, ratio):
     figure.savefig(out / "lock.png", dpi=100)
 
 
+def layout(gds, out):
+    # klayout.lay is imported here, so the other plots need only matplotlib
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), 0)
+    view.load_layer_props("/".join([os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"]))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(out / "prescaler45_layout.png"), 1400, 500)
+
+
 def corner_and_lock_range(path):
     settings = {}
     for line in Path(path).read_text().splitlines():
@@ -178,7 +192,7 @@ def corner_and_lock_range(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plots", nargs="*", choices=("lock", "tuning"), default=["lock", "tuning"])
+    parser.add_argument("plots", nargs="*", choices=("lock", "tuning", "layout"), default=["lock", "tuning"])
     parser.add_argument("--run", default="build/signoff/pll")
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--vco-log", action="append", default=[], metavar="CORNER=LOG",
@@ -186,6 +200,7 @@ def main():
     parser.add_argument("--parameters", default="tests/cases/loop_parameters_tt.txt",
                         help="parameters file of the lock transient's cold start")
     parser.add_argument("--ratio", type=int, default=16)
+    parser.add_argument("--gds", default="build/gds/prescaler45.gds")
     args = parser.parse_args()
     run, out = Path(args.run), Path(args.out)
     logs = dict((corner, Path(path)) for corner, path in (item.split("=", 1) for item in args.vco_log))
@@ -194,6 +209,8 @@ def main():
         lock(Path(args.parameters), out, args.ratio)
     if "tuning" in args.plots:
         tuning(run, out, logs)
+    if "layout" in args.plots:
+        layout(Path(args.gds), out)
 
 
 if __name__ == "__main__":

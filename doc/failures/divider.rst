@@ -272,3 +272,29 @@ Run
    input buffers). The runaway deck of the divider testbench at tt gave
    runaway_errors 0 at 1266 MHz for N = 12 and 16, and the model bench's
    divider deck gave a divider delay of 887 ps at tt (861 ps before).
+
+Prescaler testbench steps longer than the clock edges
+-----------------------------------------------------
+
+What failed
+   The drawn-core testbench, with the divider buffer driven by the ring's
+   swing and edges of a quarter period, divided by 3 and 4 in place of 4 and
+   5 from 185 to 200 MHz at tt on the schematic. 180 MHz and 205 MHz and
+   above divided correctly.
+
+Cause
+   The time step was a fiftieth of the input period, 100 ps at 200 MHz,
+   against clock edges of about 150 ps out of the phase buffer. With a
+   maximum step of 50 ps or 25 ps the same deck divides by 4 and 5 at every
+   frequency from 180 to 220 MHz, and the divide-by-4 core does at 200 MHz
+   with 10 ps steps, so the failure is in the integration and not in the
+   core.
+
+Fix
+   The prescaler testbenches keep the step at a fiftieth of the period, and
+   at no more than 25 ps, the loop testbench's bound.
+
+Run
+   Schematic, scratch decks at tt made from the drawn-core testbench, 180 to
+   220 MHz by 5 MHz, at maximum steps of 100, 50 and 25 ps, and with 60 ps
+   input edges (which divided correctly at 100 ps steps).
