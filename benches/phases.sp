@@ -50,10 +50,11 @@ xsampler5 phase5 vdd 0 sampler_load
 xsampler6 phase6 vdd 0 sampler_load
 xsampler7 phase7 vdd 0 sampler_load
 
-* prescaler clock pin, with the pll wire and the divider's own clock wire
-xprescaler div_clock vdd 0 clock_dummy
+* the drawn core dividing by 4 on div_clock, with the pll wire and the divider's own clock wire
+xprescaler div_clock vdd prescaler_out vdd 0 prescaler45
 cw_pll div_clock 0 5f
 cw_divider div_clock 0 2f
+cw_prescaler_out prescaler_out 0 6f
 
 .control
 set num_threads=1

@@ -10,7 +10,8 @@ time. CI does not run it. The configuration holds the same benches and figures a
 sign-off, with the specification's limits copied as rows.
 
 Every figure on this page is from the schematic, printed by ``signoff sim`` of the bench
-named in its row in that configuration, at the crossing named in its row.
+named in its row in that configuration, at the crossing named in its row, except those of the
+drawn prescaler core, which are from its extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +256,15 @@ the present ring the vco bench reads -0.57, -0.65 and -0.68 /V there at 125 °C 
 -0.74 and -0.67 /V at -40 °C, and both rows are met. The tuning mirror's margin is least
 here, 51 mV at -40 °C against its 50 mV row, and what sets it at this crossing was not
 traced.
+
+Drawn prescaler core
+--------------------
+
+``make prescaler-crossings`` runs the drawn core's own bench (signoff/prescaler45.toml,
+extracted layout) at slow and -40 °C and at fast with 1.71 V and 125 °C, the two cases where
+its dynamic nodes are slowest and leak most. On commit d81c4e6 it divided correctly at both,
+with no wrong period from 150 to 1100 MHz by 25 MHz for either modulus (wrong_periods 0), in
+6.8 and 6.6 minutes of wall time, one thread each, with other runs sharing the machine.
 
 Not run
 -------
