@@ -21,7 +21,7 @@ The ring slows as vctrl rises, so an up pulse (reference early) sinks current fr
 
 ## Results
 
-Figures are from the schematic (no block is drawn yet) and from the loop model fed by schematic block benches. Each comes from `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, one run a bench and corner. The oscillator, prescaler, phases and bias rows come from the circuits of commit c4943b6, whose ring and bias this commit keeps. The model rows come from the circuits of commit eb6443a, the cascoded pump whose replica is held at cap_top (the pump notes), which this commit keeps. The loop and pump rows come from runs of commit 3e6b57a and, for the pump history bench, of commit f05f0f5, which have the same circuits. The divider rows come from the circuits of commit 530b483, with the former pump, ref and div buffered alike inside the pfd and the divider's new output stage. The last column names the bench. Every run of the CI script leaves its own table of every row in `build/signoff/pll/spec/table.md`, and `signoff/pending` lists what is not met with its reason.
+Figures are from the schematic, from the extracted layout of the drawn prescaler core, and from the loop model fed by schematic block benches. Each comes from `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, one run a bench and corner. The prescaler, divider and phases rows come from commit cb43989 with the extracted core (the prescaler row's extracted bench from `signoff run signoff/prescaler45.toml` on commit d81c4e6). The oscillator and bias rows come from the circuits of commit c4943b6, whose ring and bias this commit keeps. The model rows come from the circuits of commit eb6443a, the cascoded pump whose replica is held at cap_top (the pump notes), which this commit keeps. The loop and pump rows come from runs of commit 3e6b57a and, for the pump history bench, of commit f05f0f5, which have the same circuits. The last column names the bench. Every run of the CI script leaves its own table of every row in `build/signoff/pll/spec/table.md`, and `signoff/pending` lists what is not met with its reason.
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
@@ -32,9 +32,10 @@ Figures are from the schematic (no block is drawn yet) and from the loop model f
 | band_tuning, worse temperature end (project row) | at least 1 | 1.46 (1.63 at -40 °C) | 1.18 (1.31 at -40 °C) | 1.19 (1.37 at -40 °C) | met | vco bench, schematic |
 | ring_tuning_mirror, vds less vdsat of the tuning mirror, worst end (mV, project row) | at least 50 | 156 | 115 | 195 | met | vco bench, schematic |
 | ring_creep, band 0 from 0.5 to 3 us after a band change (%, project row) | at most 0.1 | 0.042 | 0.038 | 0.049 | met | vco bench, schematic |
-| prescaler_high and prescaler_low, edges of the 4/5 core's band (MHz) | 1000 and 200 | 2000, 50 | 1500, 50 | 2750, 50 | met (50 MHz is the bottom of the sweep; first failures at 2250, 1750 and 3000 MHz) | prescaler bench, schematic |
-| divider_ratios and divider_runaway, wrong periods | 0 | 0, 0 | 0, 0 | 0, 0 | met | divider bench, schematic |
-| phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 2.74 | 2.70 | 2.54 | met | phases bench, schematic |
+| prescaler_high and prescaler_low, edges of the 4/5 core's band (MHz) | 1000 and 200 | 2000, 50 | 1250, 50 | 2500, 50 | met (50 MHz is the bottom of the sweep; first failures at 2250, 1500 and 2750 MHz) | prescaler bench, extracted core |
+| prescaler_extracted, wrong output periods from 150 to 1100 MHz, both moduli | 0 | 0 | 0 | 0 | met | prescaler bench of the drawn core, extracted |
+| divider_ratios and divider_runaway, wrong periods | 0 | 0, 0 | 0, 0 | 0, 0 | met | divider bench, extracted core |
+| phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 2.74 | 2.70 | 2.54 | met | phases bench, extracted core as the divider buffer's load |
 | bandwidth_low and bandwidth_high, N = 12 to 16 after trim (MHz) | 1.2 to 3 | 1.42 to 1.96 | 1.57 to 1.86 | 1.53 to 1.63 | met | model bench (model) |
 | phase_margin (deg) | at least 55 | 64.3 | 63.3 | 61.3 | met | model bench (model) |
 | lock_time, cold start with search and trim (us) | at most 20 | 17.2 | 17.2 | 15.2 | met | model bench (model) |
