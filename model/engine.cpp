@@ -7,8 +7,8 @@ namespace model {
 
 namespace {
 
-constexpr double never = 1e300;
 constexpr double max_substep = 1e-9;
+constexpr double range_tolerance = 1e-3;
 
 // three-point Gauss-Legendre nodes on [0, 1]
 constexpr double gauss_x[3] = {0.1127016653792583, 0.5, 0.8872983346207417};
@@ -22,6 +22,9 @@ Engine::Engine(const EngineSetup& setup) : setup_(setup), p_(*setup.parameters) 
     filter_.c2 = p_.c2;
     pfd_.reset = p_.pfd_reset;
     pfd_.dead = p_.pfd_dead;
+    range_.vdd = p_.vdd;
+    stop_reference(setup.reference_fault.stop_from, setup.reference_fault.stop_until);
+    stick_reference(setup.reference_fault.stuck_from, setup.reference_fault.stuck_high);
     if (!setup_.oscillator) setup_.oscillator = &p_.oscillator();
 }
 
@@ -61,6 +64,12 @@ void Engine::poll(int address, double period) {
 void Engine::stop_reference(double from, double until) {
     reference_stop_from_ = from;
     reference_stop_until_ = until;
+}
+
+// the reference stays at one level from time on, with an edge to it if needed
+void Engine::stick_reference(double from, bool high) {
+    reference_stuck_from_ = from;
+    reference_stuck_high_ = high;
 }
 
 void Engine::stop_divided(double from, double until) {
@@ -111,6 +120,30 @@ void Engine::advance(double dt, double current, double g, double tap) {
     filter_.advance(dt, current, g, tap);
     filter_.vctrl = std::clamp(filter_.vctrl, 0.0, p_.vdd);
     now_ += dt;
+    check_range(dt, current);
+}
+
+// the pump table counts while current flows, the oscillator table while the ring runs
+void Engine::check_range(double dt, double current) {
+    double v = filter_.vctrl;
+    double outside = 0;
+    if (current != 0) {
+        int code = setup_.code_override >= 0 ? setup_.code_override : out_.code;
+        const PumpCurve& up = p_.pump_up[code];
+        const PumpCurve& down = p_.pump_down[code];
+        double low = std::max(up.vctrl.front(), down.vctrl.front());
+        double high = std::min(up.vctrl.back(), down.vctrl.back());
+        outside = std::max({outside, low - v, v - high});
+    }
+    if (ring_running_) {
+        const BandCurve& curve = setup_.oscillator->band(out_.band);
+        outside = std::max({outside, curve.low_end() - v, v - curve.high_end()});
+    }
+    if (outside > range_tolerance) {
+        range_.beyond = std::max(range_.beyond, outside);
+        range_.time_beyond += dt;
+        if (range_.first_at < 0) range_.first_at = now_;
+    }
 }
 
 void Engine::preset(int band, int code, int ratio, double vctrl) {
@@ -306,10 +339,14 @@ void Engine::run_until(double t_end) {
     while (now_ < t_end) {
         // next scheduled event
         double half = 0.5 / setup_.reference;
-        while (!reference_high_ && reference_rise(next_reference_) >= reference_stop_from_ &&
-               reference_rise(next_reference_) < reference_stop_until_)
+        // edges inside a stop are skipped up to this run's end, so a stop without end is safe
+        while (!reference_high_ && stopped(reference_rise(next_reference_)) &&
+               reference_rise(next_reference_) < t_end)
             ++next_reference_;
         double t_reference = reference_high_ ? reference_rise(next_reference_ - 1) + half : reference_rise(next_reference_);
+        if (!reference_high_ && stopped(t_reference)) t_reference = never;
+        if (t_reference >= reference_stuck_from_)
+            t_reference = reference_high_ == reference_stuck_high_ ? never : std::max(reference_stuck_from_, now_);
         double t_bus = bypass_ ? never : next_bus_ * 0.5 * setup_.bus_period;
         double t_emit = emissions_.empty() ? never : emissions_.front();
         double t_logic = logic_edges_.empty() ? never : logic_edges_.front().time;
@@ -368,7 +405,10 @@ void Engine::run_until(double t_end) {
             in_.phase_ok = ok_ref_ && ok_div_;
             evaluate();
         } else if (t_next == t_reference) {
-            if (reference_high_) {
+            if (now_ >= reference_stuck_from_) {
+                if (!reference_high_) ++next_reference_;
+                reference_edge(!reference_high_);
+            } else if (reference_high_) {
                 reference_edge(false);
             } else {
                 ++next_reference_;

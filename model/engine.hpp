@@ -35,6 +35,30 @@ struct PhaseSample {
     double phase;  // ring cycles
 };
 
+constexpr double never = 1e300;
+
+// Use of the pump and oscillator tables beyond their points, where the pump table is held flat
+// and the oscillator table extended along its end slopes. Every excursion is reported. A short
+// shallow one, such as the pulse across the filter resistor in an acquisition or in one cycle
+// of a lost clock, leaves the run valid. One deeper than 0.05 vdd or longer than 1 us voids it.
+struct RangeCheck {
+    static constexpr double void_depth = 0.05;  // of vdd
+    static constexpr double void_time = 1e-6;
+    double vdd = 0;
+    double beyond = 0;  // V, largest distance outside a table
+    double time_beyond = 0;
+    double first_at = -1;
+    bool left() const { return first_at >= 0; }
+    bool void_run() const { return beyond > void_depth * vdd || time_beyond > void_time; }
+};
+
+// a reference that stops for a while or sticks at one level
+struct ReferenceFault {
+    double stop_from = never, stop_until = never;
+    double stuck_from = never;
+    bool stuck_high = false;
+};
+
 struct EngineSetup {
     const Parameters* parameters = nullptr;
     const Oscillator* oscillator = nullptr;
@@ -44,6 +68,7 @@ struct EngineSetup {
     double ring_gain_scale = 1.0;  // slope scale about ring_gain_pivot, tests only
     double ring_gain_pivot = 0.0;
     bool ring_latches = false;  // a band switch outside ring_hold stops the ring until the next hold
+    ReferenceFault reference_fault;
 };
 
 class Engine {
@@ -64,7 +89,8 @@ public:
     void poll(int address, double period);
 
     // disturbances
-    void stop_reference(double from, double until);
+    void stop_reference(double from, double until = never);
+    void stick_reference(double from, bool high);
     void stop_divided(double from, double until);
     void displace_reference_edge(double time, double shift);
 
@@ -73,6 +99,8 @@ public:
     double cap_top() const { return filter_.cap_top; }
     double ring_frequency() const;
     const LogicOutputs& outputs() const { return out_; }
+    const RangeCheck& range() const { return range_; }
+    double pump_now() const { return pump_current(); }
     double writes_done_at() const { return writes_done_; }
     int ratio() const { return ratio_; }
     int band() const { return out_.band; }
@@ -107,6 +135,8 @@ private:
     double frequency_at(double v) const;
     double phase_gain(double dt, double current, double g, double tap) const;
     void advance(double dt, double current, double g, double tap);
+    void check_range(double dt, double current);
+    bool stopped(double t) const { return t >= reference_stop_from_ && t < reference_stop_until_; }
     void apply(const LogicOutputs& next);
     void evaluate();
     void divided_edge_due(double t);
@@ -118,6 +148,7 @@ private:
     void start_transfer();
     void bus_edge(bool rising);
 
+    RangeCheck range_;
     EngineSetup setup_;
     const Parameters& p_;
     LoopFilter filter_;
@@ -139,6 +170,8 @@ private:
     bool reference_high_ = false;
     double step_time_ = 1e300, step_delay_ = 0;
     double reference_stop_from_ = 1e300, reference_stop_until_ = 1e300;
+    double reference_stuck_from_ = 1e300;
+    bool reference_stuck_high_ = false;
     long displaced_index_ = -1;
     double displaced_by_ = 0;
 

@@ -20,6 +20,26 @@ void print(const char* name, double value) { std::printf("%s %.6g\n", name, valu
 
 void note(const std::string& text) { std::fprintf(stderr, "note: %s\n", text.c_str()); }
 
+}  // namespace
+
+std::string extrapolated_text(const LockPoint& point, int ratio) {
+    char text[200];
+    std::snprintf(text, sizeof text,
+                  "at N = %d the loop would lock at vctrl %.3f V, beyond the tables from %.3f to %.3f V, "
+                  "so its loop figures are extrapolated",
+                  ratio, point.vctrl, point.table_low, point.table_high);
+    return text;
+}
+
+std::string range_text(const RangeCheck& range) {
+    char text[160];
+    std::snprintf(text, sizeof text, "the model ran %.0f mV beyond its pump or oscillator table for %.0f ns from %.2f us",
+                  range.beyond * 1e3, range.time_beyond * 1e9, range.first_at * 1e6);
+    return text;
+}
+
+namespace {
+
 struct Worst {
     double bandwidth_min = 1e300, bandwidth_max = 0, phase_margin = 1e300, margin = 1e300;
     void add(const LockPoint& point) {
@@ -49,8 +69,9 @@ std::vector<double> phase_errors(const Engine& engine, double t_from, double per
 }
 
 ColdStart cold_start(const Parameters& p, const Oscillator& table, int ratio, double reference, bool to_lock,
-                     int code_override) {
+                     int code_override, const ReferenceFault& fault) {
     EngineSetup setup;
+    setup.reference_fault = fault;
     setup.parameters = &p;
     setup.oscillator = &table;
     setup.reference = reference;
@@ -71,7 +92,15 @@ ColdStart cold_start(const Parameters& p, const Oscillator& table, int ratio, do
     result.failed = engine.outputs().calibration_failed;
     result.band = engine.outputs().band;
     result.code = engine.outputs().code;
+    result.range = engine.range();
+    result.ring_hold = engine.outputs().ring_hold;
+    result.pump_enable = engine.outputs().pump_enable;
+    result.reference_present = engine.outputs().reference_present;
+    if (result.range.left())
+        note(range_text(result.range) + " at N = " + std::to_string(ratio) +
+             (result.range.void_run() ? ", so the run is void" : ""));
     if (!to_lock) return result;
+    if (result.range.void_run()) return result;
 
     double start = engine.writes_done_at();
     result.locked = engine.locked_at >= 0;
@@ -100,6 +129,10 @@ LockPoint lock_point(const Parameters& p, const Oscillator& table, int band, int
     } else {
         point.margin = std::min(point.vctrl - p.lock_low, p.lock_high - point.vctrl);
     }
+    const PumpCurve& pump = p.pump_up[code];
+    point.table_low = std::max(curve.low_end(), pump.vctrl.front());
+    point.table_high = std::min(curve.high_end(), pump.vctrl.back());
+    point.extrapolated = point.vctrl < point.table_low - 1e-3 || point.vctrl > point.table_high + 1e-3;
     double v = std::clamp(point.vctrl, 0.0, p.vdd);
     point.kvco = std::abs(curve.slope(v));
     point.icp = p.pump_current(code, v);
@@ -193,6 +226,7 @@ int print_figures(const std::string& parameters_path, const std::string& noise_p
         if (!start.locked) lock_missing = true;
         lock_time = std::max(lock_time, start.lock_time);
         LockPoint point = lock_point(p, table, start.band, start.code, ratio, ratio * reference_hz);
+        if (point.extrapolated) note(extrapolated_text(point, ratio));
         worst.add(point);
         std::printf("n%d_band %d\nn%d_code %d\nn%d_lock_vctrl_v %.4f\nn%d_kvco_mhz_per_v %.1f\n", ratio,
                     start.band, ratio, start.code, ratio, point.vctrl, ratio, -point.kvco / 1e6);
@@ -236,6 +270,8 @@ int print_figures(const std::string& parameters_path, const std::string& noise_p
         Engine engine(setup);
         engine.preset(0, 0, 16, 0.0);
         engine.run_until(40e-6);
+        // the run starts below the pump table by design, on its end values
+        if (engine.range().left()) note("runaway: " + range_text(engine.range()));
         auto errors = phase_errors(engine, engine.time() - 2e-6, 16 / target);
         bool recovered = !errors.empty();
         for (double error : errors) recovered = recovered && std::abs(error) < lock_window;

@@ -10,7 +10,7 @@ namespace {
 
 class VerilatedLogic : public Logic {
 public:
-    VerilatedLogic() : context_(new VerilatedContext), top_(new Vpll_control(context_.get())) {}
+    VerilatedLogic() : context_(new VerilatedContext), top_(new Vpll_control(context_.get())) { power_up(); }
     ~VerilatedLogic() override { top_->final(); }
 
     LogicOutputs evaluate(const LogicInputs& in, double time) override {
@@ -50,6 +50,20 @@ public:
     }
 
 private:
+    // Verilated flops reset only on an edge of their reset. Every reset, the synchronised ones
+    // included, is released here and asserted again before time zero, so the logic starts from
+    // its reset values whether or not a reference ever comes.
+    void power_up() {
+        top_->reset_n = 1;
+        for (int k = 0; k < 6; ++k) {
+            top_->ref_clock = top_->bus_clock = k % 2;
+            top_->eval();
+        }
+        top_->reset_n = 0;
+        top_->ref_clock = top_->bus_clock = 0;
+        top_->eval();
+    }
+
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vpll_control> top_;
 };

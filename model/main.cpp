@@ -17,10 +17,12 @@ int usage() {
                  "usage: pll_model figures PARAMETERS NOISE [--spectrum FILE] [--pump-scale K0,K1,K2,K3] [--c2-scale K]\n"
                  "       pll_model step PARAMETERS --band B --code C --ratio N --vctrl V [--step-ps 500]\n"
                  "                 [--cycles 25] [--settle-cycles 400] [--ring-gain-scale 1]\n"
-                 "       pll_model calibrate PARAMETERS [--ratio 16]\n"
-                 "       pll_model trace PARAMETERS [--ratio 16] [--hold-us 4]\n"
+                 "       pll_model calibrate PARAMETERS [--ratio 16] [REFERENCE]\n"
+                 "       pll_model trace PARAMETERS [--ratio 16] [--hold-us 4] [--run-us 60] [REFERENCE]\n"
                  "       pll_model check PARAMETERS\n"
-                 "       pll_model linear --icp A --kvco HZ_PER_V --r OHM --c1 F --c2 F --ratio N\n");
+                 "       pll_model linear --icp A --kvco HZ_PER_V --r OHM --c1 F --c2 F --ratio N\n"
+                 "REFERENCE: [--reference-mhz 50] [--stop-from-us T --stop-until-us T] [--stuck high|low --stuck-from-us T]\n"
+                 "           a stop without --stop-until-us lasts to the end of the run\n");
     return 2;
 }
 
@@ -43,6 +45,30 @@ double option(std::map<std::string, std::string>& found, const std::string& name
     double value = number(it->second, "--" + name);
     found.erase(it);
     return value;
+}
+
+// reference frequency and faults, common to calibrate and trace
+double reference_options(std::map<std::string, std::string>& found, ReferenceFault* fault) {
+    double reference = option(found, "reference-mhz", reference_hz / 1e6, false) * 1e6;
+    if (!(reference >= 5e6 && reference <= 200e6)) throw InputError("--reference-mhz out of 5 to 200");
+    if (found.count("stop-from-us")) {
+        fault->stop_from = option(found, "stop-from-us", 0, true) * 1e-6;
+        fault->stop_until = found.count("stop-until-us") ? option(found, "stop-until-us", 0, true) * 1e-6 : never;
+        if (!(fault->stop_from >= 0 && fault->stop_until > fault->stop_from))
+            throw InputError("a stop must end after it starts");
+    } else if (found.count("stop-until-us")) {
+        throw InputError("--stop-until-us needs --stop-from-us");
+    }
+    if (auto it = found.find("stuck"); it != found.end()) {
+        if (it->second != "high" && it->second != "low") throw InputError("--stuck takes high or low");
+        fault->stuck_high = it->second == "high";
+        found.erase(it);
+        fault->stuck_from = option(found, "stuck-from-us", 0, false) * 1e-6;
+        if (!(fault->stuck_from >= 0)) throw InputError("--stuck-from-us must not be negative");
+    } else if (found.count("stuck-from-us")) {
+        throw InputError("--stuck-from-us needs --stuck");
+    }
+    return reference;
 }
 
 void no_more(const std::map<std::string, std::string>& found) {
@@ -114,12 +140,21 @@ int calibrate(int argc, char** argv) {
     Parameters p = read_parameters(argv[2]);
     auto found = options(argc, argv, 3);
     int ratio = static_cast<int>(option(found, "ratio", 16, false));
+    ReferenceFault fault;
+    double reference = reference_options(found, &fault);
     no_more(found);
-    ColdStart start = cold_start(p, p.oscillator(), ratio, reference_hz, false);
-    if (!start.calibrated) throw InputError("the calibration did not finish");
-    LockPoint point = lock_point(p, p.oscillator(), start.band, start.code, ratio, ratio * reference_hz);
-    std::printf("band %d\ncode %d\nlock_vctrl_v %.6g\nfrequency_hz %.6g\ncalibration_failed %d\nend\n", start.band,
-                start.code, point.vctrl, ratio * reference_hz, start.failed ? 1 : 0);
+    ColdStart start = cold_start(p, p.oscillator(), ratio, reference, false, -1, fault);
+    std::printf("band %d\ncode %d\ncalibration_done %d\ncalibration_failed %d\n", start.band, start.code,
+                start.calibrated ? 1 : 0, start.failed ? 1 : 0);
+    if (!start.calibrated) {
+        // the outputs that the logic holds without a calibration, reset values when no reference came
+        std::printf("ring_hold %d\npump_enable %d\nreference_present %d\nend\n", start.ring_hold ? 1 : 0, start.pump_enable ? 1 : 0, start.reference_present ? 1 : 0);
+        return 1;
+    }
+    LockPoint point = lock_point(p, p.oscillator(), start.band, start.code, ratio, ratio * reference);
+    if (point.extrapolated) std::fprintf(stderr, "note: %s\n", extrapolated_text(point, ratio).c_str());
+    std::printf("lock_vctrl_v %.6g\nlock_vctrl_in_tables %d\nfrequency_hz %.6g\nend\n", point.vctrl,
+                point.extrapolated ? 0 : 1, ratio * reference);
     return 0;
 }
 
@@ -136,12 +171,17 @@ int trace(int argc, char** argv) {
     auto found = options(argc, argv, 3);
     int ratio = static_cast<int>(option(found, "ratio", 16, false));
     double hold = option(found, "hold-us", 4, false) * 1e-6;
+    double run = option(found, "run-us", 60, false) * 1e-6;
+    ReferenceFault fault;
+    double reference = reference_options(found, &fault);
     no_more(found);
-    if (ratio < 12 || ratio > 31 || !(hold >= 0)) throw InputError("ratio or hold out of range");
+    if (ratio < 12 || ratio > 31 || !(hold >= 0) || !(run > 0 && run <= 1e-3))
+        throw InputError("ratio, hold or run length out of range");
 
     EngineSetup setup;
     setup.parameters = &p;
-    setup.reference = reference_hz;
+    setup.reference = reference;
+    setup.reference_fault = fault;
     Engine engine(setup);
     engine.attach(make_logic(), {{0x1, ratio}, {0x0, 0x1}});
     std::printf("time_us vctrl_v ring_mhz band code tap pump locked\n");
@@ -153,10 +193,19 @@ int trace(int argc, char** argv) {
     };
 
     // 60 us is the run limit of the lock time figure
-    while (engine.time() < 60e-6) {
-        engine.run_until(engine.time() + 1e-6);
+    while (engine.time() < run) {
+        engine.run_until(std::min(engine.time() + 1e-6, run));
         if (engine.locked_at >= 0 && engine.time() > engine.locked_at + hold) break;
     }
+    // the state at the end on stderr, so the table keeps its form
+    const LogicOutputs& out = engine.outputs();
+    std::fprintf(stderr,
+                 "status: at %.2f us vctrl %.4f V, band %d, code %d, ring_hold %d, pump_enable %d, locked %d, "
+                 "reference_present %d, calibration_done %d, calibration_failed %d\n",
+                 engine.time() * 1e6, engine.vctrl(), out.band, out.code, out.ring_hold ? 1 : 0,
+                 out.pump_enable ? 1 : 0, out.locked ? 1 : 0, out.reference_present ? 1 : 0,
+                 out.calibration_done ? 1 : 0, out.calibration_failed ? 1 : 0);
+    if (engine.range().left()) std::fprintf(stderr, "note: %s\n", range_text(engine.range()).c_str());
     std::printf("enable_written_us %.4f\nend\n", engine.writes_done_at() * 1e6);
     return 0;
 }
