@@ -2,7 +2,8 @@ module divided_count (
   input  logic       div_clock,
   input  logic       ref_clock,
   input  logic       reset_n,
-  output logic [8:0] total
+  output logic [8:0] total,
+  output logic       idle
 );
 
   logic [8:0] binary;
@@ -36,6 +37,9 @@ module divided_count (
       first_sample  <= gray;
       second_sample <= first_sample;
     end
+
+  // no divided edge between the last two samples
+  assign idle = first_sample == second_sample;
 
   // gray to binary
   always_ff @(posedge ref_clock or negedge reset_n)

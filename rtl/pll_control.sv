@@ -48,6 +48,11 @@ module pll_control #(
   logic       reference_restart;
   logic       phase_ok_synchronised;
   logic [8:0] divided_total;
+  logic       divided_idle;
+  logic       reference_missing;
+  logic       missing_synchronised;
+  logic       running;
+  logic       holding;
 
   logic       search_start;
   logic       trial_counted;
@@ -126,8 +131,28 @@ module pll_control #(
     .div_clock (div_clock),
     .ref_clock (ref_clock),
     .reset_n   (ref_reset_n),
-    .total     (divided_total)
+    .total     (divided_total),
+    .idle      (divided_idle)
   );
+
+  holdover holdover (
+    .ref_clock         (ref_clock),
+    .div_clock         (div_clock),
+    .reset_n           (ref_reset_n),
+    .divider_reset     (divider_reset),
+    .locked            (reference_locked),
+    .reference_missing (reference_missing)
+  );
+
+  synchroniser missing_synchroniser (
+    .clock    (ref_clock),
+    .reset_n  (ref_reset_n),
+    .data_in  (reference_missing),
+    .data_out (missing_synchronised)
+  );
+
+  // the pump stops in the divided-clock domain while the reference is missing
+  assign pump_enable = running && !reference_missing;
 
   band_search band_search (
     .clock         (ref_clock),
@@ -175,6 +200,9 @@ module pll_control #(
     .chosen_band        (chosen_band),
     .trimmed_code       (trimmed_code),
     .trim_failed        (trim_failed),
+    .locked             (reference_locked),
+    .divided_idle       (divided_idle),
+    .reference_missing  (missing_synchronised),
     .search_start       (search_start),
     .trial_counted      (trial_counted),
     .low_counted        (low_counted),
@@ -189,7 +217,8 @@ module pll_control #(
     .force_mid          (force_mid),
     .force_high         (force_high),
     .ladder_enable      (ladder_enable),
-    .pump_enable        (pump_enable),
+    .running            (running),
+    .holding            (holding),
     .divider_reset      (divider_reset),
     .ring_hold          (ring_hold),
     .bias_enable        (bias_enable),
@@ -200,7 +229,8 @@ module pll_control #(
   lock_detect lock_detect (
     .clock                 (ref_clock),
     .reset_n               (ref_reset_n),
-    .run                   (pump_enable),
+    .run                   (running),
+    .holding               (holding),
     .phase_ok              (phase_ok_synchronised),
     .divided_total         (divided_total),
     .restart               (reference_restart),

@@ -118,7 +118,8 @@ module registers #(
       else if (!locked_synchronised)
         lock_blocked <= 1'b0;
 
-      locked <= locked_synchronised && reference_present && !lock_blocked && !reference_lost;
+      locked <= locked_synchronised && reference_present && !lock_blocked && !reference_lost
+                && !calibration_failed;
 
       if (loss_synchronised != loss_seen || (reference_lost && locked))
         loss_of_lock <= 1'b1;

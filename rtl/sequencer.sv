@@ -22,6 +22,9 @@ module sequencer #(
   input  logic [2:0] chosen_band,
   input  logic [1:0] trimmed_code,
   input  logic       trim_failed,
+  input  logic       locked,
+  input  logic       divided_idle,
+  input  logic       reference_missing,
   output logic       search_start,
   output logic       trial_counted,
   output logic       low_counted,
@@ -36,7 +39,8 @@ module sequencer #(
   output logic       force_mid,
   output logic       force_high,
   output logic       ladder_enable,
-  output logic       pump_enable,
+  output logic       running,
+  output logic       holding,
   output logic       divider_reset,
   output logic       ring_hold,
   output logic       bias_enable,
@@ -57,7 +61,9 @@ module sequencer #(
     CHECK       = 4'd9,
     CLOSE       = 4'd10,
     RELEASE     = 4'd11,
-    RUN         = 4'd12
+    RUN         = 4'd12,
+    HOLDOVER    = 4'd13,
+    FAILED      = 4'd14
   } state_t;
 
   typedef enum logic [1:0] {
@@ -72,6 +78,13 @@ module sequencer #(
   localparam logic [7:0] SETTLE_LAST  = 8'(SETTLE_CYCLES - 1);
   localparam logic [7:0] FORCE_LAST   = 8'(FORCE_CYCLES - 1);
   localparam logic [7:0] RELEASE_LAST = 8'(RELEASE_CYCLES - 1);
+
+  // The divider is released one edge into the run state. Its first edge comes about a
+  // cycle later and clears the phase detector's up, set since the divider was held, so
+  // the pump starts on the reference edge before it and sees only matched pairs. The
+  // synchronised holdover flag clears two edges into the run state.
+  localparam logic [7:0] PUMP_START   = 8'd1;
+  localparam logic [7:0] RUN_SETTLED  = 8'd3;
 
   // The end sample of a window reaches divided_total three edges after its falling-edge
   // capture, and the timer starts one edge after the divider is released, so a window of
@@ -89,10 +102,19 @@ module sequencer #(
   logic [7:0] window_last;
   logic       divider_hold_rise;
   logic       divider_hold_fall;
+  logic       calibrating;
+  logic       hold_request;
 
   assign state_number      = state;
   assign window_difference = divided_total - window_start;
   assign window_last       = (purpose == TRIAL) ? SEARCH_LAST : TRIM_LAST;
+  assign calibrating       = state != IDLE && state < CHECK;
+  assign holding           = state == HOLDOVER;
+
+  // A clock missing in lock stops the pump. Before lock the phase detector's own
+  // frequency detection needs the cycle slips that look like a missing clock.
+  assign hold_request = state == RUN && timer >= RUN_SETTLED
+                        && ((locked && divided_idle) || reference_missing || restart);
 
   // steps
   always_ff @(posedge clock or negedge reset_n)
@@ -129,7 +151,7 @@ module sequencer #(
 
       // A reference that stopped during calibration has stretched its windows. The
       // calibration then starts again.
-      if (!enable || (restart && state != RUN)) begin
+      if (!enable || (restart && calibrating)) begin
         state <= IDLE;
         timer <= '0;
       end else begin
@@ -237,9 +259,13 @@ module sequencer #(
             end
 
           // gain_trim holds the new count from the edge after the window closes
+          // a failed calibration leaves the loop open at the middle tap
           CHECK:
             if (timer == 8'd1) begin
-              state              <= CLOSE;
+              if (trim_failed)
+                state <= FAILED;
+              else
+                state <= CLOSE;
               timer              <= '0;
               code               <= trimmed_code;
               calibration_done   <= 1'b1;
@@ -258,6 +284,24 @@ module sequencer #(
               timer <= '0;
             end
 
+          RUN:
+            if (hold_request) begin
+              state <= HOLDOVER;
+              timer <= '0;
+            end else if (timer == RUN_SETTLED) begin
+              timer <= RUN_SETTLED;
+            end
+
+          // The divided clock must run for two cycles before the pump is re-armed as in
+          // the close step. The reference runs whenever this state advances.
+          HOLDOVER:
+            if (divided_idle)
+              timer <= '0;
+            else if (timer == 8'd1) begin
+              state <= RELEASE;
+              timer <= '0;
+            end
+
           default:
             timer <= '0;
         endcase
@@ -273,20 +317,20 @@ module sequencer #(
       force_low         <= 1'b0;
       force_mid         <= 1'b0;
       force_high        <= 1'b0;
-      pump_enable       <= 1'b0;
+      running           <= 1'b0;
       divider_hold_rise <= 1'b1;
     end else begin
       bias_enable   <= state != IDLE;
       ring_hold     <= state == IDLE || state == BIAS || state == BAND_HOLD;
-      ladder_enable <= state != IDLE && state != RELEASE && state != RUN;
+      ladder_enable <= state != IDLE && state != RELEASE && state != RUN && state != HOLDOVER;
       force_low     <= state == FORCE_LOW || (state == COUNT && purpose == TRIM_LOW);
       force_high    <= state == FORCE_HIGH || state == CHECK
                        || (state == COUNT && purpose == TRIM_HIGH);
       force_mid     <= state == BIAS || state == RING_START || state == SEARCH
                        || state == BAND_HOLD || state == BAND_SETTLE || state == CLOSE
-                       || (state == COUNT && purpose == TRIAL);
-      pump_enable       <= state == RUN;
-      divider_hold_rise <= state != RUN;
+                       || state == FAILED || (state == COUNT && purpose == TRIAL);
+      running           <= state == RUN && timer >= PUMP_START && !hold_request;
+      divider_hold_rise <= state != RUN && state != HOLDOVER;
     end
 
   // Count windows release the divider on the falling edge, which makes a window between
