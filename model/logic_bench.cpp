@@ -2,6 +2,7 @@
 #include <cstdarg>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <memory>
 #include <set>
@@ -20,16 +21,21 @@ namespace {
 
 constexpr double period = 1 / reference_hz;
 constexpr double lock_limit = 20e-6;
+constexpr double relock_limit = 3e-6;
+constexpr double hold_limit = 0.02;
+constexpr double single_edge_holds = 2e-9;
 
 // registers
 constexpr int control_address = 0x0, ratio_address = 0x1, status_address = 0x2, band_address = 0x3,
               code_address = 0x4, count_low_address = 0x5, count_high_address = 0x6, state_address = 0x7;
-constexpr int loss_bit = 0x2, present_bit = 0x4, failed_bit = 0x8, done_bit = 0x10;
-constexpr int run_state = 12;
+constexpr int locked_bit = 0x1, loss_bit = 0x2, present_bit = 0x4, failed_bit = 0x8, done_bit = 0x10;
+constexpr int run_state = 12, failed_state = 14;
 
 // These copy the parameter defaults of pll_control, which the bench verilates unchanged.
 constexpr int code3_below = 28, code2_below = 37, code1_below = 49, target_count = 128;
 constexpr int search_window = 32, trim_window = 128;
+
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 
 struct Corner {
     std::string name;
@@ -42,15 +48,24 @@ struct Case {
     std::string name;
     std::vector<std::string> misses;
     std::string seen;
+    std::string note;
 
     void check(bool good, const std::string& what) {
         if (!good) misses.push_back(what);
     }
+
+    // a run beyond the pump or oscillator table is reported, and a long one is void
+    void model_range(const Engine& engine) {
+        const RangeCheck& range = engine.range();
+        if (!range.left()) return;
+        std::string text = format("model beyond its tables by %.0f mV for %.0f ns from %.2f us", range.beyond * 1e3,
+                                  range.time_beyond * 1e9, range.first_at * 1e6);
+        check(!range.void_run(), text);
+        if (!range.void_run()) note = "; " + text;
+    }
 };
 
 std::vector<Case> cases;
-
-std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
 
 std::string format(const char* pattern, ...) {
     char text[512];
@@ -237,6 +252,7 @@ void cold_start(const Corner& corner, int ratio) {
     result.check(trim.count_low.count(registers.count_low) && trim.count_high.count(registers.count_high),
                  "counts not " + list(trim.count_low) + " and " + list(trim.count_high));
     result.check(trim.codes.count(registers.code) > 0, "code not " + list(trim.codes));
+    result.model_range(*engine);
     result.seen = format("band %d code %d, counts %d and %d, %s", registers.band, registers.code,
                          registers.count_low, registers.count_high, lock_text(locked, enabled).c_str());
     cases.push_back(result);
@@ -253,11 +269,20 @@ void calibration_limit(const Corner& corner, int band, bool beyond) {
     double target = band == 0 ? reach * factor : reach / factor;
     double reference = target / ratio;
 
+    // times scale with the reference
+    double scale = reference_hz / reference;
     auto engine = start(p, ratio, reference);
-    double limit = 40 * 1e-6 * reference_hz / reference;
-    run_while(*engine, limit, [&] { return !engine->outputs().pump_enable; });
-    engine->run_until(engine->time() + 0.5e-6);
+    run_while(*engine, 40e-6 * scale, [&] { return !engine->outputs().calibration_done; });
+    // the loop runs on inside the range only by 1%, so the tables are judged up to here
+    result.model_range(*engine);
+    if (beyond) {
+        engine->run_until(engine->time() + 10e-6 * scale);
+    } else {
+        run_while(*engine, engine->time() + 5e-6 * scale, [&] { return !engine->outputs().pump_enable; });
+        engine->run_until(engine->time() + 0.5e-6);
+    }
     Registers registers = read_all(*engine);
+    bool ever_locked = first_status(*engine, 0, 1, [](auto& c) { return c.locked; }) >= 0;
 
     bool failed = registers.status & failed_bit;
     result.check(registers.status >= 0 && (registers.status & done_bit), "calibration_done not set");
@@ -269,17 +294,71 @@ void calibration_limit(const Corner& corner, int band, bool beyond) {
     result.check(registers.code == code_for(registers.count_low - registers.count_high),
                  format("code %d against the nearest %d", registers.code,
                         code_for(registers.count_low - registers.count_high)));
-    result.check(registers.state == run_state && engine->outputs().pump_enable, "loop not closed");
-    result.seen = format("target %.1f MHz, band %d code %d, counts %d and %d, flag %d", target / 1e6,
-                         registers.band, registers.code, registers.count_low, registers.count_high,
-                         failed ? 1 : 0);
+    if (beyond) {
+        result.check(!ever_locked && !(registers.status & locked_bit), "lock reported after a failed calibration");
+        result.check(registers.state == failed_state && !engine->outputs().pump_enable, "loop not left open");
+    } else {
+        result.check(registers.state == run_state && engine->outputs().pump_enable, "loop not closed");
+    }
+    result.seen = format("target %.1f MHz, band %d code %d, counts %d and %d, status 0x%02x, state %d", target / 1e6,
+                         registers.band, registers.code, registers.count_low, registers.count_high, registers.status,
+                         registers.state);
+    if (beyond) result.seen += format(", no lock in %.0f us", 10 * scale);
     cases.push_back(result);
 }
 
-// the reference or the divided clock stopped for 2 us while locked
-void clock_stopped(const Corner& corner, bool reference) {
-    Case result{reference ? "reference_stopped" : "divided_stopped"};
-    constexpr double stop_length = 2e-6, after = 5e-6;
+// a target 1% beyond the reach of band 1 at 0.20 vdd, or of band 6 at 0.45 vdd, so that only
+// the end band reaches it
+void range_edge(const Corner& corner, int band) {
+    Case result{format("range_edge_band%d_%s", band, corner.name.c_str())};
+    const Parameters& p = corner.parameters;
+    constexpr int ratio = 16;
+    int neighbour = band == 0 ? 1 : 6;
+    double tap = band == 0 ? p.tap[0] : p.tap[2];
+    double reach = p.oscillator().band(band).frequency(tap);
+    double next = p.oscillator().band(neighbour).frequency(tap);
+    double target = band == 0 ? next * 1.01 : next / 1.01;
+    double reference = target / ratio;
+    double scale = reference_hz / reference;
+
+    auto engine = start(p, ratio, reference);
+    double enabled = enable_time(*engine);
+    double locked = run_to_lock(*engine, enabled + (lock_limit + 5e-6) * scale);
+    if (locked >= 0) engine->run_until(locked + 3e-6 * scale);
+    Registers registers = read_all(*engine);
+    bool lost = locked >= 0 && first_status(*engine, locked, 1, [](auto& c) { return !c.locked; }) >= 0;
+
+    result.check(registers.status >= 0 && (registers.status & done_bit) && !(registers.status & failed_bit),
+                 "calibration did not succeed");
+    result.check(band == 0 ? reach > target : reach < target, "the end band does not reach the target");
+    result.check(registers.band == band, format("band %d", registers.band));
+    result.check(locked >= 0 && locked - enabled <= lock_limit * scale, "no lock within 20 us, scaled");
+    result.check(!lost, "lock lost");
+    result.model_range(*engine);
+    result.seen = format("target %.1f MHz, band %d reaches %.1f and band %d %.1f, band %d code %d, %s (reference %.2f MHz), vctrl %.3f V",
+                         target / 1e6, band, reach / 1e6, neighbour, next / 1e6, registers.band,
+                         registers.code, lock_text(locked, enabled).c_str(), reference / 1e6, engine->vctrl());
+    cases.push_back(result);
+}
+
+// largest distance of vctrl from its value at the stop, sampled every 50 ns from 300 ns after it,
+// once the pulse across the filter resistor has settled
+double hold_run(Engine& engine, double from, double until) {
+    engine.run_until(from);
+    double start = engine.vctrl(), worst = 0;
+    if (getenv("DEBUG_HOLD")) { double t0 = engine.time(); for (double t = t0 - 60e-9; t < t0 + 200e-9; t += 2e-9) { engine.run_until(t); std::printf("dbg %.1f %.5f %.5f %.3g %d\n", (t-from)*1e9, engine.vctrl(), engine.cap_top(), engine.pump_now(), engine.outputs().pump_enable); } }
+    for (double t = from + 0.3e-6; t <= until + 1e-12; t += 50e-9) {
+        engine.run_until(t);
+        worst = std::max(worst, std::abs(engine.vctrl() - start));
+    }
+    return worst;
+}
+
+// the reference or the divided clock stopped while locked, and the reference back
+void clock_stopped(const Corner& corner, bool reference, double stop_length) {
+    Case result{reference ? format("reference_stopped_%.1fus_%s", stop_length * 1e6, corner.name.c_str())
+                          : format("divided_stopped_%s", corner.name.c_str())};
+    constexpr double after = 5e-6;
     auto engine = start(corner.parameters, 16);
     double locked = run_to_lock(*engine, lock_limit + 5e-6);
     if (locked < 0) {
@@ -295,6 +374,7 @@ void clock_stopped(const Corner& corner, bool reference) {
         engine->stop_divided(from, until);
     engine->run_until(from - 0.5e-6);
     engine->poll(status_address, 80e-9);
+    double moved = hold_run(*engine, from, until);
     engine->run_until(until + 0.5e-6);
     engine->poll(status_address, 0);
     engine->run_until(until + after);
@@ -306,8 +386,8 @@ void clock_stopped(const Corner& corner, bool reference) {
     engine->run_until(engine->time() + 0.2e-6);
     int status = read_registers(*engine, {status_address})[0];
 
-    double lock_cleared = first_status(*engine, from, until, [](auto& c) { return !c.locked; });
-    double loss_set = first_status(*engine, from, until, [](auto& c) { return c.loss_of_lock; });
+    double lock_cleared = first_status(*engine, from, 1, [](auto& c) { return !c.locked; });
+    double loss_set = first_status(*engine, from, 1, [](auto& c) { return c.loss_of_lock; });
     double absent = first_status(*engine, locked, 1, [](auto& c) { return !c.reference_present; });
     bool polled_absent = false, polled_present_before = true;
     for (size_t k = 0; k < reads; ++k) {
@@ -317,24 +397,62 @@ void clock_stopped(const Corner& corner, bool reference) {
         if (read.time >= from && read.time < until) polled_absent = polled_absent || !(read.data & present_bit);
     }
 
-    result.check(lock_cleared >= 0, "lock not cleared");
-    result.check(loss_set >= 0, "loss_of_lock not set");
+    result.check(moved < hold_limit, format("vctrl moved %.1f mV", moved * 1e3));
+    result.check(lock_cleared >= 0 && lock_cleared < until + relock_limit, "lock not cleared");
+    result.check(loss_set >= 0 && loss_set < until + relock_limit, "loss_of_lock not set");
+    result.check(relocked >= 0 && relocked - until <= relock_limit, "no relock within 3 us of the return");
     result.check(sticky, "loss_of_lock not held until the write");
     result.check(status >= 0 && !(status & loss_bit) && !engine->outputs().loss_of_lock,
                  "loss_of_lock not cleared by the write");
+    result.check(status >= 0 && (status & locked_bit), "lock not held after the write");
     result.check(polled_present_before, "a poll before the stop read no reference");
-    if (reference) {
+    bool watched = reference && stop_length > 0.3e-6;
+    if (watched) {
         result.check(absent >= from && absent < until, "reference_present did not fall");
         result.check(polled_absent, "no poll during the stop read the reference missing");
         result.check(engine->outputs().reference_present, "reference_present low after the return");
-    } else {
+    } else if (!reference) {
         result.check(absent < 0, "reference_present fell");
     }
+    result.model_range(*engine);
     auto after_stop = [&](double t) { return t < 0 ? std::string("never") : format("after %.0f ns", (t - from) * 1e9); };
-    result.seen = "lock cleared " + after_stop(lock_cleared) + ", loss_of_lock set " + after_stop(loss_set);
+    result.seen = format("vctrl moved %.1f mV, lock cleared ", moved * 1e3) + after_stop(lock_cleared) +
+                  ", loss_of_lock set " + after_stop(loss_set);
     if (reference) result.seen += ", reference_present fell " + after_stop(absent);
-    result.seen += relocked >= 0 ? format(", relocked %.1f us after the return", (relocked - until) * 1e6)
+    result.seen += relocked >= 0 ? format(", relocked %.2f us after the return", (relocked - until) * 1e6)
                                  : format(", no relock within %.0f us", after * 1e6);
+    cases.push_back(result);
+}
+
+// the reference stuck at one level while locked, and never back
+void reference_stuck(const Corner& corner, bool high) {
+    Case result{format("reference_stuck_%s_%s", high ? "high" : "low", corner.name.c_str())};
+    constexpr double watch = 5e-6;
+    auto engine = start(corner.parameters, 16);
+    double locked = run_to_lock(*engine, lock_limit + 5e-6);
+    if (locked < 0) {
+        result.check(false, "no lock before the stuck reference");
+        cases.push_back(result);
+        return;
+    }
+    // halfway into the high or the low half cycle
+    double from = std::ceil((locked + 2e-6) / period) * period + (high ? 0.75 : 0.25) * period;
+    engine->stick_reference(from, high);
+    double moved = hold_run(*engine, from, from + watch);
+    Registers registers = read_all(*engine);
+    double lock_cleared = first_status(*engine, from, 1, [](auto& c) { return !c.locked; });
+    double absent = first_status(*engine, from, 1, [](auto& c) { return !c.reference_present; });
+
+    result.check(moved < hold_limit, format("vctrl moved %.1f mV", moved * 1e3));
+    result.check(lock_cleared >= 0, "lock not cleared");
+    result.check(absent >= 0, "reference_present did not fall");
+    result.check(registers.status >= 0 && (registers.status & loss_bit) && !(registers.status & locked_bit),
+                 "status not loss_of_lock without lock");
+    result.check(!engine->outputs().pump_enable, "pump enabled");
+    result.model_range(*engine);
+    result.seen = format("vctrl moved %.1f mV in %.0f us, lock cleared after %.0f ns, status 0x%02x, pump_enable %d",
+                         moved * 1e3, watch * 1e6, (lock_cleared - from) * 1e9, registers.status,
+                         engine->outputs().pump_enable ? 1 : 0);
     cases.push_back(result);
 }
 
@@ -363,6 +481,7 @@ void host_polling(const Corner& corner) {
     result.check(missing == 0, format("%d polls read the reference missing", missing));
     result.check(!fell_after_rise, "reference_present fell");
     result.check(locked >= 0, "no lock while polling");
+    result.model_range(*engine);
     result.seen = first_present < 0 ? format("%d polls, none present", static_cast<int>(engine->reads.size()))
                                     : format("%d polls every 80 ns from %.2f us, %d present", present + missing,
                                              first_present * 1e6, present);
@@ -422,15 +541,17 @@ void divided_skew(const Corner& corner) {
 
     result.check(lost < 0, lost < 0 ? "" : format("lock lost at %.2f us", lost * 1e6));
     result.check(worst <= 1, format("trim count off by %d", worst));
+    result.model_range(*engine);
     result.seen = format("%d skews from -3 to +3 ns, 100 ps rms jitter, %s; trim counts %d and %d against %s edges",
                          points, lost < 0 ? "lock held" : "lock lost", registers.count_low,
                          registers.count_high, counted.c_str());
     cases.push_back(result);
 }
 
-// one reference edge moved, so the divided edge leads (reference late) or lags (reference early)
+// Single reference edges moved late (the divided edge leads) or early (it lags), which lock
+// rides through unless the loop's answer adds bad cycles, then steps of the reference phase.
 void lead_lag(const Corner& corner) {
-    Case result{"lead_lag"};
+    Case result{format("lead_lag_%s", corner.name.c_str())};
     auto engine = start(corner.parameters, 16);
     double locked = run_to_lock(*engine, lock_limit + 5e-6);
     if (locked < 0) {
@@ -440,36 +561,50 @@ void lead_lag(const Corner& corner) {
     }
     engine->run_until(locked + 1e-6);
 
-    std::string seen;
-    const double shifts[4] = {0.5e-9, -0.5e-9, 3e-9, -3e-9};
-    double cleared[4];
-    for (int k = 0; k < 4; ++k) {
+    // returns when lock cleared after the next edge, and waits for lock again
+    double offset = 0;
+    auto disturb = [&](double shift, bool step) {
         double at = std::ceil(engine->time() / period + 1) * period;
-        engine->displace_reference_edge(at, shifts[k]);
+        if (step) {
+            offset += shift;
+            engine->delay_reference_after(at - 0.5 * period, offset);
+        } else {
+            engine->displace_reference_edge(at, shift);
+        }
         engine->run_until(at + 1e-6);
-        cleared[k] = first_status(*engine, at, 1, [](auto& c) { return !c.locked; });
-        if (cleared[k] >= 0) cleared[k] -= at;
-        const char* side = shifts[k] > 0 ? "lead" : "lag";
-        bool large = std::abs(shifts[k]) > 1e-9;
-        if (large)
-            result.check(cleared[k] >= 0 && cleared[k] < 0.2e-6, format("%s of 3 ns left lock set", side));
-        else
-            result.check(cleared[k] < 0, format("%s of 0.5 ns cleared lock", side));
-        seen += format("%s%s %.1f ns %s", seen.empty() ? "" : ", ", side, std::abs(shifts[k]) * 1e9,
-                       cleared[k] >= 0 ? format("cleared in %.0f ns", cleared[k] * 1e9).c_str() : "held");
-
-        // clear the sticky flag and wait for lock again before the next edge
+        double cleared = first_status(*engine, at, 1, [](auto& c) { return !c.locked; });
         engine->write(status_address, loss_bit);
         run_to_lock(*engine, engine->time() + 10e-6);
         engine->run_until(engine->time() + 0.5e-6);
-        if (!engine->outputs().locked) {
-            result.check(false, format("no lock after the %s", side));
-            break;
+        return cleared < 0 ? -1.0 : cleared - at;
+    };
+
+    // smallest single moved edge that clears lock, each way
+    double tolerance[2] = {-1, -1};
+    for (int side = 0; side < 2; ++side) {
+        for (double size = 0.25e-9; size <= 8e-9 + 1e-15 && engine->outputs().locked; size += 0.25e-9) {
+            if (disturb(side == 0 ? size : -size, false) >= 0) {
+                tolerance[side] = size;
+                break;
+            }
         }
     }
-    result.check(cleared[2] < 0 || cleared[3] < 0 || std::abs(cleared[2] - cleared[3]) <= 2 * period,
-                 "lead and lag cleared lock more than two cycles apart");
-    result.seen = seen;
+    double step[2];
+    for (int side = 0; side < 2; ++side) step[side] = disturb(side == 0 ? 3e-9 : -3e-9, true);
+    bool relocked = engine->outputs().locked;
+
+    auto text = [](double size) { return size < 0 ? std::string("none up to 8 ns") : format("%.2f ns", size * 1e9); };
+    result.check(tolerance[0] < 0 || tolerance[0] > single_edge_holds, "a lead of 2 ns or less cleared lock");
+    result.check(tolerance[1] < 0 || tolerance[1] > single_edge_holds, "a lag of 2 ns or less cleared lock");
+    for (int side = 0; side < 2; ++side)
+        result.check(step[side] >= 0 && step[side] < 0.2e-6,
+                     format("a %s step of 3 ns left lock set", side == 0 ? "lead" : "lag"));
+    result.check(step[0] < 0 || step[1] < 0 || std::abs(step[0] - step[1]) <= 2 * period,
+                 "lead and lag steps cleared lock more than two cycles apart");
+    result.check(relocked, "no lock after the last step");
+    result.model_range(*engine);
+    result.seen = "one edge clears lock from a lead of " + text(tolerance[0]) + " and a lag of " + text(tolerance[1]) +
+                  format(", steps of 3 ns clear it in %.0f ns (lead) and %.0f ns (lag)", step[0] * 1e9, step[1] * 1e9);
     cases.push_back(result);
 }
 
@@ -539,6 +674,7 @@ void trim_phase(const Corner& corner, bool low_high) {
     result.check(std::abs(registers.count_low - registers.count_high - difference) < 1,
                  "difference off by a count or more");
     result.check(std::abs(registers.code - ideal_code) <= 1, format("code %d against ideal %d", registers.code, ideal_code));
+    result.model_range(*engine);
     result.seen = format("reference %.4f MHz, band %d, windows %.2f and %.2f read %d and %d, code %d (ideal %d)",
                          reference / 1e6, registers.band, x[0], x[1], registers.count_low, registers.count_high,
                          registers.code, ideal_code);
@@ -562,6 +698,7 @@ void ring_latch(const Corner& corner) {
                  format("%d band changes with the ring running", engine->band_changes_running));
     result.check(bands.count(registers.band) > 0, "band not " + list(bands));
     result.check(locked >= 0 && locked - enabled <= lock_limit, "no lock within 20 us");
+    result.model_range(*engine);
     result.seen = format("%d band changes, %d with the ring running, band %d, %s", engine->band_changes,
                          engine->band_changes_running, registers.band, lock_text(locked, enabled).c_str());
     cases.push_back(result);
@@ -589,22 +726,28 @@ int main(int argc, char** argv) {
     for (const Corner& corner : corners)
         for (int band : {0, 7})
             for (bool beyond : {true, false}) calibration_limit(corner, band, beyond);
-    clock_stopped(typical, true);
-    clock_stopped(typical, false);
+    for (const Corner& corner : corners)
+        for (int band : {0, 7}) range_edge(corner, band);
+    for (const Corner& corner : corners) {
+        for (double length : {0.5e-6, 2e-6, 5e-6}) clock_stopped(corner, true, length);
+        clock_stopped(corner, false, 2e-6);
+        reference_stuck(corner, true);
+        reference_stuck(corner, false);
+    }
     host_polling(typical);
     divided_skew(typical);
-    lead_lag(typical);
     for (const Corner& corner : corners)
         for (bool low_high : {true, false}) trim_phase(corner, low_high);
     for (const Corner& corner : corners) ring_latch(corner);
+    for (const Corner& corner : corners) lead_lag(corner);
 
     int failures = 0;
     for (const Case& item : cases) {
         failures += static_cast<int>(item.misses.size());
         std::string detail;
         for (const auto& miss : item.misses) detail += miss + "; ";
-        std::printf("case %s: %s (%s%s)\n", item.name.c_str(), item.misses.empty() ? "pass" : "miss",
-                    detail.c_str(), item.seen.c_str());
+        std::printf("case %s: %s (%s%s%s)\n", item.name.c_str(), item.misses.empty() ? "pass" : "miss",
+                    detail.c_str(), item.seen.c_str(), item.note.c_str());
     }
     std::printf("failures = %d\n", failures);
     return 0;
