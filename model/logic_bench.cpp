@@ -356,7 +356,8 @@ double hold_run(Engine& engine, double from, double until) {
 
 // the reference or the divided clock stopped while locked, and the reference back
 void clock_stopped(const Corner& corner, bool reference, double stop_length) {
-    Case result{reference ? format("reference_stopped_%.1fus_%s", stop_length * 1e6, corner.name.c_str())
+    std::string length = stop_length < 1e-6 ? format("%.0fns", stop_length * 1e9) : format("%.0fus", stop_length * 1e6);
+    Case result{reference ? format("reference_stopped_%s_%s", length.c_str(), corner.name.c_str())
                           : format("divided_stopped_%s", corner.name.c_str())};
     constexpr double after = 5e-6;
     auto engine = start(corner.parameters, 16);
