@@ -200,7 +200,7 @@ int trace(int argc, char** argv) {
     // the state at the end on stderr, so the table keeps its form
     const LogicOutputs& out = engine.outputs();
     std::fprintf(stderr,
-                 "status: at %.2f us vctrl %.4f V, band %d, code %d, ring_hold %d, pump_enable %d, locked %d, "
+                 "status: time_us %.3f, vctrl_v %.4f, band %d, code %d, ring_hold %d, pump_enable %d, locked %d, "
                  "reference_present %d, calibration_done %d, calibration_failed %d\n",
                  engine.time() * 1e6, engine.vctrl(), out.band, out.code, out.ring_hold ? 1 : 0,
                  out.pump_enable ? 1 : 0, out.locked ? 1 : 0, out.reference_present ? 1 : 0,

@@ -131,6 +131,81 @@ def test_lock_point_on_a_table_that_folds_below_the_lock_range(binary, tmp_path)
     assert values["lock_vctrl_v"] == pytest.approx(0.585, abs=0.01)
 
 
+# reference frequency and faults
+
+def status(result):
+    """The state that trace prints on stderr at the end of its run."""
+    lines = [line for line in result.stderr.splitlines() if line.startswith("status: ")]
+    assert len(lines) == 1, result.stderr
+    values = {}
+    for item in lines[0].split(", "):
+        words = item.split()
+        values[words[-2]] = float(words[-1])
+    return values
+
+
+def test_reference_frequency_moves_the_band(binary, tmp_path):
+    # 16 x 45 MHz = 720 MHz lies nearest band 3 at mid-range
+    result = run(binary, "calibrate", parameters_file(tmp_path / "p.txt"), "--reference-mhz", 45)
+    assert result.returncode == 0, result.stderr
+    values = model.read_output(result.stdout, "calibrate")
+    assert values["band"] == 3
+    assert values["calibration_failed"] == 0
+    assert values["lock_vctrl_in_tables"] == 1
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_reference_that_never_comes_leaves_the_reset_values(binary, tmp_path, level):
+    result = run(binary, "calibrate", parameters_file(tmp_path / "p.txt"), "--stuck", level)
+    assert result.returncode == 1
+    values = model.read_output(result.stdout, "calibrate")
+    assert values == {"band": 4, "code": 2, "calibration_done": 0, "calibration_failed": 0, "ring_hold": 1,
+                      "pump_enable": 0, "reference_present": 0}
+
+
+def test_stop_without_end_ends_with_the_run(binary, tmp_path):
+    result = subprocess.run([str(binary), "trace", str(parameters_file(tmp_path / "p.txt")), "--stop-from-us", "0",
+                             "--run-us", "5"], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    values = status(result)
+    assert values["time_us"] == pytest.approx(5, abs=0.01)
+    assert (values["band"], values["code"], values["ring_hold"], values["reference_present"]) == (4, 2, 1, 0)
+
+
+def test_stop_during_calibration_restarts_it_and_locks(binary, tmp_path):
+    result = run(binary, "trace", parameters_file(tmp_path / "p.txt"), "--stop-from-us", 1, "--stop-until-us", 2,
+                 "--hold-us", 1)
+    assert result.returncode == 0, result.stderr
+    values = status(result)
+    assert values["locked"] == 1 and values["reference_present"] == 1
+    assert values["band"] == 2
+
+
+def test_reference_stuck_high_in_lock_holds_vctrl(binary, tmp_path):
+    result = run(binary, "trace", parameters_file(tmp_path / "p.txt"), "--stuck", "high", "--stuck-from-us", 20,
+                 "--run-us", 25, "--hold-us", 10)
+    assert result.returncode == 0, result.stderr
+    rows = [line.split() for line in result.stdout.splitlines()[1:] if len(line.split()) == 8]
+    before = [row for row in rows if float(row[0]) < 20]
+    assert before and before[-1][7] == "1"
+    values = status(result)
+    assert values["locked"] == 0 and values["pump_enable"] == 0 and values["reference_present"] == 0
+    assert values["vctrl_v"] == pytest.approx(float(before[-1][1]), abs=0.02)
+
+
+def test_target_beyond_the_tables_fails_and_never_locks(binary, tmp_path):
+    # 16 x 72 MHz is above band 0 at the low end of the lock range
+    path = parameters_file(tmp_path / "p.txt")
+    result = run(binary, "calibrate", path, "--reference-mhz", 72)
+    values = model.read_output(result.stdout, "calibrate")
+    assert values["calibration_failed"] == 1
+    assert values["lock_vctrl_in_tables"] == 0
+    assert "beyond the tables" in result.stderr
+    traced = run(binary, "trace", path, "--reference-mhz", 72, "--run-us", 30)
+    values = status(traced)
+    assert values["calibration_failed"] == 1 and values["locked"] == 0 and values["pump_enable"] == 0
+
+
 # process sweep
 
 @pytest.fixture(scope="module")
