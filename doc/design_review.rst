@@ -525,14 +525,65 @@ listed in the pending list of the sign-off with the reason.
        static offsets of -9.76, -1.35 and -11.63 ps at tt, slow and fast, every loop row met;
        at the defaults the pfd and pump charge a cycle is off by up to 0.8 fC on a scratch
        deck at fast (the loop bench notes, Tolerances; pending, step_comparison).
-   * - C11 to C15
-     - The logic bench passes a loop that never relocks, a failed calibration still reports
-       lock, a lost reference runs vctrl to the rail, the model can't take a bad reference,
-       and the lock detector's tolerance follows the corner.
-     - high to medium
-     - Not yet made.
-     - Not yet run. Listed as pending (logic_relock, calibration_status, holdover,
-       model_references, lock_detector_corners).
+   * - C11
+     - The logic bench passed a loop that never relocked after the reference or the divided
+       clock stopped, because it printed the relock but did not judge it.
+     - high
+     - reference_stopped and divided_stopped, at every corner, require lock within 3 us of
+       the clock's return and vctrl held within 20 mV during the loss. The planted fault
+       ``tests/faults/never_relock.patch`` stops lock_detect from qualifying lock again after
+       a loss, and a second logic entry in ``signoff/pll.toml`` requires it to fail
+       logic_bench.
+     - Logic bench on commit 637b9d0: relock 2.06 to 2.12 us after the return at tt, slow and
+       fast, failures = 0. A patched copy printed failures = 32 (the control logic notes,
+       Logic bench).
+   * - C12
+     - A failed calibration still reported lock (status 0x1d at slow, 60 MHz, N = 16, with
+       vctrl at 0.156 V on a clamped pump table).
+     - medium
+     - After a failed check the sequencer stops in state 14 with the pump off and cap_top
+       held at 0.325 vdd, and the bus-domain lock flag is gated by calibration_failed (the
+       control logic notes, Gain trim). The model reports every use of its pump and
+       oscillator tables beyond their points and voids a run that goes far or long beyond
+       them (the loop model notes, Event engine). The tables still cover the lock range only.
+     - The calibration_beyond cases at every corner: flag set, nearest code, state 14, no
+       lock in 10 us, status 0x1c. The model test at 72 MHz on the synthetic table reads
+       calibration_failed 1, no lock and a lock point beyond the tables (logic bench and
+       ``make model-test`` on commit 637b9d0).
+   * - C13
+     - A lost reference ran vctrl to the rail, because the pfd held down and pump_enable
+       stayed set.
+     - medium
+     - In lock the holdover module stops the pump on the second divided edge after the last
+       reference edge, in the divided-clock domain, and the sequencer stops it one reference
+       cycle after the last divided edge. The loop is re-armed through the release state,
+       with the pump started one cycle after the divider's release, once the pfd has been
+       cleared by the first edge pair (the control logic notes, Holdover).
+     - Logic bench on commit 637b9d0, N = 16, losses of 500 ns, 2 us and 5 us: vctrl moved
+       5.9, 6.0 and 8.4 mV at tt, slow and fast, relock 2.12 us after the return,
+       loss_of_lock held until cleared; a stuck reference holds vctrl within 8.4 mV for 5 us.
+       Model bench lock_time 17.26 us at tt and slow (the loop model notes, Results).
+   * - C14
+     - The model fixed the reference at 50 MHz, a stop without end hung it, and without a
+       reference edge the Verilated logic never saw reset.
+     - medium
+     - The model's calibrate and trace commands take the reference frequency, a stop window
+       and a stuck level; a stop is skipped only up to the end of each run; the wrapper
+       asserts reset with an edge before time zero.
+     - tests/test_model.py on commit 637b9d0: 45 MHz moves the band, a stuck reference
+       leaves band 4, code 2 and ring_hold set, a stop without end ends with a 5 us run, a
+       stop during calibration restarts it and locks, a stuck reference in lock holds vctrl.
+       The bring-up routines are not yet written (pending, bringup_routines).
+   * - C15
+     - The lock detector's tolerance followed the pfd's analog delays: one moved edge cleared
+       lock from 0.7 ns at tt, 0.9 ns at slow and 0.5 ns at fast, and lead_lag ran at tt only.
+     - medium
+     - In lock, lock clears at the third cycle without phase_ok within 32 cycles of each
+       other, since one moved edge gives up to two such cycles through the pfd's two sampling
+       flops (the control logic notes, Lock detection).
+     - lead_lag at every corner (logic bench on commit 637b9d0): one moved edge clears lock
+       from 7.50 and 7.75 ns at tt, not up to 8 ns at slow, and from 4.75 and 4.50 ns at fast;
+       steps of 3 ns clear it in 105 and 85 ns at every corner.
    * - C16
      - No circuit fault moves a row of the model.
      - medium
