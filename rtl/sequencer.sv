@@ -258,8 +258,8 @@ module sequencer #(
               timer   <= '0;
             end
 
-          // gain_trim holds the new count from the edge after the window closes
-          // a failed calibration leaves the loop open at the middle tap
+          // gain_trim holds the new count from the edge after the window closes. A failed
+          // calibration leaves the loop open at the middle tap.
           CHECK:
             if (timer == 8'd1) begin
               if (trim_failed)
