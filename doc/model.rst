@@ -58,7 +58,27 @@ Up sinks current from vctrl, because the ring slows as vctrl rises. The pump is 
 pump_enable or bias_enable is low. ring_hold freezes the ring phase and its release restarts
 the ring from there. The logic's outputs (band, code, p, s, the force gates, ladder_enable,
 pump_enable, divider_reset, ring_hold and bias_enable) take effect at the event that changed
-them.
+them. pump_enable gates only the pump, as in the circuit, and the phase detector keeps running
+while it is low. The logic sees the reference, the divided clock, phase_ok and the bus, and
+nothing else of the loop.
+
+The reference runs at the frequency of the command (50 MHz unless given). It can stop for a
+window, whose rising edges are then skipped, or stick high or low from a given time, with one
+edge to that level if the reference is at the other. A stop without an end is skipped only up
+to the end of the current run, so it never holds up the engine. The Verilated flops reset only
+on an edge of their reset, so the wrapper releases reset_n and asserts it again before time
+zero, and the logic starts from its reset values whatever the reference does. reset_n is then
+released at 40 ns.
+
+The pump table has points over the lock range only, and is held at its end values beyond
+them. The oscillator table is extended along its straight ends in ln f. Neither is used
+beyond its points without a report. While pump current flows, and while the ring runs, the
+engine records how far vctrl goes beyond the table in use and for how long. Every command
+that runs the loop prints this as a note. A run that goes more than 0.05 vdd beyond a table,
+or spends more than 1 us beyond one, is void. Its lock figures are not used: a void cold start
+counts as not locked, so lock_time_us prints 60, and a void logic bench case misses. Shorter
+and shallower excursions, such as the pulse across R in an acquisition near the end of the
+lock range, are reported and kept.
 
 Commands
 --------
@@ -76,13 +96,21 @@ Commands
      - ``cycle K phase_error_ps X`` for the 25 reference cycles after a 500 ps delay of the
        reference, then ``end``. The loop runs with the logic bypassed for 400 reference cycles
        first. ``--ring-gain-scale`` scales the table's slope about V, for tests only
-   * - ``pll_model calibrate PARAMETERS --ratio N``
-     - band, code and lock vctrl chosen by a cold start
-   * - ``pll_model trace PARAMETERS [--ratio N] [--hold-us T]``
+   * - ``pll_model calibrate PARAMETERS --ratio N [REFERENCE]``
+     - band, code, calibration_done and calibration_failed of a cold start, then the lock
+       vctrl and ``lock_vctrl_in_tables`` (0 when the lock point lies beyond the pump or
+       oscillator table, with a note). Without a finished calibration it prints ring_hold,
+       pump_enable and reference_present instead and exits 1
+   * - ``pll_model trace PARAMETERS [--ratio N] [--hold-us T] [--run-us L] [REFERENCE]``
      - time, vctrl, ring frequency, band, code, ladder tap, pump enable and lock flag at
        every rising reference edge of a cold start through the Verilated logic, until T us
-       after the lock flag rises (4 us unless given) or 60 us, then the time of the
-       enable write and ``end``
+       after the lock flag rises (4 us unless given) or L us (60 unless given), then the time
+       of the enable write and ``end``. The state of the outputs at the end goes to stderr
+       as a ``status:`` line
+   * - REFERENCE options
+     - ``--reference-mhz F`` (5 to 200), ``--stop-from-us T`` with an optional
+       ``--stop-until-us T`` (the stop lasts to the end of the run without it), ``--stuck
+       high`` or ``--stuck low`` with ``--stuck-from-us T`` (0 unless given)
    * - ``pll_model check PARAMETERS``
      - the mid-range frequency and gain of every band
    * - ``pll_model linear --icp --kvco --r --c1 --c2 --ratio``
@@ -115,7 +143,8 @@ Figures
    * - runaway_recovered
      - 1 when the loop, closed in band 0 and code 0 from vctrl = 0 V with the target at band
        0's mid-range frequency and N = 16, has every phase error of the last 2 us of a 40 us
-       run under 100 ps
+       run under 100 ps. The run starts below the pump table by design (band 0's table has a
+       point at 0 V), so it always prints its excursion as a note and is not voided
    * - drift_bandwidth_min_mhz, drift_bandwidth_max_mhz, drift_phase_margin_deg,
        drift_vctrl_margin_v
      - band and code from a calibration on the oscillator table at -40 °C, held on the table
@@ -266,9 +295,10 @@ Results
 -------
 
 Every figure below is from the model, fed by schematic block benches at the same corner
-(model bench at tt, slow and fast, ``signoff sim signoff/pll.toml model --corner CORNER -j 1``
-on the circuits with the cascoded pump, whose replica is held at cap_top, with other runs
-sharing the machine). The divider delay was taken at a 400 MHz input at every corner (887,
+(model bench, ``signoff sim signoff/pll.toml model --corner CORNER -j 1 --out
+/tmp/model_CORNER``, at tt on commit f7e5064 and at slow and fast on commit 637b9d0, which
+have the same model and logic, on the circuits with the cascoded pump, whose replica is held
+at cap_top, with other runs sharing the machine). The divider delay was taken at a 400 MHz input at every corner (887,
 1345 and 618 ps). Rows of the specification are judged by signoff on the same figures.
 
 .. list-table::
@@ -303,9 +333,9 @@ sharing the machine). The divider delay was taken at a 400 MHz input at every co
      - 66.9
      - 61.3
    * - lock_time_us
-     - 17.2
-     - 17.2
-     - 15.2
+     - 17.26
+     - 17.26
+     - 15.26
    * - runaway_recovered
      - 1
      - 1
@@ -346,12 +376,18 @@ sharing the machine). The divider delay was taken at a 400 MHz input at every co
      - 25.0 kOhm, 20.0 pF, 0.93 pF
      - 29.7 kOhm, 22.5 pF, 0.97 pF
      - 21.1 kOhm, 17.7 pF, 0.88 pF
-   * - CPU (blocks, noise, whole bench)
-     - 261, 72, 337 s
-     - 183, 82, 271 s
-     - 351, 87, 440 s
+   * - CPU of blocks and noise, wall time of the bench
+     - 375, 147, 539 s
+     - 253, 108, 379 s
+     - 452, 119, 583 s
 
-The cold starts pick code 1 or 0 at tt, code 1 at slow and code 0 at fast. The worst phase
+The cold starts pick code 1 or 0 at tt, code 1 at slow and code 0 at fast. Every figure
+but lock_time_us is the same as on the logic before holdover (commit d81c4e6). Lock now comes
+one reference cycle later, because the pump starts one cycle after the divider's release
+(the control logic notes, Calibration and lock sequence). No cold start left the tables, and
+the only table note of the three runs is the runaway's, which starts at 0 V by design (358,
+340 and 376 mV below the pump table at tt, slow and fast). The CPU figures are higher than
+before because up to four other ngspice runs shared the machine. The worst phase
 margin at slow is that of code 3 at the cold-start lock point of N = 13, and at tt and fast
 that of a sweep point (code 3 at N = 16 gives 64.4 degrees at tt). Every drift row is met,
 with band and code chosen at -40 °C and held at 125 °C or the reverse. The smallest vctrl
@@ -428,3 +464,12 @@ third-order loop of the design review (finding 2: 21 uA, 25 kOhm, 20 pF, 1 pF, 3
 N = 16) must give an f-3dB of 2.21 MHz within 1%, with fc 1.49 MHz and 65°. Jitter
 integration is checked on a flat and a 1/f² spectrum against their closed forms, and the
 filter step against its closed form. A truncated and a garbled parameters file must fail.
+
+The reference options are tested on a synthetic table (bands 12% apart, band 2 at 800 MHz
+mid-range). A 45 MHz reference must move the calibration to band 3. A reference stuck high or
+low from time zero must leave the logic's reset values (band 4, code 2, ring_hold set, pump
+off, no reference present). A stop without end must end with a 5 us run, a 1 us stop during
+the calibration must restart it and still lock, and a reference stuck high in lock must clear
+lock, stop the pump and hold vctrl within 20 mV. A 72 MHz reference, whose target lies above
+band 0 at the bottom of the lock range, must fail the calibration, never lock, and report a
+lock point beyond the tables.
