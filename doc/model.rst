@@ -382,7 +382,8 @@ at cap_top, with other runs sharing the machine). The divider delay was taken at
      - 452, 119, 583 s
 
 The cold starts pick code 1 or 0 at tt, code 1 at slow and code 0 at fast. Every figure
-but lock_time_us is the same as on the logic before holdover (commit d81c4e6). Lock now comes
+but lock_time_us and the CPU is the same to the printed digit as in the earlier runs of this
+table, on the logic before holdover (17.2, 17.2 and 15.2 us). Lock now comes
 one reference cycle later, because the pump starts one cycle after the divider's release
 (the control logic notes, Calibration and lock sequence). No cold start left the tables, and
 the only table note of the three runs is the runaway's, which starts at 0 V by design (358,
