@@ -561,14 +561,14 @@ listed in the pending list of the sign-off with the reason.
        cleared by the first edge pair (the control logic notes, Holdover).
      - Logic bench on commit 637b9d0, N = 16, losses of 500 ns, 2 us and 5 us: vctrl moved
        5.9, 6.0 and 8.4 mV at tt, slow and fast, relock 2.12 us after the return,
-       loss_of_lock held until cleared; a stuck reference holds vctrl within 8.4 mV for 5 us.
+       loss_of_lock held until cleared. A stuck reference holds vctrl within 8.4 mV for 5 us.
        Model bench lock_time 17.26 us at tt and slow (the loop model notes, Results).
    * - C14
      - The model fixed the reference at 50 MHz, a stop without end hung it, and without a
        reference edge the Verilated logic never saw reset.
      - medium
      - The model's calibrate and trace commands take the reference frequency, a stop window
-       and a stuck level; a stop is skipped only up to the end of each run; the wrapper
+       and a stuck level. A stop is skipped only up to the end of each run, and the wrapper
        asserts reset with an edge before time zero.
      - tests/test_model.py on commit 637b9d0: 45 MHz moves the band, a stuck reference
        leaves band 4, code 2 and ring_hold set, a stop without end ends with a 5 us run, a
@@ -582,8 +582,8 @@ listed in the pending list of the sign-off with the reason.
        other, since one moved edge gives up to two such cycles through the pfd's two sampling
        flops (the control logic notes, Lock detection).
      - lead_lag at every corner (logic bench on commit 637b9d0): one moved edge clears lock
-       from 7.50 and 7.75 ns at tt, not up to 8 ns at slow, and from 4.75 and 4.50 ns at fast;
-       steps of 3 ns clear it in 105 and 85 ns at every corner.
+       from 7.50 and 7.75 ns at tt, not up to 8 ns at slow, and from 4.75 and 4.50 ns at fast.
+       Steps of 3 ns clear it in 105 and 85 ns at every corner.
    * - C16
      - No circuit fault moves a row of the model.
      - medium

@@ -549,7 +549,7 @@ half-cycle paths of 10 ns.
    * - reference missing
      - div_clock
      - ref_clock
-     - two flops; the flag itself gates pump_enable directly
+     - two flops, while the flag itself gates pump_enable directly
 
 The status fields read from the reference domain are quasi-static. A read that lands while
 one changes can return a mix of old and new bits, and the next read is correct.
@@ -657,8 +657,8 @@ write to the rise of locked.
        stop to 0.5 us after the return
      - vctrl moves by less than 20 mV during the stop, lock clears, loss_of_lock sets, lock
        returns within 3 us of the return, loss_of_lock is still set 5 us after the return
-       and clears when 1 is written to status bit 1 with lock held; reference_present falls
-       on the port and in a poll and returns
+       and clears when 1 is written to status bit 1 with lock held, and reference_present
+       falls on the port and in a poll and returns
    * - divided_stopped_CORNER
      - each
      - divided clock stopped for 2 us, 2 us after lock
