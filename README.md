@@ -38,7 +38,7 @@ Figures are from the schematic, from the extracted layout of the drawn prescaler
 | phase_spacing, worst of 16 mismatch samples (deg) | at most 4 | 2.74 | 2.70 | 2.54 | met | phases bench, extracted core as the divider buffer's load |
 | bandwidth_low and bandwidth_high, N = 12 to 16 after trim (MHz) | 1.2 to 3 | 1.42 to 1.96 | 1.57 to 1.86 | 1.53 to 1.63 | met | model bench (model) |
 | phase_margin (deg) | at least 55 | 64.3 | 63.3 | 61.3 | met | model bench (model) |
-| lock_time, cold start with search and trim (us) | at most 20 | 17.2 | 17.2 | 15.2 | met | model bench (model) |
+| lock_time, cold start with search and trim (us) | at most 20 | 17.26 | 17.26 | 15.26 | met | model bench (model), logic with holdover (commits f7e5064 at tt, 637b9d0 at slow and fast) |
 | jitter, 10 kHz to 25 MHz, estimate (ps) | at most 14 (10 stretch) | 10.37 | 10.74 | 8.16 | met, stretch missed at tt and slow | model bench (model, from .noise and the ring's ISF) |
 | lock_typical_phase and lock_phase, phase error over ten locked cycles (ps) | at most 100 | 7.0 | 16.5 | 15.2 | met | loop bench, transistor run (schematic) |
 | lock_typical_frequency and lock_frequency (ppm) | at most 100 | 0.91 | 2.00 | 14.08 | met | loop bench, transistor run (schematic) |
@@ -54,7 +54,7 @@ Figures are from the schematic, from the extracted layout of the drawn prescaler
 | logic_reset, outputs unknown after reset | 0 | 0 | | | met | logic bench (Icarus) |
 | flow_routing, flow_setup, flow_hold | | | | | pending, the OpenROAD flow is not built | |
 
-The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur, power, model_agreement and the static offset are met at every corner, and the slope of the locked cycles (at most 0.2 ps a cycle) is met at tt and slow and missed at fast, where the locked cycles scatter by about a picosecond from cycle to cycle (the loop bench notes). The jitter estimate adds the ring (6.7 to 8.7 ps), the pump (3.0 to 5.0 ps, with its replica copy, cascodes and dump buffer), the filter resistor (2.8 to 3.4 ps), the bias through the fixed share's mirror (1.8 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter. At tt, N = 16, the model's cold start counts band 0 and reaches the run state 13.94 us after the bias step (lock_time 17.2 us at the same corner).
+The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur, power, model_agreement and the static offset are met at every corner, and the slope of the locked cycles (at most 0.2 ps a cycle) is met at tt and slow and missed at fast, where the locked cycles scatter by about a picosecond from cycle to cycle (the loop bench notes). The jitter estimate adds the ring (6.7 to 8.7 ps), the pump (3.0 to 5.0 ps, with its replica copy, cascodes and dump buffer), the filter resistor (2.8 to 3.4 ps), the bias through the fixed share's mirror (1.8 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter. At tt, N = 16, the model's cold start counts band 0 and enables the pump 14.03 us after the enable is written (`pll_model trace tests/cases/loop_parameters_tt.txt`), because the holdover logic starts the pump one reference cycle after the divider is released; lock_time at the same corner is 17.26 us.
 
 The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold, the tuning mirror's margin to saturation, the frequency creep after a band change), the bias (ring current), the phase detector (reset pulse, phase_ok, the skew of its two inputs), the charge pump on the loop filter (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents, and on the pump history bench a pulse after a train of pulses the other way within 10% of the same pulse alone and aligned cycles after a train within 0.5 fC), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway), the divider (counter clear) and the loop (count, correction sign, static offset within 50 ps, slope of the locked cycles). The counter clear row runs the divider, fed and loaded as in the divider bench, at 1 GHz and judges one output period after each change of P from 3 to 7 with S = 0, each period starting with a clear from the new terminal count. A counter that clears only on a clock edge stalls there, and the planted fault of that kind fails the row at every corner.
 
