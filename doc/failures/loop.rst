@@ -285,3 +285,36 @@ Fix
 
 Run
    ``signoff sim`` of the loop bench at fast, schematic.
+
+Locked slope at fast
+--------------------
+
+What failed
+   loop_locked_slope, the slope fitted to the ten locked cycles of the transistor run, read
+   0.239 ps a cycle at fast against 0.2 (0.035 at tt and 0.023 at slow), loop bench at the
+   default tolerances, schematic, CI run of commit 21c8508. The fast trace steps by up to
+   1.8 ps from one cycle to the next.
+
+Attempts
+   First: the pump's output paths parked on its dump node while disabled, and the ring's off
+   bank plates shorted to their nodes (the loop bench notes, Pump enable and ring plates).
+   The early excursion after the enable shrank and tt and slow met the row, and fast read
+   0.239.
+
+   Second: a scratch pfd and pump deck at fast found the charge a cycle off by up to 0.8 fC
+   at the default tolerances and not monotonic in phase, and ``make loop-tight`` (reltol 1e-4,
+   chgtol 1e-16) on commit e5f9887 read 0.144, 0.046 and 0.094, met at every corner, for 123
+   to 157 CPU minutes a corner against about 30.
+
+   Third: ``make loop-mid`` (reltol 3e-4, chgtol 3e-16) on commit d81c4e6 read 0.159 at tt
+   and 0.047 at slow for 109 and 96 CPU minutes. The fast run did not finish within 120
+   minutes.
+
+Cause
+   Numerical. At tolerances that hold the pump's charge the row is met at every corner, and
+   at CI's tolerances it is not at fast.
+
+Status
+   Pending. No setting was found that holds the charge within the CPU that CI has, so CI
+   keeps the defaults and its figure at fast (0.239 ps a cycle) is the best at CI's cost. The
+   best figure of any run is 0.094 ps a cycle at fast, from the tight run.
