@@ -21,7 +21,7 @@ The ring slows as vctrl rises, so an up pulse (reference early) sinks current fr
 
 ## Results
 
-Figures are from the schematic, from the extracted layout of the drawn prescaler core, and from the loop model fed by schematic block benches. Each comes from `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, one run a bench and corner. The prescaler, divider and phases rows come from commit cb43989 with the extracted core (the prescaler row's extracted bench from `signoff run signoff/prescaler45.toml` on commit d81c4e6). The oscillator and bias rows come from the circuits of commit c4943b6, whose ring and bias this commit keeps. The model rows come from the circuits of commit eb6443a, the cascoded pump whose replica is held at cap_top (the pump notes), which this commit keeps. The loop and pump rows come from runs of commit 3e6b57a and, for the pump history bench, of commit f05f0f5, which have the same circuits. The last column names the bench. Every run of the CI script leaves its own table of every row in `build/signoff/pll/spec/table.md`, and `signoff/pending` lists what is not met with its reason.
+Figures are from the schematic, from the extracted layout of the drawn prescaler core, and from the loop model fed by schematic block benches. Each comes from `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`, one run a bench and corner. The prescaler, divider and phases rows come from commit cb43989 with the extracted core (the prescaler row's extracted bench from `signoff run signoff/prescaler45.toml` on commit d81c4e6). The oscillator and bias rows come from the circuits of commit c4943b6, whose ring and bias this commit keeps. The model rows come from the circuits of commit eb6443a, the cascoded pump whose replica is held at cap_top (the pump notes), which this commit keeps. The loop rows come from the CI run of commit 65e02e6, with the extracted core. The pump rows come from runs of commit 3e6b57a and, for the pump history bench, of commit f05f0f5, which have the same circuits. The last column names the bench. Every run of the CI script leaves its own table of every row in `build/signoff/pll/spec/table.md`, and `signoff/pending` lists what is not met with its reason.
 
 | Row | Limit | tt | slow | fast | Status | Run |
 |---|---|---|---|---|---|---|
@@ -40,13 +40,13 @@ Figures are from the schematic, from the extracted layout of the drawn prescaler
 | phase_margin (deg) | at least 55 | 64.3 | 63.3 | 61.3 | met | model bench (model) |
 | lock_time, cold start with search and trim (us) | at most 20 | 17.26 | 17.26 | 15.26 | met | model bench (model), logic with holdover (commits f7e5064 at tt, 637b9d0 at slow and fast) |
 | jitter, 10 kHz to 25 MHz, estimate (ps) | at most 14 (10 stretch) | 10.37 | 10.74 | 8.16 | met, stretch missed at tt and slow | model bench (model, from .noise and the ring's ISF) |
-| lock_typical_phase and lock_phase, phase error over ten locked cycles (ps) | at most 100 | 7.0 | 16.5 | 15.2 | met | loop bench, transistor run (schematic) |
-| lock_typical_frequency and lock_frequency (ppm) | at most 100 | 0.91 | 2.00 | 14.08 | met | loop bench, transistor run (schematic) |
-| reference_spur (dBc) | at most -32 | -70.3 | -77.7 | -67.7 | met | loop bench, transistor run (schematic) |
-| power, 800 MHz, all buffers loaded (mW) | at most 14 (8 stretch) | 4.82 | 4.45 | 5.52 | met, stretch met | loop bench, transistor run (schematic) |
-| model_agreement, step response from each run's settled level, model against transistors (%) | at most 20 | 8.8 | 8.3 | 6.7 | met | loop bench, transistor run and model |
-| static_offset, phase error of the locked cycles (ps, project row) | within 50 | 6.9 | -16.3 | -13.7 | met |
-| loop_locked_slope, fitted slope of the locked cycles (ps a cycle, project row) | at most 0.2 | 0.035 | 0.023 | 0.239 | missed at fast (pending) | loop bench, transistor run (schematic) |
+| lock_typical_phase and lock_phase, phase error over ten locked cycles (ps) | at most 100 | 7.4 | 16.7 | 41.3 | met | loop bench, transistor run (extracted core, CI run of 65e02e6) |
+| lock_typical_frequency and lock_frequency (ppm) | at most 100 | 0.71 | 0.62 | 52.4 | met | loop bench, transistor run (extracted core, CI run of 65e02e6) |
+| reference_spur (dBc) | at most -32 | -80.8 | -79.1 | -63.0 | met | loop bench, transistor run (extracted core, CI run of 65e02e6) |
+| power, 800 MHz, all buffers loaded (mW) | at most 14 (8 stretch) | 4.87 | 4.49 | 5.57 | met, stretch met | loop bench, transistor run (extracted core, CI run of 65e02e6) |
+| model_agreement, step response from each run's settled level, model against transistors (%) | at most 20 | 8.5 | 8.1 | 9.3 | met | loop bench, transistor run (extracted core) and model, CI run of 65e02e6 |
+| static_offset, phase error of the locked cycles (ps, project row) | within 50 | 7.2 | -16.5 | -35.2 | met | loop bench, transistor run (extracted core, CI run of 65e02e6) |
+| loop_locked_slope, fitted slope of the locked cycles (ps a cycle, project row) | at most 0.2 | 0.037 | 0.007 | 0.937 | missed at fast (pending) | loop bench, transistor run (extracted core, CI run of 65e02e6) |
 | pump_train_error, a 0.1 to 10 ns pulse after ten 5 ns pulses the other way against the pulse alone (%, project row) | at most 10 | 5.8 | 9.3 | 4.3 | met | pump history bench, schematic |
 | pump_train_leftover, aligned cycles after a train (fC, project row) | at most 0.5 | 0.13 | 0.15 | 0.14 | met | pump history bench, schematic |
 | pump_width_skew, effective up and down widths (ps, project row) | at most 5 | 5.67 | 12.7 (9.50 at -40 °C) | 6.43 | missed (pending) | pump bench, schematic | loop bench, transistor run (schematic) |
@@ -54,7 +54,7 @@ Figures are from the schematic, from the extracted layout of the drawn prescaler
 | logic_reset, outputs unknown after reset | 0 | 0 | | | met | logic bench (Icarus) |
 | flow_routing, flow_setup, flow_hold | | | | | pending, the OpenROAD flow is not built | |
 
-The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur, power, model_agreement and the static offset are met at every corner, and the slope of the locked cycles (at most 0.2 ps a cycle) is met at tt and slow and missed at fast, where the locked cycles scatter by about a picosecond from cycle to cycle (the loop bench notes). The jitter estimate adds the ring (6.7 to 8.7 ps), the pump (3.0 to 5.0 ps, with its replica copy, cascodes and dump buffer), the filter resistor (2.8 to 3.4 ps), the bias through the fixed share's mirror (1.8 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter. At tt, N = 16, the model's cold start counts band 0 and enables the pump 14.03 us after the enable is written (`pll_model trace tests/cases/loop_parameters_tt.txt`), because the holdover logic starts the pump one reference cycle after the divider is released; lock_time at the same corner is 17.26 us.
+The loop bench settles the loop with a behavioural ring and divider fitted at the corner, then runs every block on transistors from the settled state for 24 settling cycles, ten locked cycles and a 0.5 ns reference step. The lock rows, the spur, power, model_agreement and the static offset are met at every corner, and the slope of the locked cycles (at most 0.2 ps a cycle) is met at tt and slow and missed at fast. With the extracted core the fast run's slope rose from 0.239 to 0.937 ps a cycle and its static offset from -13.7 to -35.2 ps, and the cause was not traced this time. At tighter tolerances the schematic loop met the slope at every corner (the loop bench notes, Tolerances). The jitter estimate adds the ring (6.7 to 8.7 ps), the pump (3.0 to 5.0 ps, with its replica copy, cascodes and dump buffer), the filter resistor (2.8 to 3.4 ps), the bias through the fixed share's mirror (1.8 to 2.9 ps), and the divider, the phase detector and the buffers (under 0.6 ps together), each through its own transfer function. ngspice devices are silent in transient, so it is an estimate built from .noise at the ring's bias points and the impulse sensitivity from charge kicks, and no figure of a noiseless run is given as random jitter. At tt, N = 16, the model's cold start counts band 0 and enables the pump 14.03 us after the enable is written (`pll_model trace tests/cases/loop_parameters_tt.txt`), because the holdover logic starts the pump one reference cycle after the divider is released; lock_time at the same corner is 17.26 us.
 
 The project adds rows of its own on the ring (gain flatness within 1.38, range at both temperature ends, band tuning against its largest step plus twice the temperature drift, hold, the tuning mirror's margin to saturation, the frequency creep after a band change), the bias (ring current), the phase detector (reset pulse, phase_ok, the skew of its two inputs), the charge pump on the loop filter (mismatch, amplifier offset, the effective widths of up and down within 5 ps, the replica with the pump disabled, the ratio of adjacent code currents, and on the pump history bench a pulse after a train of pulses the other way within 10% of the same pulse alone and aligned cycles after a train within 0.5 fC), the trim ladder (Thevenin resistance), the model (temperature drift of bandwidth, phase margin and lock vctrl, recovery from runaway), the divider (counter clear) and the loop (count, correction sign, static offset within 50 ps, slope of the locked cycles). The counter clear row runs the divider, fed and loaded as in the divider bench, at 1 GHz and judges one output period after each change of P from 3 to 7 with S = 0, each period starting with a clear from the new terminal count. A counter that clears only on a clock edge stalls there, and the planted fault of that kind fails the row at every corner.
 
